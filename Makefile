@@ -1,0 +1,49 @@
+# Lubiq build, benches and checks
+
+CELLS       := lubiq_gm lubiq_bias lubiq_dac lubiq_cap_bp lubiq_cap_lp
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS     := $(wildcard signoff/*.toml)
+PYTHON      ?= python3
+
+.PHONY: all netlists cosim response check signoff test clean
+
+all: netlists cosim
+
+include rtl/cosim.mk
+
+# Schematics
+xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
+	$(PYTHON) xschem/gen_cap.py
+
+# xschem can exit 0 without writing a netlist, so the file is checked.
+build/xschem/%.spice: xschem/%.sch
+	mkdir -p build/xschem build/home/.xschem
+	rm -f $@
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	grep -q '^\.subckt $* ' $@
+
+netlists: $(NETLISTS)
+
+cosim: build/cosim/lubiq_seq.so
+
+# Filter response at typical
+response: all
+	signoff sim signoff/lubiq.toml trim --corner typical
+	$(PYTHON) scripts/plot_response.py build/signoff/lubiq doc/response.png
+
+# Everything built, every configuration signed off, then the project's tests
+check: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(MAKE) logic-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+#!/usr/bin/env python3
+"""Gain of the whole circuit at 100 kHz over the last two periods, which must start after ready."""
+
+import os
+import pathlib
+import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure import ngspice, spectrum  # noqa: E402
+
+TONE_HZ = 100e3
+PERIODS = 2
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    wave = ngspice.read_table(folder / "function_wave")
+    ready = re.search(r"(?m)^ready_time\s*=\s*(\S+)", (folder / "run.log").read_text())
+    if not ready:
+        raise SystemExit("ready never rose")
+    start = wave["time"][-1] - PERIODS / TONE_HZ
+    if float(ready[1]) >= start:
+        raise SystemExit(f"ready rose at {float(ready[1]) * 1e6:.3g} us, after the window that starts at {start * 1e6:.3g} us")
+    print(f"pass_db = {spectrum.gain_db(wave['time'], wave['vin'], wave['vout'], TONE_HZ, PERIODS):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

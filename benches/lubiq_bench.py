@@ -1,0 +1,120 @@
+"""Pieces shared by the Lubiq command benches: the corner, the testbench around lubiq_core, and the trim search."""
+
+import dataclasses
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import ngspice, response  # noqa: E402
+
+CODES = range(response.TOP_CODE + 1)
+
+
+@dataclasses.dataclass
+class Corner:
+    folder: pathlib.Path
+    header: str
+    netlist: str
+    vdd: float
+    nominal_hz: float
+
+
+def corner(default_khz=None):
+    """The corner that signoff hands to a command bench, from its environment."""
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        khz = float(os.environ.get("SIGNOFF_BW_KHZ") or default_khz)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"the bench needs the SIGNOFF_ corner variables: {error}")
+    return Corner(folder, header, netlist, vdd, khz * 1e3)
+
+
+def bits(code):
+    if code not in CODES:
+        raise ValueError(f"code {code} is outside the DAC")
+    return [(code >> bit) & 1 for bit in range(4, -1, -1)]
+
+
+def alter_code(code, vdd):
+    return [f"alter vcode{4 - index} dc={vdd * bit}" for index, bit in enumerate(bits(code))]
+
+
+def deck(corner, title, control, code=16, inputs=None, body=()):
+    """A deck of the static testbench at the corner, with AC inputs unless others are given."""
+    bits(code)
+    inputs = inputs or ["vinp inp_s vcm dc 0 ac 0.5", "vinn inn_s vcm dc 0 ac 0.5 180"]
+    lines = [
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT}/spice/lubiq_core.spice"',
+        f'.include "{ROOT}/benches/lubiq_static.inc"',
+        f".param code={code} bw_khz={corner.nominal_hz / 1e3:g} enable=1 hold_level=0",
+        *inputs,
+        *body,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
+    """A deck of the IP top with its sequencer through d_cosim, the clock and pins driven as in the function bench."""
+    bits(code)
+    # ngspice does not expand $ROOT, which signoff does for its own decks only.
+    drive = (ROOT / "spice" / "lubiq_seq_drive.spice").read_text().replace("$ROOT", str(ROOT))
+    (corner.folder / "lubiq_seq_drive.spice").write_text(drive)
+    lines = [
+        f"* {title}",
+        f'.include "{corner.header}"',
+        f'.include "{corner.netlist}"',
+        f'.include "{ROOT}/spice/lubiq_core.spice"',
+        f'.include "{corner.folder}/lubiq_seq_drive.spice"',
+        f'.include "{ROOT}/spice/lubiq.spice"',
+        f'.include "{ROOT}/benches/lubiq_drive.inc"',
+        f".param code={code} range_1m={int(corner.nominal_hz > 750e3)} en_at={en_at:g}",
+        "vdd vdd 0 dc {vdd}",
+        *inputs,
+        "xip inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] range_1m en rst_n clk ready vdd 0 lubiq",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 5n {stop:g} 0 10n",
+        *control,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def trim(corner, name="trim"):
+    """Sweep every code by AC, and return the best code with each code's cutoff and peaking."""
+    control = []
+    for code in CODES:
+        control += alter_code(code, corner.vdd)
+        control += ["ac dec 40 10k 20meg", "let gain = db(v(outp) - v(outn))", f"wrdata {name}_{code:02d}.txt gain", "destroy all"]
+    ngspice.run(deck(corner, f"Lubiq trim search at {corner.nominal_hz / 1e3:g} kHz", control), corner.folder, name)
+    cutoffs, peakings = [], []
+    for code in CODES:
+        table = ngspice.read_table(corner.folder / f"{name}_{code:02d}.txt")
+        cutoffs.append(response.f3db(table["frequency"], table["gain"]))
+        peakings.append(response.peaking_db(table["frequency"], table["gain"]))
+    best = response.best_code(cutoffs, corner.nominal_hz)
+    return best, cutoffs, peakings
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

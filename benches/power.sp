@@ -1,0 +1,26 @@
+* Lubiq analog supply power after ready, 1 MHz range, mid code
+
+.include ../spice/lubiq_core.spice
+.include ../spice/lubiq_seq_drive.spice
+.include lubiq_drive.inc
+.param code=16 range_1m=1 en_at=0.5u
+
+* The core and the sequencer drive have supplies of their own, so the core's is read alone.
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vdd}
+
+vinp inp_s vcm dc 0
+vinn inn_s vcm dc 0
+
+xseq clk rst_n en range_1m bias_en wide hold ready vddd 0 lubiq_seq_drive
+xcore inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] wide hold bias_en vdda 0 lubiq_core
+
+.meas tran ready_time when v(ready)={vdd/2} rise=1
+.meas tran idd avg i(vdda) from=8u to=10u
+.meas tran analog_uw param='-idd*vdd*1e6'
+
+.control
+set num_threads=1
+tran 5n 10u 0 10n
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Measurements that the Lubiq benches make on ngspice results."""

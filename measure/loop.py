@@ -1,0 +1,56 @@
+"""Loop gain from the two runs of a Tian probe, and its phase margin.
+
+The probe sits between the loop's output node a and its input node b: a voltage
+source that makes v(b) = v(a) + vx, and a current source ix into node a. The
+voltage run has vx = 1, ix = 0 and the current run vx = 0, ix = 1. From them,
+Tv = -v(a)/v(b) in the voltage run and Ti = (1 - i)/i in the current run, where
+i is the current through the voltage source from a to b, and Middlebrook's
+combination T = (Tv*Ti - 1)/(Tv + Ti + 2) gives the loop gain.
+"""
+
+import numpy as np
+
+
+def loop_gain(va_voltage_run, vb_voltage_run, i_current_run):
+    va, vb, current = (np.asarray(x, complex) for x in (va_voltage_run, vb_voltage_run, i_current_run))
+    if not (va.shape == vb.shape == current.shape) or va.ndim != 1 or len(va) < 2:
+        raise ValueError("the probe runs need matching vectors")
+    if np.any(vb == 0) or np.any(current == 0):
+        raise ValueError("the probe saw no signal on its load side")
+    tv = -va / vb
+    ti = (1 - current) / current
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(freq, gain):
+    """180 degrees plus the phase of T where |T| first falls through 1."""
+    freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
+    if freq.shape != gain.shape or len(freq) < 3 or not np.all(np.diff(freq) > 0):
+        raise ValueError("a loop gain needs matching vectors at rising frequencies")
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise ValueError("the loop gain is below one at the lowest frequency")
+    if abs(phase[0]) > 90:
+        raise ValueError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+    below = np.nonzero(magnitude <= 1)[0]
+    if not len(below):
+        raise ValueError("the loop gain never falls to one inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    logs = np.log(magnitude[[lower, upper]])
+    share = logs[0] / (logs[0] - logs[1])
+    crossing = phase[lower] + share * (phase[upper] - phase[lower])
+    return float(180 + crossing)
+
+
+def unity_frequency(freq, gain):
+    freq, magnitude = np.asarray(freq, float), np.abs(np.asarray(gain, complex))
+    below = np.nonzero(magnitude <= 1)[0]
+    if not len(below) or below[0] == 0:
+        raise ValueError("the loop gain has no unity crossing inside the sweep")
+    upper = below[0]
+    lower = upper - 1
+    logs = np.log(magnitude[[lower, upper]])
+    share = logs[0] / (logs[0] - logs[1])
+    return float(np.exp(np.log(freq[lower]) + share * np.log(freq[upper] / freq[lower])))

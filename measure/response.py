@@ -1,0 +1,52 @@
+"""Cutoff, peaking and trim code from AC magnitude responses."""
+
+import numpy as np
+
+CUTOFF_DB = 3.0
+TOP_CODE = 31
+
+
+def _checked(freq, gain_db):
+    freq, gain_db = np.asarray(freq, float), np.asarray(gain_db, float)
+    if freq.ndim != 1 or freq.shape != gain_db.shape or len(freq) < 3:
+        raise ValueError("a response needs matching frequency and gain vectors of three points or more")
+    if not np.all(np.isfinite(gain_db)) or not np.all(np.diff(freq) > 0) or freq[0] <= 0:
+        raise ValueError("a response needs finite gains at rising positive frequencies")
+    return freq, gain_db
+
+
+def f3db(freq, gain_db):
+    """The first frequency where the gain falls 3 dB below its value at the lowest frequency."""
+    freq, gain_db = _checked(freq, gain_db)
+    level = gain_db[0] - CUTOFF_DB
+    below = np.nonzero(gain_db < level)[0]
+    if not len(below) or below[0] == 0:
+        raise ValueError("the response never falls 3 dB below its low-frequency gain")
+    upper = below[0]
+    lower = upper - 1
+    share = (gain_db[lower] - level) / (gain_db[lower] - gain_db[upper])
+    return float(np.exp(np.log(freq[lower]) + share * (np.log(freq[upper]) - np.log(freq[lower]))))
+
+
+def peaking_db(freq, gain_db):
+    """How far the response rises above its low-frequency gain."""
+    freq, gain_db = _checked(freq, gain_db)
+    return float(max(0.0, gain_db.max() - gain_db[0]))
+
+
+def best_code(cutoffs, nominal):
+    """The code whose cutoff lies nearest the nominal one; the lower code on a tie."""
+    cutoffs = np.asarray(cutoffs, float)
+    if len(cutoffs) != TOP_CODE + 1 or not np.all(np.isfinite(cutoffs)):
+        raise ValueError(f"a trim needs {TOP_CODE + 1} finite cutoffs")
+    return int(np.argmin(np.abs(cutoffs - nominal)))
+
+
+def code_margin(code):
+    if not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} is outside 0 to {TOP_CODE}")
+    return min(code, TOP_CODE - code)
+
+
+def error_pct(value, nominal):
+    return 100.0 * (value - nominal) / nominal

@@ -1,0 +1,36 @@
+"""Tone amplitudes and distortion from transient waveforms."""
+
+import numpy as np
+
+
+def tone(time, value, frequency, periods, harmonic=1, points_per_period=256):
+    """Amplitude of one harmonic over the last whole periods of a waveform, by a single-bin DFT."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or len(time) < 4 or not np.all(np.diff(time) >= 0):
+        raise ValueError("a waveform needs matching, time-ordered vectors")
+    if frequency <= 0 or periods < 1:
+        raise ValueError("a tone needs a positive frequency and at least one period")
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        raise ValueError(f"the waveform lasts {time[-1] - time[0]:.3g} s, shorter than {periods} periods")
+    count = int(periods * points_per_period * max(1, harmonic))
+    grid = time[-1] - span + np.arange(count) * span / count
+    sampled = np.interp(grid, time, value)
+    phase = np.exp(-2j * np.pi * harmonic * frequency * grid)
+    return float(2 * abs(np.mean(sampled * phase)))
+
+
+def thd_dbc(time, value, frequency, periods, harmonics=7):
+    """Total harmonic distortion from the 2nd to the given harmonic, in dB below the fundamental."""
+    fundamental = tone(time, value, frequency, periods)
+    if fundamental <= 0:
+        raise ValueError("the waveform has no fundamental")
+    rest = [tone(time, value, frequency, periods, order) for order in range(2, harmonics + 1)]
+    power = sum(amplitude ** 2 for amplitude in rest)
+    if power == 0:
+        return -300.0
+    return float(10 * np.log10(power) - 20 * np.log10(fundamental))
+
+
+def gain_db(time, source, response, frequency, periods):
+    return float(20 * np.log10(tone(time, response, frequency, periods) / tone(time, source, frequency, periods)))

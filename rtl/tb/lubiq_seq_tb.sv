@@ -1,0 +1,216 @@
+// Self-checking testbench for lubiq_seq
+
+`timescale 1ns / 1ps
+
+module lubiq_seq_tb;
+
+  // Unequal counts so that a swapped range shows up
+  localparam int N500 = 12;
+  localparam int N1M  = 7;
+
+  localparam time Period = 100ns;
+
+  logic clk      = 1'b0;
+  logic rst_n;
+  logic en       = 1'b0;
+  logic range_1m = 1'b0;
+  logic bias_en, wide, hold, ready;
+
+  int passed = 0;
+  int failed = 0;
+
+  lubiq_seq #(
+    .N500 (N500),
+    .N1M  (N1M)
+  ) dut (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .en       (en),
+    .range_1m (range_1m),
+    .bias_en  (bias_en),
+    .wide     (wide),
+    .hold     (hold),
+    .ready    (ready)
+  );
+
+  always #(Period / 2) clk = !clk;
+
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %t: %s (bias_en=%b wide=%b hold=%b ready=%b)",
+               $time, what, bias_en, wide, hold, ready);
+    end
+  endtask
+
+  // Sample just after the n-th rising edge from now
+  task automatic edges(input int count);
+    repeat (count) @(posedge clk);
+    #1;
+  endtask
+
+  // Change asynchronous inputs midway between rising edges
+  task automatic at_falling_edge();
+    @(negedge clk);
+    #7;
+  endtask
+
+  task automatic expect_outputs(input logic bias_value, input logic wide_value,
+                                input logic hold_value, input logic ready_value,
+                                input string what);
+    check({bias_en, wide, hold, ready} === {bias_value, wide_value, hold_value, ready_value},
+          what);
+  endtask
+
+  // Bank safety monitor
+  // We compare at the falling edge, where every registered output is stable.
+  logic last_wide, last_ready;
+  int   wide_changes     = 0;
+  int   wide_violations  = 0;
+  int   state_violations = 0;
+  int   ready_rises      = 0;
+
+  always @(negedge clk) begin
+    if (rst_n) begin
+      if (wide !== last_wide) begin
+        wide_changes++;
+        if (ready || last_ready) wide_violations++;
+      end
+      if (ready && !(bias_en && !hold)) state_violations++;
+      if (!bias_en && !(hold && !ready)) state_violations++;
+    end
+    last_wide  = wide;
+    last_ready = ready;
+  end
+
+  always @(posedge ready) ready_rises++;
+
+  initial begin
+    int rises_before;
+
+    // Reset
+    // Drive rst_n from X inside the process, since an initialiser makes no negedge.
+    $timeformat(-9, 0, " ns", 0);
+    rst_n = 1'b0;
+    #13;
+    // Icarus 13 gives $isunknown of a concatenation as 1 for known bits, so we reduce instead.
+    check((^{bias_en, wide, hold, ready}) !== 1'bx, "outputs known in reset");
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "reset values");
+    edges(3);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "reset held with the clock running");
+    at_falling_edge();
+    rst_n = 1'b1;
+    edges(4);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "idle after reset");
+
+    // Wake on the 500 kHz range
+    at_falling_edge();
+    en = 1'b1;
+    edges(2);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "en still in the synchroniser");
+    edges(1);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "bias_en and hold on the third edge");
+    edges(N500 - 1);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "hold one edge before the 500 kHz count ends");
+    edges(1);
+    expect_outputs(1'b1, 1'b1, 1'b0, 1'b1, "ready exactly N500 edges after hold");
+
+    // Range change while ready
+    at_falling_edge();
+    range_1m = 1'b1;
+    edges(2);
+    expect_outputs(1'b1, 1'b1, 1'b0, 1'b1, "range still in the synchroniser");
+    edges(1);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "ready drops and hold rises before wide moves");
+    edges(1);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wide follows one edge later");
+    edges(N1M - 1);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before the 1 MHz count ends");
+    edges(1);
+    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready exactly N1M edges after wide moves");
+
+    // Power down from ready
+    at_falling_edge();
+    en = 1'b0;
+    edges(2);
+    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "en fall still in the synchroniser");
+    edges(1);
+    expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "bias_en and ready fall with hold rising");
+    edges(N500 + 5);
+    expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "stays off");
+
+    // Wake on the 1 MHz range, then switch during the count
+    at_falling_edge();
+    en = 1'b1;
+    edges(3);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wake on the 1 MHz range");
+    edges(2);
+    at_falling_edge();
+    range_1m = 1'b0;
+    edges(3);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "switch edge during the count");
+    edges(1);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "wide moves during the count");
+    edges(N500 - 1);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "count restarted for the 500 kHz range");
+    edges(1);
+    expect_outputs(1'b1, 1'b1, 1'b0, 1'b1, "ready after the restarted count");
+
+    // en drop during the count
+    at_falling_edge();
+    en = 1'b0;
+    edges(3);
+    at_falling_edge();
+    en = 1'b1;
+    edges(3);
+    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "wake again");
+    edges(4);
+    at_falling_edge();
+    en = 1'b0;
+    rises_before = ready_rises;
+    edges(3);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "en drop during the count");
+    edges(N500 + 5);
+    check(ready_rises == rises_before, "no ready after an aborted count");
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "off after an aborted count");
+
+    // Wide is loaded on wake even when the range moved while off
+    at_falling_edge();
+    range_1m = 1'b1;
+    edges(5);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "range ignored while off");
+    at_falling_edge();
+    en = 1'b1;
+    edges(3);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wide loaded with bias_en");
+    edges(N1M);
+    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready after N1M");
+
+    // Asynchronous reset while running
+    #23;
+    rst_n = 1'b0;
+    #1;
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "reset acts without a clock edge");
+    edges(2);
+    at_falling_edge();
+    rst_n = 1'b1;
+    edges(2);
+    expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "synchronisers cleared by reset");
+    edges(1);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wake again after reset with en held");
+    edges(N1M);
+    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready after reset and wake");
+
+    // Monitors
+    check(wide_changes >= 4, "monitor saw wide move");
+    check(wide_violations == 0, "wide never moves while ready is high");
+    check(state_violations == 0, "ready only with bias_en and without hold");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(0);
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,38 @@
+import numpy as np
+import pytest
+
+from measure import spectrum
+
+F0 = 100e3
+TIME = np.linspace(0, 50e-6, 20001)
+
+
+def test_amplitude_of_a_tone():
+    wave = 0.1 * np.sin(2 * np.pi * F0 * TIME + 0.3) + 0.5
+    assert spectrum.tone(TIME, wave, F0, 2) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_thd_of_known_harmonics():
+    # 1% second and 0.5% third: 20*log10(sqrt(1e-4 + 2.5e-5)) = -39.03 dBc
+    wave = np.sin(2 * np.pi * F0 * TIME) + 0.01 * np.sin(4 * np.pi * F0 * TIME) + 0.005 * np.cos(6 * np.pi * F0 * TIME)
+    assert spectrum.thd_dbc(TIME, wave, F0, 2) == pytest.approx(-39.03, abs=0.05)
+
+
+def test_thd_catches_factor_of_two():
+    wave = np.sin(2 * np.pi * F0 * TIME) + 0.02 * np.sin(4 * np.pi * F0 * TIME)
+    assert spectrum.thd_dbc(TIME, wave, F0, 2) == pytest.approx(-33.98, abs=0.05)
+
+
+def test_gain_sign():
+    source = 0.1 * np.sin(2 * np.pi * F0 * TIME)
+    assert spectrum.gain_db(TIME, source, 0.05 * np.sin(2 * np.pi * F0 * TIME), F0, 2) == pytest.approx(-6.02, abs=0.01)
+    assert spectrum.gain_db(TIME, 0.05 * np.sin(2 * np.pi * F0 * TIME), source, F0, 2) == pytest.approx(6.02, abs=0.01)
+
+
+def test_short_or_garbled_waveforms_fail():
+    with pytest.raises(ValueError):
+        spectrum.tone(TIME[:100], np.ones(100), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.tone(TIME, np.ones(5), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.thd_dbc(TIME, np.zeros_like(TIME), F0, 2)

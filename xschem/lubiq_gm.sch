@@ -1,0 +1,505 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Lubiq transconductor: two cross-coupled NMOS quads on shared Va and Vb followers, PMOS loads, DDA common-mode feedback} -600 -1240 0 0 0.4 0.4 {}
+T {ports} -600 -1100 0 0 0.3 0.3 {}
+T {bias mirror and power-down} -40 -860 0 0 0.3 0.3 {}
+T {loads and CMFB diodes} 1160 -860 0 0 0.3 0.3 {}
+T {quad A (input 1)} 1160 -480 0 0 0.3 0.3 {}
+T {quad B (input 2, crossed)} 2040 -480 0 0 0.3 0.3 {}
+T {CMFB difference pairs} 2960 -480 0 0 0.3 0.3 {}
+T {source followers} -40 -130 0 0 0.3 0.3 {}
+T {off switches} 1060 -130 0 0 0.3 0.3 {}
+T {CMFB tails} 2960 -130 0 0 0.3 0.3 {}
+T {follower loop compensation} -40 200 0 0 0.3 0.3 {}
+T {wire estimates} 560 200 0 0 0.3 0.3 {}
+T {fay/fag, fby/fbg and cmo/cmi are joined outside the cell.
+Each pair is a loop break for the stability testbench.} -600 -170 0 0 0.25 0.25 {}
+C {devices/ipin.sym} -560 -1040 0 0 {name=p1 lab=v1p}
+C {devices/ipin.sym} -560 -1000 0 0 {name=p2 lab=v1n}
+C {devices/ipin.sym} -560 -960 0 0 {name=p3 lab=v2p}
+C {devices/ipin.sym} -560 -920 0 0 {name=p4 lab=v2n}
+C {devices/opin.sym} -480 -880 0 0 {name=p5 lab=outp}
+C {devices/opin.sym} -480 -840 0 0 {name=p6 lab=outn}
+C {devices/ipin.sym} -560 -800 0 0 {name=p7 lab=vra}
+C {devices/ipin.sym} -560 -760 0 0 {name=p8 lab=vrb}
+C {devices/ipin.sym} -560 -720 0 0 {name=p9 lab=vcm}
+C {devices/opin.sym} -480 -680 0 0 {name=p10 lab=cmo}
+C {devices/ipin.sym} -560 -640 0 0 {name=p11 lab=cmi}
+C {devices/opin.sym} -480 -600 0 0 {name=p12 lab=fay}
+C {devices/ipin.sym} -560 -560 0 0 {name=p13 lab=fag}
+C {devices/opin.sym} -480 -520 0 0 {name=p14 lab=fby}
+C {devices/ipin.sym} -560 -480 0 0 {name=p15 lab=fbg}
+C {devices/ipin.sym} -560 -440 0 0 {name=p16 lab=ib}
+C {devices/ipin.sym} -560 -400 0 0 {name=p17 lab=en}
+C {devices/ipin.sym} -560 -360 0 0 {name=p18 lab=enb}
+C {devices/iopin.sym} -560 -320 0 0 {name=p19 lab=vdd}
+C {devices/iopin.sym} -560 -280 0 0 {name=p20 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MPB
+L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 -700 0 0 {name=l1 lab=ib}
+C {devices/lab_pin.sym} 20 -730 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} 20 -700 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l4 lab=ib}
+T {4/4 lvt diode at 5 uA:
+ib sits near 0.9 V,
+so the sink has room} -40 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -700 0 0 {name=MPFA
+L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 200 -700 0 0 {name=l5 lab=ib}
+C {devices/lab_pin.sym} 240 -730 0 1 {name=l6 lab=vdd}
+C {devices/lab_pin.sym} 240 -700 0 1 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} 240 -670 0 1 {name=l8 lab=fay}
+T {copy of MPB: exactly
+5 uA into the Va
+follower} 180 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 -700 0 0 {name=MPFB
+L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -700 0 0 {name=l9 lab=ib}
+C {devices/lab_pin.sym} 460 -730 0 1 {name=l10 lab=vdd}
+C {devices/lab_pin.sym} 460 -700 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 460 -670 0 1 {name=l12 lab=fby}
+T {copy of MPB: exactly
+5 uA into the Vb
+follower} 400 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -700 0 0 {name=MPN
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 -700 0 0 {name=l13 lab=ib}
+C {devices/lab_pin.sym} 680 -730 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 680 -700 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} 680 -670 0 1 {name=l16 lab=nbias}
+T {half of MPB: 2.5 uA
+for the tail bias} 620 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 880 -700 0 0 {name=MXIB
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 -700 0 0 {name=l17 lab=en}
+C {devices/lab_pin.sym} 900 -730 0 1 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 900 -700 0 1 {name=l19 lab=vdd}
+C {devices/lab_pin.sym} 900 -670 0 1 {name=l20 lab=ib}
+T {small standard-vt switch,
+low leakage when on} 840 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MLP
+L=2 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -700 0 0 {name=l21 lab=cmi}
+C {devices/lab_pin.sym} 1220 -730 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 1220 -700 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=l24 lab=outp}
+T {lvt 24/2 at 36 uA: vdsat 0.3 V
+fits 1.62 V; L=2 for gds
+1.7 uS and a fast cmo pole} 1160 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -700 0 0 {name=MLN
+L=2 W=24 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -700 0 0 {name=l25 lab=cmi}
+C {devices/lab_pin.sym} 1440 -730 0 1 {name=l26 lab=vdd}
+C {devices/lab_pin.sym} 1440 -700 0 1 {name=l27 lab=vdd}
+C {devices/lab_pin.sym} 1440 -670 0 1 {name=l28 lab=outn}
+T {matched to MLP} 1380 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -700 0 0 {name=MD1
+L=2 W=3.55 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmo}
+C {devices/lab_pin.sym} 1660 -730 0 1 {name=l30 lab=vdd}
+C {devices/lab_pin.sym} 1660 -700 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmo}
+T {W=3.55: loads are 6.8x,
+so the pairs balance
+at mid code} 1600 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -700 0 0 {name=MD2
+L=2 W=3.55 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -700 0 0 {name=l33 lab=sense}
+C {devices/lab_pin.sym} 1880 -730 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 1880 -700 0 1 {name=l35 lab=vdd}
+C {devices/lab_pin.sym} 1880 -670 0 1 {name=l36 lab=sense}
+T {matched to MD1, keeps
+the pair drains equal} 1820 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -700 0 0 {name=MXCO
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -700 0 0 {name=l37 lab=en}
+C {devices/lab_pin.sym} 2100 -730 0 1 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 2100 -700 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 2100 -670 0 1 {name=l40 lab=cmo}
+T {minimum switch} 2040 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -700 0 0 {name=MXCI
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -700 0 0 {name=l41 lab=en}
+C {devices/lab_pin.sym} 2320 -730 0 1 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 2320 -700 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 2320 -670 0 1 {name=l44 lab=cmi}
+T {minimum switch, also
+holds cmi when the
+break is open} 2260 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=M1A
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=v1p}
+C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=outn}
+C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=va}
+T {13.5/12: 162 um2 gate
+for flicker, W trims G
+to 35 uS at 0.14 V} 1160 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1420 -350 0 0 {name=M2A
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -350 0 0 {name=l49 lab=v1n}
+C {devices/lab_pin.sym} 1440 -380 0 1 {name=l50 lab=outp}
+C {devices/lab_pin.sym} 1440 -350 0 1 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 1440 -320 0 1 {name=l52 lab=va}
+T {matched quad device} 1380 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1640 -350 0 0 {name=M3A
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -350 0 0 {name=l53 lab=v1n}
+C {devices/lab_pin.sym} 1660 -380 0 1 {name=l54 lab=outn}
+C {devices/lab_pin.sym} 1660 -350 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1660 -320 0 1 {name=l56 lab=vb}
+T {matched quad device} 1600 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1860 -350 0 0 {name=M4A
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1840 -350 0 0 {name=l57 lab=v1p}
+C {devices/lab_pin.sym} 1880 -380 0 1 {name=l58 lab=outp}
+C {devices/lab_pin.sym} 1880 -350 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1880 -320 0 1 {name=l60 lab=vb}
+T {matched quad device} 1820 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -350 0 0 {name=M1B
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2060 -350 0 0 {name=l61 lab=v2p}
+C {devices/lab_pin.sym} 2100 -380 0 1 {name=l62 lab=outp}
+C {devices/lab_pin.sym} 2100 -350 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 2100 -320 0 1 {name=l64 lab=va}
+T {matched quad device} 2040 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -350 0 0 {name=M2B
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 -350 0 0 {name=l65 lab=v2n}
+C {devices/lab_pin.sym} 2320 -380 0 1 {name=l66 lab=outn}
+C {devices/lab_pin.sym} 2320 -350 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 2320 -320 0 1 {name=l68 lab=va}
+T {matched quad device} 2260 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2520 -350 0 0 {name=M3B
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -350 0 0 {name=l69 lab=v2n}
+C {devices/lab_pin.sym} 2540 -380 0 1 {name=l70 lab=outp}
+C {devices/lab_pin.sym} 2540 -350 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 2540 -320 0 1 {name=l72 lab=vb}
+T {matched quad device} 2480 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2740 -350 0 0 {name=M4B
+L=12 W=13.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -350 0 0 {name=l73 lab=v2p}
+C {devices/lab_pin.sym} 2760 -380 0 1 {name=l74 lab=outn}
+C {devices/lab_pin.sym} 2760 -350 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 2760 -320 0 1 {name=l76 lab=vb}
+T {matched quad device} 2700 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 -350 0 0 {name=MC1
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2980 -350 0 0 {name=l77 lab=outp}
+C {devices/lab_pin.sym} 3020 -380 0 1 {name=l78 lab=sense}
+C {devices/lab_pin.sym} 3020 -350 0 1 {name=l79 lab=vss}
+C {devices/lab_pin.sym} 3020 -320 0 1 {name=l80 lab=tailp}
+T {lvt keeps the tail above
+0.15 V at vcm 0.85 V; 2/4
+holds gm near 22 uS for
+CM loop phase margin} 2960 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3220 -350 0 0 {name=MC2
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -350 0 0 {name=l81 lab=vcm}
+C {devices/lab_pin.sym} 3240 -380 0 1 {name=l82 lab=cmo}
+C {devices/lab_pin.sym} 3240 -350 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 3240 -320 0 1 {name=l84 lab=tailp}
+T {matched to MC1} 3180 -230 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3440 -350 0 0 {name=MC3
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -350 0 0 {name=l85 lab=outn}
+C {devices/lab_pin.sym} 3460 -380 0 1 {name=l86 lab=sense}
+C {devices/lab_pin.sym} 3460 -350 0 1 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 3460 -320 0 1 {name=l88 lab=tailn}
+T {matched to MC1} 3400 -230 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3660 -350 0 0 {name=MC4
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3640 -350 0 0 {name=l89 lab=vcm}
+C {devices/lab_pin.sym} 3680 -380 0 1 {name=l90 lab=cmo}
+C {devices/lab_pin.sym} 3680 -350 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 3680 -320 0 1 {name=l92 lab=tailn}
+T {matched to MC1} 3620 -230 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MFA
+L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l93 lab=vra}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l94 lab=fay}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l96 lab=va}
+T {8/2 at 5 uA: the DAC
+replica density, so the
+body shifts cancel} -40 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=MFB
+L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 0 0 0 {name=l97 lab=vrb}
+C {devices/lab_pin.sym} 240 -30 0 1 {name=l98 lab=fby}
+C {devices/lab_pin.sym} 240 0 0 1 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
+T {same as MFA} 180 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
+L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
+C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
+C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
+T {10/1 sinks 60 uA with
+Va down to 0.1 V at slow} 400 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
+L=1 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 640 0 0 0 {name=l105 lab=fbg}
+C {devices/lab_pin.sym} 680 -30 0 1 {name=l106 lab=vb}
+C {devices/lab_pin.sym} 680 0 0 1 {name=l107 lab=vss}
+C {devices/lab_pin.sym} 680 30 0 1 {name=l108 lab=vss}
+T {5/1, the Vb branch
+carries under 30 uA} 620 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MNB
+L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l109 lab=nbias}
+C {devices/lab_pin.sym} 900 -30 0 1 {name=l110 lab=nbias}
+C {devices/lab_pin.sym} 900 0 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 900 30 0 1 {name=l112 lab=vss}
+T {tail reference,
+half of MT1} 840 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MXNB
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l113 lab=enb}
+C {devices/lab_pin.sym} 1120 -30 0 1 {name=l114 lab=nbias}
+C {devices/lab_pin.sym} 1120 0 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1120 30 0 1 {name=l116 lab=vss}
+T {minimum switch} 1060 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=MXFA
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 0 0 0 {name=l117 lab=enb}
+C {devices/lab_pin.sym} 1340 -30 0 1 {name=l118 lab=fag}
+C {devices/lab_pin.sym} 1340 0 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 1340 30 0 1 {name=l120 lab=vss}
+T {minimum switch} 1280 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=MXFB
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l121 lab=enb}
+C {devices/lab_pin.sym} 1560 -30 0 1 {name=l122 lab=fbg}
+C {devices/lab_pin.sym} 1560 0 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 1560 30 0 1 {name=l124 lab=vss}
+T {minimum switch} 1500 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MT1
+L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l125 lab=nbias}
+C {devices/lab_pin.sym} 3020 -30 0 1 {name=l126 lab=tailp}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 3020 30 0 1 {name=l128 lab=vss}
+T {4/2 at 5 uA, vdsat
+0.14 V} 2960 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3220 0 0 0 {name=MT2
+L=2 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 0 0 0 {name=l129 lab=nbias}
+C {devices/lab_pin.sym} 3240 -30 0 1 {name=l130 lab=tailn}
+C {devices/lab_pin.sym} 3240 0 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 3240 30 0 1 {name=l132 lab=vss}
+T {matched to MT1} 3180 60 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CCA
+W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 1 {name=l133 lab=fay}
+C {devices/lab_pin.sym} 0 330 0 1 {name=l134 lab=vss}
+T {30x30 um, 1.8 pF:
+follower loop margin
+above 70 deg} 40 280 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 300 0 0 {name=CCB
+W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 260 270 0 1 {name=l135 lab=fby}
+C {devices/lab_pin.sym} 260 330 0 1 {name=l136 lab=vss}
+T {same as CCA} 300 280 0 0 0.15 0.15 {}
+
+C {devices/capa.sym} 600 300 0 0 {name=CWOP m=1 value=8f}
+C {devices/lab_pin.sym} 600 270 0 1 {name=l137 lab=outp}
+C {devices/lab_pin.sym} 600 330 0 1 {name=l138 lab=vss}
+C {devices/capa.sym} 720 300 0 0 {name=CWON m=1 value=8f}
+C {devices/lab_pin.sym} 720 270 0 1 {name=l139 lab=outn}
+C {devices/lab_pin.sym} 720 330 0 1 {name=l140 lab=vss}
+C {devices/capa.sym} 840 300 0 0 {name=CWVA m=1 value=5f}
+C {devices/lab_pin.sym} 840 270 0 1 {name=l141 lab=va}
+C {devices/lab_pin.sym} 840 330 0 1 {name=l142 lab=vss}
+C {devices/capa.sym} 960 300 0 0 {name=CWVB m=1 value=5f}
+C {devices/lab_pin.sym} 960 270 0 1 {name=l143 lab=vb}
+C {devices/lab_pin.sym} 960 330 0 1 {name=l144 lab=vss}
+C {devices/capa.sym} 1080 300 0 0 {name=CWCI m=1 value=4f}
+C {devices/lab_pin.sym} 1080 270 0 1 {name=l145 lab=cmi}
+C {devices/lab_pin.sym} 1080 330 0 1 {name=l146 lab=vss}
+C {devices/capa.sym} 1200 300 0 0 {name=CWCO m=1 value=3f}
+C {devices/lab_pin.sym} 1200 270 0 1 {name=l147 lab=cmo}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l148 lab=vss}
+C {devices/capa.sym} 1320 300 0 0 {name=CWIB m=1 value=3f}
+C {devices/lab_pin.sym} 1320 270 0 1 {name=l149 lab=ib}
+C {devices/lab_pin.sym} 1320 330 0 1 {name=l150 lab=vss}
+C {devices/capa.sym} 1440 300 0 0 {name=CWNB m=1 value=3f}
+C {devices/lab_pin.sym} 1440 270 0 1 {name=l151 lab=nbias}
+C {devices/lab_pin.sym} 1440 330 0 1 {name=l152 lab=vss}
+C {devices/capa.sym} 1560 300 0 0 {name=CWSN m=1 value=2f}
+C {devices/lab_pin.sym} 1560 270 0 1 {name=l153 lab=sense}
+C {devices/lab_pin.sym} 1560 330 0 1 {name=l154 lab=vss}
