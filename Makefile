@@ -8,13 +8,19 @@ PYTHON      ?= python3
 
 .PHONY: all netlists cosim response check signoff test clean
 
-all: netlists cosim
+all: netlists cosim benches/saturation.sp
 
 include rtl/cosim.mk
 
 # Schematics
 xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
 	$(PYTHON) xschem/gen_cap.py
+
+xschem/lubiq_dac.sch: xschem/gen_dac.py
+	$(PYTHON) xschem/gen_dac.py
+
+benches/saturation.sp: benches/gen_saturation.py
+	$(PYTHON) benches/gen_saturation.py
 
 # xschem can exit 0 without writing a netlist, so the file is checked.
 build/xschem/%.spice: xschem/%.sch

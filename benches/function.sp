@@ -25,5 +25,7 @@ set wr_vecnames
 let vin = v(inp_s) - v(inn_s)
 let vout = v(outp) - v(outn)
 wrdata function_wave vin vout
+* Without quit, batch mode runs the analysis a second time.
+quit
 .endc
 .end

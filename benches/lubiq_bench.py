@@ -63,6 +63,7 @@ def deck(corner, title, control, code=16, inputs=None, body=()):
         "set wr_singlescale",
         "set wr_vecnames",
         *control,
+        "quit",
         ".endc",
         ".end",
     ]
@@ -94,6 +95,7 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
         "set wr_vecnames",
         f"tran 5n {stop:g} 0 10n",
         *control,
+        "quit",
         ".endc",
         ".end",
     ]

@@ -26,16 +26,15 @@ def main():
     freq = table["frequency"]
 
     total = noise.integrated_rms(freq, table["onoise_spectrum"], LOW, HIGH)
-    # Device terms are power densities; the flicker ones end in 1overf.
-    terms = {name: values for name, values in table.items() if name.startswith("onoise_") and name != "onoise_spectrum"}
-    if not terms:
-        raise SystemExit("the noise run wrote no device terms, so its parts can't be listed")
-    flicker = sum(values for name, values in terms.items() if re.search(r"1overf$", name))
-    if np.isscalar(flicker):
-        raise SystemExit("the noise run wrote no flicker terms")
-    thermal = sum(values for name, values in terms.items() if not re.search(r"1overf$", name))
-    flicker_rms = noise.integrated_rms(freq, np.sqrt(np.maximum(flicker, 0)), LOW, HIGH)
-    thermal_rms = noise.integrated_rms(freq, np.sqrt(np.maximum(thermal, 0)), LOW, HIGH)
+
+    # Device terms are output densities in V/rtHz; the flicker ones end in 1overf.
+    flicker_names = [name for name in table if re.search(r"1overf$", name)]
+    if not flicker_names:
+        raise SystemExit("the noise run wrote no flicker terms, so its parts can't be listed")
+    flicker = np.sqrt(sum(table[name] ** 2 for name in flicker_names))
+    thermal = np.sqrt(np.maximum(table["onoise_spectrum"] ** 2 - flicker ** 2, 0))
+    flicker_rms = noise.integrated_rms(freq, flicker, LOW, HIGH)
+    thermal_rms = noise.integrated_rms(freq, thermal, LOW, HIGH)
 
     lubiq_bench.say("code", code)
     lubiq_bench.say("vn_uvrms", total * 1e6)

@@ -3,7 +3,8 @@
 .include ../spice/lubiq_core.spice
 .include ../spice/lubiq_seq_drive.spice
 .include lubiq_drive.inc
-.param code=16 range_1m=1 en_at=0.5u
+.param code=16 bw_khz=1000 en_at=0.5u
+.param range_1m={bw_khz > 750 ? 1 : 0}
 
 * The core and the sequencer drive have supplies of their own, so the core's is read alone.
 vdda vdda 0 dc {vdd}
@@ -22,5 +23,7 @@ xcore inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] wide
 .control
 set num_threads=1
 tran 5n 10u 0 10n
+* Without quit, batch mode runs the analysis a second time.
+quit
 .endc
 .end

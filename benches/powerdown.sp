@@ -21,5 +21,7 @@ xcore inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] wide
 .control
 set num_threads=1
 tran 5n 10u 0 10n
+* Without quit, batch mode runs the analysis a second time.
+quit
 .endc
 .end

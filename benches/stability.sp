@@ -27,12 +27,14 @@ foreach code 0 31
     alterparam lbi_$loop = 1
     reset
     ac dec 20 100 2g
-    let i_re = real(-v.xcore.vlb_$loop#branch)
-    let i_im = imag(-v.xcore.vlb_$loop#branch)
+    let i_re = real(-i(v.xcore.vlb_$loop))
+    let i_im = imag(-i(v.xcore.vlb_$loop))
     wrdata i$code$loop i_re i_im
     destroy all
     alterparam lbi_$loop = 0
   end
 end
+* Without quit, batch mode runs the analysis a second time.
+quit
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Phase margins from the Tian probe runs of stability.sp: the worst common-mode and the worst follower loop."""
+"""Phase margins from Tian probe runs: the worst common-mode and follower loops of stability.sp, or with the
+argument vcm, the vcm follower of vcm_stability.sp."""
 
 import os
 import pathlib
@@ -12,29 +13,40 @@ from measure import loop, ngspice  # noqa: E402
 CODES = (0, 31)
 COMMON_MODE = ("cmbp", "cmlp")
 FOLLOWERS = ("fa1", "fb1", "fa2", "fb2", "fa3", "fb3")
+# hold low and high, then pin load 0 and 10 pF
+VCM_CASES = ("00", "01", "10", "11")
 
 
-def margin(folder, code, name):
-    voltage = ngspice.read_table(folder / f"v{code}{name}")
-    current = ngspice.read_table(folder / f"i{code}{name}")
+def margin(folder, case, name):
+    voltage = ngspice.read_table(folder / f"v{case}{name}")
+    current = ngspice.read_table(folder / f"i{case}{name}")
     gain = loop.loop_gain(voltage["va_re"] + 1j * voltage["va_im"], voltage["vb_re"] + 1j * voltage["vb_im"],
                           current["i_re"] + 1j * current["i_im"])
-    return loop.phase_margin(voltage["frequency"], gain), loop.unity_frequency(voltage["frequency"], gain)
+    return (loop.phase_margin(voltage["frequency"], gain), loop.unity_frequency(voltage["frequency"], gain),
+            loop.dc_gain(gain))
 
 
-def main():
+def main(arguments):
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    worst = {}
-    for group, names in (("cmfb", COMMON_MODE), ("fvf", FOLLOWERS)):
-        for code in CODES:
+    if arguments == ["vcm"]:
+        groups, cases = (("vcm", ("",)),), VCM_CASES
+    elif not arguments:
+        groups, cases = (("cmfb", COMMON_MODE), ("fvf", FOLLOWERS)), CODES
+    else:
+        raise SystemExit(f"unknown loops {arguments}")
+    worst, lowest = {}, {}
+    for group, names in groups:
+        for case in cases:
             for name in names:
-                degrees, unity = margin(folder, code, name)
-                print(f"loop {name} code {code}: {degrees:.1f} degrees at {unity / 1e6:.3g} MHz")
+                degrees, unity, dc = margin(folder, case, name)
+                print(f"loop {name or group} case {case}: {degrees:.1f} degrees at {unity / 1e6:.3g} MHz, DC loop gain {dc:.3g}")
                 worst[group] = min(worst.get(group, 360.0), degrees)
-    print(f"cmfb_pm_deg = {worst['cmfb']:.4g}")
-    print(f"fvf_pm_deg = {worst['fvf']:.4g}")
+                lowest[group] = min(lowest.get(group, 1e12), dc)
+    for group, _ in groups:
+        print(f"{group}_pm_deg = {worst[group]:.4g}")
+        print(f"{group}_dc_gain = {lowest[group]:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -6,6 +6,11 @@ voltage run has vx = 1, ix = 0 and the current run vx = 0, ix = 1. From them,
 Tv = -v(a)/v(b) in the voltage run and Ti = (1 - i)/i in the current run, where
 i is the current through the voltage source from a to b, and Middlebrook's
 combination T = (Tv*Ti - 1)/(Tv + Ti + 2) gives the loop gain.
+
+A loop whose T is negative at DC with |T| above one has an open-loop plant
+with a right-half-plane pole, and is stable only through an encirclement of
+-1. Its phase is counted from -180 degrees, so the margin is still the angle
+between T and -1 where |T| crosses one, and dc_gain tells such loops apart.
 """
 
 import numpy as np
@@ -22,8 +27,16 @@ def loop_gain(va_voltage_run, vb_voltage_run, i_current_run):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def dc_gain(gain):
+    """The signed loop gain at the lowest frequency, where it must be near real."""
+    first = complex(np.asarray(gain, complex)[0])
+    if abs(first.imag) > 0.1 * abs(first.real):
+        raise ValueError("the loop gain is not real at the lowest frequency, so the sweep starts too high")
+    return first.real
+
+
 def phase_margin(freq, gain):
-    """180 degrees plus the phase of T where |T| first falls through 1."""
+    """180 degrees plus the phase of T where |T| first falls through 1, the phase starting in (-270, 90]."""
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     if freq.shape != gain.shape or len(freq) < 3 or not np.all(np.diff(freq) > 0):
         raise ValueError("a loop gain needs matching vectors at rising frequencies")
@@ -31,8 +44,8 @@ def phase_margin(freq, gain):
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
         raise ValueError("the loop gain is below one at the lowest frequency")
-    if abs(phase[0]) > 90:
-        raise ValueError(f"the loop gain starts at {phase[0]:.0f} degrees, so the loop is not negative feedback")
+    if phase[0] > 90:
+        phase -= 360
     below = np.nonzero(magnitude <= 1)[0]
     if not len(below):
         raise ValueError("the loop gain never falls to one inside the sweep")

@@ -8,6 +8,7 @@
 .param lbv_fa1=0 lbi_fa1=0 lbv_fb1=0 lbi_fb1=0
 .param lbv_fa2=0 lbi_fa2=0 lbv_fb2=0 lbi_fb2=0
 .param lbv_fa3=0 lbi_fa3=0 lbv_fb3=0 lbi_fb3=0
+.param lbv_vcm=0 lbi_vcm=0
 
 .subckt lubiq_core inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] wide hold en vdd vss
 
@@ -17,7 +18,7 @@ xiholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_2
 
 * Bias and tuning DAC
 xbias en enb ib1 ib2 ib3 ibd vdd vss lubiq_bias
-xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vdd vss lubiq_dac
+xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm li_vcm vdd vss lubiq_dac
 
 * G1: input and LP feedback into BP
 xg1 inp inn outp outn bpp bpn vra vrb vcm lo_cmbp li_cmbp lo_fa1 li_fa1 lo_fb1 li_fb1 ib1 en enb vdd vss lubiq_gm
@@ -53,5 +54,9 @@ vlb_fa3 li_fa3 lo_fa3 dc 0 ac {lbv_fa3}
 ilb_fa3 0 lo_fa3 dc 0 ac {lbi_fa3}
 vlb_fb3 li_fb3 lo_fb3 dc 0 ac {lbv_fb3}
 ilb_fb3 0 lo_fb3 dc 0 ac {lbi_fb3}
+
+* vcm follower, unity feedback
+vlb_vcm li_vcm vcm dc 0 ac {lbv_vcm}
+ilb_vcm 0 vcm dc 0 ac {lbi_vcm}
 
 .ends lubiq_core

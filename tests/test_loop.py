@@ -51,9 +51,21 @@ def test_smaller_second_pole_gives_less_margin():
     assert wide > 70 > 45 > narrow
 
 
-def test_positive_feedback_and_bad_input_fail():
-    with pytest.raises(ValueError):
-        loop.phase_margin(FREQ, -two_pole(FREQ, 1000, 1e3, 1e6))
+def test_loop_with_unstable_plant():
+    # T = -2/(1 - s/p): stable closed, margin atan(sqrt(3)) = 60 degrees, negative at DC
+    s = 2j * np.pi * FREQ
+    gain = -2 / (1 - s / (2 * np.pi * 1e4))
+    assert loop.phase_margin(FREQ, gain) == pytest.approx(60.0, abs=0.3)
+    assert loop.dc_gain(gain) == pytest.approx(-2.0)
+    assert loop.dc_gain(two_pole(FREQ, 1000, 1e3, 1e6)) == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_positive_feedback_gives_negative_margin():
+    # -1000 with two stable poles never turns round -1 the right way
+    assert loop.phase_margin(FREQ, -two_pole(FREQ, 1000, 1e3, 1e6)) < 0
+
+
+def test_bad_input_fails():
     with pytest.raises(ValueError):
         loop.phase_margin(FREQ, two_pole(FREQ, 0.5, 1e3, 1e6))
     with pytest.raises(ValueError):

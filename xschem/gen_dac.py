@@ -15,12 +15,13 @@ STRING_CURRENT = 10e-6
 STEP_RATIO = 1.023
 BASE_STEP = 0.1 / STRING_CURRENT
 OFFSET_RESISTANCE = 0.24 / STRING_CURRENT
+HEADROOM_RESISTANCE = 1000.0
 TAPS = 32
 SEGMENT_WIDTH = 5.73
 LONG_WIDTH = 0.69
 
 # follower output mirror ratio
-OUTPUT_UNITS = 8
+OUTPUT_UNITS = 10
 
 MOS_PINS = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
@@ -124,8 +125,9 @@ class Schematic:
 
     def wire_cap(self, name, x, y, net, value):
         self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-        self.label(net, x, y - 30, right=True)
-        self.label("vss", x, y + 30, right=True)
+        for pin, pin_net in (("p", net), ("m", "vss")):
+            dx, dy = CAP_PINS[pin]
+            self.label(pin_net, x + dx, y + dy, right=True)
 
     def write(self, path):
         with open(path, "w") as handle:
@@ -140,7 +142,7 @@ def build():
     # ports, in subckt order
     ports = [("ipin", f"code[{bit}]") for bit in (4, 3, 2, 1, 0)]
     ports += [("ipin", "ibd"), ("ipin", "en"), ("ipin", "enb")]
-    ports += [("opin", "vra"), ("opin", "vrb"), ("opin", "vcm")]
+    ports += [("opin", "vra"), ("opin", "vrb"), ("opin", "vcm"), ("ipin", "vfb")]
     ports += [("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         sheet.port(kind, net, -500, index * 40)
@@ -148,22 +150,25 @@ def build():
     # string current mirror
     sheet.text("String current mirror", 0, -200, size=0.4)
     sheet.mos("pfet_01v8_lvt", "MPD", 0, 0, 20, 4, "ibd", "ibd", "vdd", "vdd",
-              "lvt, W/L=5: ibd stays near 1 V at ss 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS1", 500, 0, 20, 4, "t31", "ibd", "vdd", "vdd",
-              "2 x diode for 10 uA, Vsd 0.4 V left at ff 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS2", 1000, 0, 20, 4, "t31", "ibd", "vdd", "vdd",
-              "2 x diode for 10 uA, Vsd 0.4 V left at ff 1.62 V")
+              "lvt at W/L=5 keeps ibd near 0.8 V at ss, 1.62 V")
+    sheet.mos("pfet_01v8_lvt", "MPS1", 500, 0, 20, 4, "top", "ibd", "vdd", "vdd",
+              "two diode copies give 10 uA, saturated at ff, 1.62 V")
+    sheet.mos("pfet_01v8_lvt", "MPS2", 1000, 0, 20, 4, "top", "ibd", "vdd", "vdd",
+              "two diode copies give 10 uA, saturated at ff, 1.62 V")
     sheet.mos("pfet_01v8", "MPE", 1500, 0, 0.42, 0.5, "ibd", "en", "vdd", "vdd",
               "off switch, minimum size")
 
     # resistor string, top down
     sheet.text("Geometric tap string, res_high_po", 0, 200, size=0.4)
-    y = 300
+    length = length_for(SEGMENT_WIDTH, HEADROOM_RESISTANCE)
+    sheet.res(SEGMENT_WIDTH, "RT", 0, 300, length, "top", f"t{TAPS - 1}", "vss",
+              "1 kohm lifts vcm a few mV over tap 31 against the follower gain error")
+    y = 400
     for k in range(TAPS - 1, 0, -1):
         ohms = tap_resistance(k) - tap_resistance(k - 1)
         length = length_for(SEGMENT_WIDTH, ohms)
         sheet.res(SEGMENT_WIDTH, f"RS{k}", 0, y, length, f"t{k}", f"t{k - 1}", "vss",
-                  f"{ohms:.1f} ohm, tap {k} at dR0*r^{k}; 5.73 wide for short segments")
+                  f"{ohms:.1f} ohm puts tap {k} at dR0*r^{k}, wide poly for a short segment")
         y += 100
     length = length_for(LONG_WIDTH, BASE_STEP)
     sheet.res(LONG_WIDTH, "RB0", 0, y, length, "t0", "vra", "vss",
@@ -212,39 +217,42 @@ def build():
     sheet.text("Code inverters", 7800, -200, size=0.4)
     for bit in range(5):
         ypos = bit * 300
-        sheet.mos("pfet_01v8", f"MIP{bit}", 7800, ypos, 0.84, 0.15,
+        sheet.mos("pfet_01v8", f"MIP{bit}", 7800, ypos, 0.84, 0.5,
                   f"codeb{bit}", f"code[{bit}]", "vdd", "vdd",
-                  "2x NMOS width for a centred trip point")
-        sheet.mos("nfet_01v8", f"MIN{bit}", 7800, ypos + 120, 0.42, 0.15,
+                  "L=0.5: at L=0.15 it leaks 37 nA at ff, 85 C")
+        sheet.mos("nfet_01v8", f"MIN{bit}", 7800, ypos + 120, 0.42, 0.5,
                   f"codeb{bit}", f"code[{bit}]", "vss", "vss",
-                  "minimum logic device")
+                  "L=0.5 to match MIP")
 
     # vcm follower: current-mirror OTA in unity feedback
     x0 = 9000
     sheet.text("vcm follower, current-mirror OTA", x0, -200, size=0.4)
-    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 4, 1, "d1", "t31", "tail", "vss",
-              "lvt keeps the tail saturated at vcm 0.9 V, ss")
-    sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 4, 1, "d2", "vcm", "tail", "vss",
-              "lvt keeps the tail saturated at vcm 0.9 V, ss")
+    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 4, 1, "d1", "top", "tail", "vss",
+              "lvt keeps the tail saturated at ss, 1.62 V")
+    sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 4, 1, "d2", "vfb", "tail", "vss",
+              "lvt keeps the tail saturated at ss, 1.62 V")
+    sheet.text("vfb is joined to vcm outside the cell, where the stability bench breaks the loop", x0 + 500, 420)
     sheet.mos("nfet_01v8", "MT", x0 + 250, 550, 8, 2, "tail", "rep", "vss", "vss",
               "replica device, 5 uA tail")
-    sheet.mos("pfet_01v8_lvt", "MP1", x0, 0, 4, 1, "d1", "d1", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MP1", x0, 0, 4, 1, "d1", "d1", "vdda", "vdd",
               "lvt for headroom at 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MP2", x0 + 500, 0, 4, 1, "d2", "d2", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MP2", x0 + 500, 0, 4, 1, "d2", "d2", "vdda", "vdd",
               "lvt for headroom at 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MP3", x0 + 1000, 0, 4, 1, "n5", "d2", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MP3", x0 + 1000, 0, 4, 1, "n5", "d2", "vdda", "vdd",
               "unit mirror")
     sheet.mos("nfet_01v8", "MN5", x0 + 1000, 300, 2, 1, "n5", "n5", "vss", "vss",
               "unit sink mirror")
     for unit in range(1, OUTPUT_UNITS + 1):
         x = x0 + 1000 + unit * 500
-        sheet.mos("pfet_01v8_lvt", f"MOP{unit}", x, 0, 4, 1, "vcm", "d1", "vdd", "vdd",
+        sheet.mos("pfet_01v8_lvt", f"MOP{unit}", x, 0, 4, 1, "vcm", "d1", "vdda", "vdd",
                   f"unit {unit} of {OUTPUT_UNITS}: slew {OUTPUT_UNITS} x 5 uA")
         sheet.mos("nfet_01v8", f"MON{unit}", x, 300, 2, 1, "vcm", "n5", "vss", "vss",
                   f"unit {unit} of {OUTPUT_UNITS}")
 
     # power-down
     sheet.text("Power-down switches", x0, 900, size=0.4)
+    sheet.mos("pfet_01v8", "MPH", x0 - 500, 1100, 20, 0.5, "vdda", "enb", "vdd", "vdd",
+              "cuts 90 nA of lvt leakage at ff, 85 C and drops 30 mV")
     sheet.mos("pfet_01v8", "MPE1", x0, 1100, 0.42, 0.5, "d1", "en", "vdd", "vdd",
               "off switch, minimum size")
     sheet.mos("pfet_01v8", "MPE2", x0 + 500, 1100, 0.42, 0.5, "d2", "en", "vdd", "vdd",
@@ -252,11 +260,11 @@ def build():
     sheet.mos("nfet_01v8", "MNE5", x0 + 1000, 1100, 0.42, 0.5, "n5", "enb", "vss", "vss",
               "off switch, minimum size")
     sheet.mos("nfet_01v8", "MNEV", x0 + 1500, 1100, 1, 0.5, "vcm", "enb", "vss", "vss",
-              "drains 64 pF in a few us")
+              "discharges the banks in a few us")
 
     # wire estimates
     sheet.text("Wire estimates", x0, 1400, size=0.4)
-    wires = [("ibd", "5f"), ("t31", "5f"), ("vra", "5f"), ("vrb", "10f"),
+    wires = [("ibd", "5f"), ("top", "5f"), ("vra", "5f"), ("vrb", "10f"),
              ("rep", "5f"), ("vcm", "10f"), ("d1", "3f"), ("n5", "3f"),
              ("code[4]", "5f"), ("codeb4", "5f")]
     for index, (net, value) in enumerate(wires):

@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {lvt, L=4: mirror headroom at 1.62 V, ss} 70 20 0 0 0.25 0.25 {}
+T {lvt for headroom at ss, 1.62 V, L=4 for matching} 70 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MP2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 30 0 1 {name=l5 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 520 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {lvt, L=4: mirror headroom at 1.62 V, ss} 570 20 0 0 0.25 0.25 {}
+T {lvt for headroom at ss, 1.62 V, L=4 for matching} 570 20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1 L=13 W=5.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=ng}
 C {lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=ng}
@@ -97,30 +97,30 @@ C {lab_pin.sym} 2980 0 0 0 {name=l52 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 3020 -30 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3020 0 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {enable switch, minimum size} 3070 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MSP L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 300 0 0 {name=MSP L=15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 330 0 1 {name=l55 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2980 300 0 0 {name=l56 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 3020 270 0 1 {name=l57 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 3020 300 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {L=8 weak pull-up, 20 nA once running} 3070 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MSN L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up, under 0.1 uA once running. L=20 fails the model check at ss} 3070 320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MSN L=13 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 1 {name=l59 sig_type=std_logic lab=st}
 C {lab_pin.sym} 2980 600 0 0 {name=l60 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 3020 630 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 600 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {outruns MSP once ng passes about 0.5 V} 3070 620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 570 0 1 {name=l63 sig_type=std_logic lab=st}
-C {lab_pin.sym} 3480 600 0 0 {name=l64 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3520 630 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3520 600 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {off switch, minimum size} 3570 620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MSK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3520 270 0 1 {name=l67 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 3480 300 0 0 {name=l68 sig_type=std_logic lab=st}
-C {lab_pin.sym} 3520 330 0 1 {name=l69 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 3520 300 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {kick device, L=1 limits the kick current} 3570 320 0 0 0.25 0.25 {}
+T {L=13 copy at 1/13 of MN1, so the kick holds until the core carries real current} 3070 620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 600 0 0 {name=MSO L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 570 0 1 {name=l63 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4180 600 0 0 {name=l64 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 4220 630 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4220 600 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {off switch, minimum size} 4270 620 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 300 0 0 {name=MSK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 270 0 1 {name=l67 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 4180 300 0 0 {name=l68 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4220 330 0 1 {name=l69 sig_type=std_logic lab=ng}
+C {lab_pin.sym} 4220 300 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {kick device, L=1 limits the kick current} 4270 320 0 0 0.25 0.25 {}
 T {Power-down switches} 3000 900 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 1100 0 0 {name=MPE L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1130 0 1 {name=l71 sig_type=std_logic lab=pg}

@@ -109,7 +109,7 @@ T {small standard-vt switch,
 low leakage when on} 840 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MLP
-L=2 W=24 nf=1 mult=1
+L=2 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -118,12 +118,14 @@ C {devices/lab_pin.sym} 1180 -700 0 0 {name=l21 lab=cmi}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l24 lab=outp}
-T {lvt 24/2 at 36 uA: vdsat 0.3 V
-fits 1.62 V; L=2 for gds
-1.7 uS and a fast cmo pole} 1160 -640 0 0 0.15 0.15 {}
+T {lvt 56/2: vdsat 0.31 V at
+52 uA, ff 85 C, so it stays
+saturated at 1.62 V with vcm
++50 mV; L=2 for gds and the
+cmo pole} 1160 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -700 0 0 {name=MLN
-L=2 W=24 nf=1 mult=1
+L=2 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -135,7 +137,7 @@ C {devices/lab_pin.sym} 1440 -670 0 1 {name=l28 lab=outn}
 T {matched to MLP} 1380 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -700 0 0 {name=MD1
-L=2 W=3.55 nf=1 mult=1
+L=2 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,12 +146,13 @@ C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmo}
 C {devices/lab_pin.sym} 1660 -730 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1660 -700 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmo}
-T {W=3.55: loads are 6.8x,
-so the pairs balance
-at mid code} 1600 -640 0 0 0.15 0.15 {}
+T {W=9.2: loads are 6.1x, so
+the pairs balance near the
+top codes, where the output
+headroom is least} 1600 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -700 0 0 {name=MD2
-L=2 W=3.55 nf=1 mult=1
+L=2 W=9.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -20,6 +20,8 @@ xloadd ibd ibd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.
 .control
 set num_threads=1
 op
+
+* output and branch currents
 let i_ib1 = @m.xload1.msky130_fd_pr__pfet_01v8[id]
 let i_ib2 = @m.xload2.msky130_fd_pr__pfet_01v8[id]
 let i_ib3 = @m.xload3.msky130_fd_pr__pfet_01v8[id]
@@ -28,6 +30,8 @@ let i_core = -i(vdd) - i_ib1 - i_ib2 - i_ib3 - i_ibd
 let i_start = @m.xbias.xmsp.msky130_fd_pr__pfet_01v8[id]
 let i_mn1 = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 print i_ib1 i_ib2 i_ib3 i_ibd i_mn1 i_core i_start
+
+* operating point
 print v(xbias.ng) v(xbias.pg) v(xbias.ns) v(xbias.st) v(ib1) v(ibd)
 print @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vth] @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xbias.xmo1.msky130_fd_pr__nfet_01v8[vdsat] @m.xbias.xmn2a.msky130_fd_pr__nfet_01v8[vds]

@@ -37,30 +37,35 @@ xload3d cd cd vdd3 vdd3 sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40
 
 .control
 set num_threads=1
-save i(vsense1) i(vsense2) i(vsense3) i(vdd1) v(xbias1.ng) v(xbias1.pg) v(xbias1.st)
-+ v(xbias2.ng) v(xbias2.st) v(xbias3.ng) v(xbias3.st) @m.xbias1.xmsp.msky130_fd_pr__pfet_01v8[id]
+option method=gear
+save i(vsense1) i(vsense2) i(vsense3) i(vdd1) v(vdd3) v(xbias1.ng) v(xbias1.st)
++ @m.xbias1.xmsp.msky130_fd_pr__pfet_01v8[id] @m.xbias3.xmn1.msky130_fd_pr__nfet_01v8[id]
 tran 5n 60u 0 20n
 
 * power-down supply current, bias and its four loads
 meas tran i_off avg i(vdd1) from=1.5u to=1.9u
+let i_off = -i_off
 
 * enable edge
 meas tran i_final find i(vsense1) at=30u
 let onepct = 0.01*i_final
-let settled = 0.99*i_final
 meas tran t_enable_1pct when i(vsense1)=onepct rise=1 td=2u
-meas tran t_enable_99pct when i(vsense1)=settled rise=1 td=2u
+meas tran i_peak max i(vsense1) from=2u to=30u
+let outside1 = abs(i(vsense1)/i_final - 1) gt 0.01
+let t_enable_settle = vecmax(outside1*time) - 2u
 meas tran i_startup find @m.xbias1.xmsp.msky130_fd_pr__pfet_01v8[id] at=12u
 
 * 1 us ramp
 meas tran t_ramp_1pct when i(vsense2)=onepct rise=1
-meas tran t_ramp_99pct when i(vsense2)=settled rise=1
+let outside2 = abs(i(vsense2)/i_final - 1) gt 0.01
+let t_ramp_settle = vecmax(outside2*time)
 
 * 50 us ramp
+meas tran vdd_core_start find v(vdd3) when @m.xbias3.xmn1.msky130_fd_pr__nfet_01v8[id]=onepct rise=1
+meas tran vdd_load_start find v(vdd3) when i(vsense3)=onepct rise=1
 meas tran i_slow find i(vsense3) at=60u
 
 let t_enable_1pct = t_enable_1pct - 2u
-let t_enable_99pct = t_enable_99pct - 2u
-print i_off i_final i_startup t_enable_1pct t_enable_99pct t_ramp_1pct t_ramp_99pct i_slow
+print i_off i_final i_peak i_startup t_enable_1pct t_enable_settle t_ramp_1pct t_ramp_settle vdd_core_start vdd_load_start i_slow
 .endc
 .end

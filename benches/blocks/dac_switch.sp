@@ -25,7 +25,7 @@ cload vcm 0 64p
 
 .control
 set num_threads=1
-* overdrive of each on switch in the selected path, both devices
+* overdrive of each on switch in the selected path
 let codes = vector(32)
 let tap = vector(32)
 let worst_n = vector(32)
@@ -48,12 +48,12 @@ while k < 32
     set nth = "@m.xdac.xmsn{$&level}_{$&index}.msky130_fd_pr__nfet_01v8_lvt[vth]"
     set pgs = "@m.xdac.xmsp{$&level}_{$&index}.msky130_fd_pr__pfet_01v8_lvt[vgs]"
     set pth = "@m.xdac.xmsp{$&level}_{$&index}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+    * ngspice reports a pfet vgs as source to gate, so odp takes it unsigned
     let odn = $ngs - $nth
-    let odp = -$pgs - abs($pth)
-    let best = (odn + odp + abs(odn - odp))/2
-    let worst_n[k] = (worst_n[k] + odn - abs(worst_n[k] - odn))/2
-    let worst_p[k] = (worst_p[k] + odp - abs(worst_p[k] - odp))/2
-    let worst_gate[k] = (worst_gate[k] + best - abs(worst_gate[k] - best))/2
+    let odp = $pgs - abs($pth)
+    let worst_n[k] = min(worst_n[k], odn)
+    let worst_p[k] = min(worst_p[k], odp)
+    let worst_gate[k] = min(worst_gate[k], max(odn, odp))
     let level = level + 1
   end
   let k = k + 1
@@ -61,6 +61,6 @@ end
 print codes tap worst_n worst_p worst_gate
 let worst = vecmin(worst_gate)
 print worst
-print v(vra) v(xdac.rep) v(xdac.t31) v(vcm)
+print v(vra) v(xdac.rep) v(xdac.t31) v(vcm) v(ibd)
 .endc
 .end

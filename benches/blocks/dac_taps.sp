@@ -27,12 +27,13 @@ cload vcm 0 64p
 
 .control
 set num_threads=1
+* va from the replica top, vb from vra, supply of bias and DAC without the ib loads
 let codes = vector(32)
 let va = vector(32)
 let vb = vector(32)
 let vc = vector(32)
 let step = vector(32)
-let idd = vector(32)
+let i_cells = vector(32)
 let k = 0
 while k < 32
   alterparam code = $&k
@@ -42,19 +43,23 @@ while k < 32
   let va[k] = v(vra) - v(xdac.rep)
   let vb[k] = v(vrb) - v(vra)
   let vc[k] = v(vcm)
-  let idd[k] = -i(vdd) - @m.xload1.msky130_fd_pr__pfet_01v8[id] - @m.xload2.msky130_fd_pr__pfet_01v8[id] - @m.xload3.msky130_fd_pr__pfet_01v8[id]
+  let i_cells[k] = -i(vdd) - @m.xload1.msky130_fd_pr__pfet_01v8[id] - @m.xload2.msky130_fd_pr__pfet_01v8[id] - @m.xload3.msky130_fd_pr__pfet_01v8[id]
   if k > 0
     let step[k] = vb[k]/vb[k-1]
   end
   let k = k + 1
 end
-print codes va vb step vc idd
+print codes va vb step vc i_cells
+
+* geometric spacing
 let span = vb[31]/vb[0]
 let worst_step_high = vecmax(step[1,31])
 let worst_step_low = vecmin(step[1,31])
-let vcm_error = v(vcm) - v(xdac.t31)
-print span worst_step_low worst_step_high vcm_error
-print v(xdac.rep) v(vra) v(xdac.t31) v(ibd) v(xdac.tail) v(xdac.d1) v(xdac.n5)
+let vcm_over_tap31 = v(vcm) - v(xdac.t31)
+print span worst_step_low worst_step_high vcm_over_tap31
+
+* operating point at code 31
+print v(xdac.rep) v(vra) v(xdac.t31) v(xdac.top) v(ibd) v(xdac.tail) v(xdac.d1) v(xdac.n5)
 print @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmop1.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .endc
