@@ -36,8 +36,8 @@ cosim: build/cosim/lubiq_seq.so
 
 # Filter response at typical
 response: all
-	signoff sim signoff/lubiq.toml trim --corner typical
-	$(PYTHON) scripts/plot_response.py build/signoff/lubiq doc/response.png
+	signoff sim signoff/lubiq.toml trim --corner typical --samples 0
+	$(PYTHON) scripts/plot_response.py build/signoff/lubiq.sim.trim build/response.png
 
 # Everything built, every configuration signed off, then the project's tests
 check: all

@@ -4,7 +4,7 @@
 .include ../spice/lubiq_seq_drive.spice
 .include ../spice/lubiq.spice
 .include lubiq_drive.inc
-.param code=16 range_1m=0 en_at=0.5u
+.param code=16 range_1m=0 en_at=0.5u range_at=1
 
 vdd vdd 0 dc {vdd}
 

@@ -84,7 +84,7 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
         f'.include "{corner.folder}/lubiq_seq_drive.spice"',
         f'.include "{ROOT}/spice/lubiq.spice"',
         f'.include "{ROOT}/benches/lubiq_drive.inc"',
-        f".param code={code} range_1m={int(corner.nominal_hz > 750e3)} en_at={en_at:g}",
+        f".param code={code} range_1m={int(corner.nominal_hz > 750e3)} en_at={en_at:g} range_at=1",
         "vdd vdd 0 dc {vdd}",
         *inputs,
         "xip inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] range_1m en rst_n clk ready vdd 0 lubiq",

@@ -3,7 +3,7 @@
 .include ../spice/lubiq_core.spice
 .include ../spice/lubiq_seq_drive.spice
 .include lubiq_drive.inc
-.param code=16 bw_khz=1000 en_at=0.5u
+.param code=16 bw_khz=1000 en_at=0.5u range_at=1
 .param range_1m={bw_khz > 750 ? 1 : 0}
 
 * The core and the sequencer drive have supplies of their own, so the core's is read alone.

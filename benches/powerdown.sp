@@ -3,7 +3,7 @@
 .include ../spice/lubiq_core.spice
 .include ../spice/lubiq_seq_drive.spice
 .include lubiq_drive.inc
-.param code=31 range_1m=0 en_at=1
+.param code=31 range_1m=0 en_at=1 range_at=1
 
 * The core and the sequencer drive have supplies of their own, so the core's is read alone.
 vdda vdda 0 dc {vdd}

@@ -36,14 +36,20 @@ def dc_gain(gain):
 
 
 def phase_margin(freq, gain):
-    """180 degrees plus the phase of T where |T| first falls through 1, the phase starting in (-270, 90]."""
+    """180 degrees plus the phase of T where |T| first falls through 1, the phase starting in (-270, 90].
+
+    A loop whose |T| stays below one over the whole sweep can't ring or
+    oscillate, and is given the full 180 degrees.
+    """
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     if freq.shape != gain.shape or len(freq) < 3 or not np.all(np.diff(freq) > 0):
         raise ValueError("a loop gain needs matching vectors at rising frequencies")
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude.max() < 1:
+        return 180.0
     if magnitude[0] <= 1:
-        raise ValueError("the loop gain is below one at the lowest frequency")
+        raise ValueError("the loop gain rises through one above the lowest frequency, which this margin does not cover")
     if phase[0] > 90:
         phase -= 360
     below = np.nonzero(magnitude <= 1)[0]
@@ -58,7 +64,10 @@ def phase_margin(freq, gain):
 
 
 def unity_frequency(freq, gain):
+    """Where |T| first falls through 1; zero for a loop that stays below one."""
     freq, magnitude = np.asarray(freq, float), np.abs(np.asarray(gain, complex))
+    if magnitude.max() < 1:
+        return 0.0
     below = np.nonzero(magnitude <= 1)[0]
     if not len(below) or below[0] == 0:
         raise ValueError("the loop gain has no unity crossing inside the sweep")

@@ -65,9 +65,17 @@ def test_positive_feedback_gives_negative_margin():
     assert loop.phase_margin(FREQ, -two_pole(FREQ, 1000, 1e3, 1e6)) < 0
 
 
+def test_loop_below_one_everywhere():
+    gain = two_pole(FREQ, 0.8, 1e3, 1e6)
+    assert loop.phase_margin(FREQ, gain) == 180.0
+    assert loop.unity_frequency(FREQ, gain) == 0.0
+
+
 def test_bad_input_fails():
     with pytest.raises(ValueError):
-        loop.phase_margin(FREQ, two_pole(FREQ, 0.5, 1e3, 1e6))
+        # band-pass loop, 0 at DC and 1.5 at 100 kHz
+        s = 2j * np.pi * FREQ / (2 * np.pi * 1e5)
+        loop.phase_margin(FREQ, 6 * s / (1 + s) ** 2)
     with pytest.raises(ValueError):
         loop.phase_margin(FREQ[:10], two_pole(FREQ, 1000, 1e3, 1e6))
     with pytest.raises(ValueError):

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Lubiq transconductor: two cross-coupled NMOS quads on shared Va and Vb followers, PMOS loads, DDA common-mode feedback} -600 -1240 0 0 0.4 0.4 {}
+T {Lubiq transconductor: two cross-coupled NMOS quads on shared Va and Vb followers, PMOS loads, a quad replica on the load gates and DDA common-mode feedback} -600 -1240 0 0 0.4 0.4 {}
 T {ports} -600 -1100 0 0 0.3 0.3 {}
 T {bias mirror and power-down} -40 -860 0 0 0.3 0.3 {}
 T {loads and CMFB diodes} 1160 -860 0 0 0.3 0.3 {}
@@ -137,22 +137,25 @@ C {devices/lab_pin.sym} 1440 -670 0 1 {name=l28 lab=outn}
 T {matched to MLP} 1380 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -700 0 0 {name=MD1
-L=2 W=9.2 nf=1 mult=1
+L=2 W=8.9 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmo}
+C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmi}
 C {devices/lab_pin.sym} 1660 -730 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1660 -700 0 1 {name=l31 lab=vdd}
-C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmo}
-T {W=9.2: loads are 6.1x, so
-the pairs balance near the
-top codes, where the output
-headroom is least} 1600 -640 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmi}
+T {W=8.9, loads 6.3x: the replica
+then covers 95% of the quads'
+common-mode gm at typical, 99%
+at fast and 89% at slow. It must
+stay under 100%, or the BP node
+gets a negative common-mode
+conductance} 1600 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -700 0 0 {name=MD2
-L=2 W=9.2 nf=1 mult=1
+L=2 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -161,8 +164,8 @@ C {devices/lab_pin.sym} 1840 -700 0 0 {name=l33 lab=sense}
 C {devices/lab_pin.sym} 1880 -730 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1880 -700 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1880 -670 0 1 {name=l36 lab=sense}
-T {matched to MD1, keeps
-the pair drains equal} 1820 -640 0 0 0.15 0.15 {}
+T {4.6/2 for the 2.5 uA
+of the sense side} 1820 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -700 0 0 {name=MXCO
 L=0.5 W=0.42 nf=1 mult=1
@@ -189,6 +192,24 @@ C {devices/lab_pin.sym} 2320 -670 0 1 {name=l44 lab=cmi}
 T {minimum switch, also
 holds cmi when the
 break is open} 2260 -640 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -700 0 0 {name=MD3
+L=2 W=3.8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -700 0 0 {name=l155 lab=sense}
+C {devices/lab_pin.sym} 2540 -730 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 2540 -700 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 2540 -670 0 1 {name=l158 lab=cmo}
+T {returns the sense current to
+cmo, so the replica sets the
+loads. 3.8 against 4.6 in MD2
+makes the pairs sink 0.4 uA at
+balance, the replica's typical
+shortfall, which centres the
+outputs on vcm} 2480 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=M1A
 L=12 W=13.5 nf=1 mult=1
@@ -299,9 +320,10 @@ C {devices/lab_pin.sym} 3020 -380 0 1 {name=l78 lab=sense}
 C {devices/lab_pin.sym} 3020 -350 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 3020 -320 0 1 {name=l80 lab=tailp}
 T {lvt keeps the tail above
-0.15 V at vcm 0.85 V; 2/4
-holds gm near 22 uS for
-CM loop phase margin} 2960 -290 0 0 0.15 0.15 {}
+0.25 V at slow; 2/4 at 1.3 uA
+gives gm near 16 uS, so the LP
+loop crosses near 3.6 MHz on
+the 1 MHz range} 2960 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3220 -350 0 0 {name=MC2
 L=4 W=2 nf=1 mult=1
@@ -338,6 +360,68 @@ C {devices/lab_pin.sym} 3680 -380 0 1 {name=l90 lab=cmo}
 C {devices/lab_pin.sym} 3680 -350 0 1 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 3680 -320 0 1 {name=l92 lab=tailn}
 T {matched to MC1} 3620 -230 0 0 0.15 0.15 {}
+
+T {quad common-mode replica} 3840 -480 0 0 0.3 0.3 {}
+T {The replica is quad B at one sixth, and MD1 mirrors its current into
+each load at 6.3 times. Each load then follows its side's common-mode
+current, so the two integrators' common modes no longer couple through
+the quads. Input 1 needs no replica of its own: at G2 and G3 it sits on
+the same node as input 2, and at G1 it is the filter input. At G1 the
+replica covers twice quad B's share of the LP coupling, which turns
+the small rest of the coupling at G2 into damping.
+MD1 and the replica sit on cmi, behind the loop break, so cmo carries
+only the pairs' difference current.} 3840 -200 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -350 0 0 {name=MR1
+L=12 W=2.25 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3860 -350 0 0 {name=l159 lab=v2p}
+C {devices/lab_pin.sym} 3900 -380 0 1 {name=l160 lab=cmi}
+C {devices/lab_pin.sym} 3900 -350 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 3900 -320 0 1 {name=l162 lab=va}
+T {2.25/12: a sixth of a quad
+device at its length. W is kept
+above 2 um, as narrower devices
+lose tracking over corners} 3840 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -350 0 0 {name=MR2
+L=12 W=2.25 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4080 -350 0 0 {name=l163 lab=v2p}
+C {devices/lab_pin.sym} 4120 -380 0 1 {name=l164 lab=cmi}
+C {devices/lab_pin.sym} 4120 -350 0 1 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 4120 -320 0 1 {name=l166 lab=vb}
+T {matched to MR1} 4060 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4320 -350 0 0 {name=MR3
+L=12 W=2.25 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4300 -350 0 0 {name=l167 lab=v2n}
+C {devices/lab_pin.sym} 4340 -380 0 1 {name=l168 lab=cmi}
+C {devices/lab_pin.sym} 4340 -350 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 4340 -320 0 1 {name=l170 lab=va}
+T {matched to MR1} 4280 -290 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 4540 -350 0 0 {name=MR4
+L=12 W=2.25 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -350 0 0 {name=l171 lab=v2n}
+C {devices/lab_pin.sym} 4560 -380 0 1 {name=l172 lab=cmi}
+C {devices/lab_pin.sym} 4560 -350 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 4560 -320 0 1 {name=l174 lab=vb}
+T {matched to MR1} 4500 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MFA
 L=2 W=8 nf=1 mult=1
@@ -402,7 +486,7 @@ C {devices/lab_pin.sym} 900 -30 0 1 {name=l110 lab=nbias}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 900 30 0 1 {name=l112 lab=vss}
 T {tail reference,
-half of MT1} 840 60 0 0 0.15 0.15 {}
+same as MT1} 840 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MXNB
 L=0.5 W=0.42 nf=1 mult=1
@@ -441,7 +525,7 @@ C {devices/lab_pin.sym} 1560 30 0 1 {name=l124 lab=vss}
 T {minimum switch} 1500 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=MT1
-L=2 W=4 nf=1 mult=1
+L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -450,11 +534,12 @@ C {devices/lab_pin.sym} 2980 0 0 0 {name=l125 lab=nbias}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l126 lab=tailp}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l128 lab=vss}
-T {4/2 at 5 uA, vdsat
-0.14 V} 2960 60 0 0 0.15 0.15 {}
+T {2/2 at 2.5 uA, vdsat 0.14 V.
+MD3 doubles the pair output,
+so 2.5 uA a pair is enough} 2960 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3220 0 0 0 {name=MT2
-L=2 W=4 nf=1 mult=1
+L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -491,7 +576,7 @@ C {devices/lab_pin.sym} 840 330 0 1 {name=l142 lab=vss}
 C {devices/capa.sym} 960 300 0 0 {name=CWVB m=1 value=5f}
 C {devices/lab_pin.sym} 960 270 0 1 {name=l143 lab=vb}
 C {devices/lab_pin.sym} 960 330 0 1 {name=l144 lab=vss}
-C {devices/capa.sym} 1080 300 0 0 {name=CWCI m=1 value=4f}
+C {devices/capa.sym} 1080 300 0 0 {name=CWCI m=1 value=8f}
 C {devices/lab_pin.sym} 1080 270 0 1 {name=l145 lab=cmi}
 C {devices/lab_pin.sym} 1080 330 0 1 {name=l146 lab=vss}
 C {devices/capa.sym} 1200 300 0 0 {name=CWCO m=1 value=3f}

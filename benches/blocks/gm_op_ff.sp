@@ -72,7 +72,7 @@ foreach supply 1.98 1.62
     print v(vra) v(vrb) v(vcm) v(xop.va) v(xop.vb) v(fay) v(fby) v(outp) v(cmo) v(xop.sense) v(xop.tailp) v(ib)
 
     * every device meant to conduct in saturation, closed-loop cell
-    foreach dev xm1a xm2a xm3a xm4a xm1b xm2b xm3b xm4b xmfa xmfb xmsa xmsb xmnb xmt1 xmt2
+    foreach dev xm1a xm2a xm3a xm4a xm1b xm2b xm3b xm4b xmr1 xmr2 xmr3 xmr4 xmfa xmfb xmsa xmsb xmnb xmt1 xmt2
       let ov = @m.xop.{$dev}.msky130_fd_pr__nfet_01v8[vgs]-@m.xop.{$dev}.msky130_fd_pr__nfet_01v8[vth]
       let sat = @m.xop.{$dev}.msky130_fd_pr__nfet_01v8[vds]-@m.xop.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
       if sat < 0
@@ -85,7 +85,7 @@ foreach supply 1.98 1.62
         echo "TRIODE vdd=$supply dr=$code $dev vds-vdsat=$&sat"
       end
     end
-    foreach dev xmpb xmpfa xmpfb xmpn xmd1 xmd2 xmlp xmln
+    foreach dev xmpb xmpfa xmpfb xmpn xmd1 xmd2 xmd3 xmlp xmln
       let sat = @m.xop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]-@m.xop.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
       if sat < 0
         echo "TRIODE vdd=$supply dr=$code $dev vsd-vdsat=$&sat"

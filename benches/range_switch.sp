@@ -1,0 +1,32 @@
+* Lubiq range change while running: 500 kHz range to 1 MHz after ready, gain at 100 kHz after the second ready
+
+.include ../spice/lubiq_core.spice
+.include ../spice/lubiq_seq_drive.spice
+.include ../spice/lubiq.spice
+.include lubiq_drive.inc
+.param code=16 range_1m=0 en_at=0.5u range_at=8u
+
+vdd vdd 0 dc {vdd}
+
+* 100 kHz, 100 mVpp differential around vcm
+vinp inp_s vcm dc 0 sin(0 25m 100k)
+vinn inn_s vcm dc 0 sin(0 -25m 100k)
+
+xip inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] range_1m en rst_n clk ready vdd 0 lubiq
+
+.meas tran ready_drop when v(ready)={vdd/2} fall=1
+.meas tran wide_drop when v(xip.wide)={vdd/2} fall=1
+.meas tran ready_time when v(ready)={vdd/2} rise=2
+
+.control
+set num_threads=1
+tran 5n 40u 0 10n
+set wr_singlescale
+set wr_vecnames
+let vin = v(inp_s) - v(inn_s)
+let vout = v(outp) - v(outn)
+wrdata function_wave vin vout
+* Without quit, batch mode runs the analysis a second time.
+quit
+.endc
+.end
