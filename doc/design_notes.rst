@@ -64,17 +64,45 @@ A long PMOS failed the model check at ss
 Filter and benches
 ------------------
 
-The common modes of the two integrators latch
+The common modes of the two integrators latched
    The quads' sources are held by voltage followers, so each quad has a large
-   common-mode transconductance. LP into G1 and BP into G2 then close a
-   positive common-mode loop across the two integrators. Each CMFB has to
-   overpower it, and the first CMFB did not: the LP common-mode loop measured a
-   DC loop gain of -2.3 (code 0) and -3.0 (code 31), stable only through an
-   encirclement, and the operating-point solver found a second equilibrium with
-   LP near 1.65 V and BP near 0.55 V. The filter still starts correctly because
-   hold ties every node to vcm at wake, and the static benches seed the
-   operating point with nodesets at that state. The row cm_loop_polarity holds
-   the CMFB to a positive DC loop gain. The fix is a stronger CMFB.
+   common-mode transconductance (about 130 uS per output side). LP into G1 and
+   BP into G2 then close a positive common-mode loop across the two
+   integrators. With the first CMFB the LP common-mode loop measured a DC loop
+   gain of -2.3 (code 0) and -3.0 (code 31), stable only through an
+   encirclement, and the operating-point solver found a second equilibrium
+   with LP near 1.65 V and BP near 0.55 V. At slow that state took over most
+   of the trim sweep. A stronger CMFB does not help: the LP figure goes as
+   gc/(go - gq^2/(gq + gc)), which stays negative until the CMFB's
+   transconductance gc passes gq^2/go, about 7 mS a cell. Instead each cell now
+   carries a one-sixth replica of quad B (MR1 to MR4, L=12 like the quad) whose
+   drains feed the load gates, so the loads follow the quads' common-mode
+   current and the coupling is cancelled at its source. The LP loop now
+   measures +21 to +28 and the BP loop +11 to +13 at typical, and the row
+   cm_loop_polarity holds it. The static benches still seed the operating
+   point with nodesets at the state that hold sets at wake.
+
+CMFB replica of narrow devices tracked badly
+   A full eight-device replica at W=1.125 came out 17% weak from the
+   narrow-width threshold shift. At W=1.3 it over-cancelled at fast (BP loop
+   gain -169) because narrow devices follow temperature and active-area size
+   differently from the wide quad. The replica senses input 2 only, with four
+   devices at W=2.25, and is sized to fall slightly short of full
+   cancellation at every corner (89% at slow, 99% at fast).
+
+CMFB replica across the loop break
+   With the CMFB diode still on cmo the replica crossed the loop break, which
+   capped the BP loop figure. The diode MD1 moved to cmi and MD3 returns the
+   sense current to cmo.
+
+LP common-mode margin of 47 degrees on the 1 MHz range
+   With MD3 doubling the pair output, 5 uA tails gave too much loop bandwidth.
+   The tails are 2.5 uA.
+
+Output common mode 10 to 15 mV low
+   The replica's DC shortfall pulled the outputs down, costing 0.08 dB of LP
+   gain. MD3 is narrower than MD2, so the pairs sink 0.4 uA at balance and
+   centre the outputs on vcm.
 
 Batch mode ran every analysis twice
    ``ngspice -b`` runs the analysis of a deck once more after its control block

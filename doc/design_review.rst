@@ -117,7 +117,8 @@ sign-off run (README, results table).
        DC loop gain of -2.3, and a second equilibrium exists with LP near
        1.65 V and BP near 0.55 V.
      - high
-     - Stronger CMFB, so that each common-mode loop is negative feedback at
-       DC. Until then hold sets the right state at every wake.
-     - cm_loop_polarity (own row)
-     - open
+     - Each cell carries a small replica of quad B that feeds the load
+       gates, so the loads follow the quads' common-mode current. A stronger
+       CMFB alone would need about 7 mS a cell.
+     - cm_loop_polarity (own row), at every corner and range
+     - see results

@@ -26,24 +26,18 @@ def label(x, y, net, number, flip=False):
     return f"C {{lab_pin.sym}} {x} {y} 0 {int(flip)} {{name=l{number} sig_type=std_logic lab={net}}}"
 
 
-def nmos(name, x, y, w, l, drain, gate, source, body, labels):
+# Pin offsets from the symbol origin; pfet_01v8.sym has source and drain the other way up.
+PINS = {"nfet_01v8": ((20, -30), (-20, 0), (20, 30), (20, 0)),
+        "pfet_01v8": ((20, 30), (-20, 0), (20, -30), (20, 0))}
+
+
+def mos(model, name, x, y, w, l, drain, gate, source, body, labels):
     ad = f"{w * 0.29:.4g}"
     pd = f"{2 * (w + 0.29):.4g}"
     attributes = (f"name={name} L={l} W={w} nf=1 mult=1 ad={ad} as={ad} pd={pd} ps={pd} "
-                  f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X")
-    lines = [instance("sky130_fd_pr/nfet_01v8.sym", x, y, attributes)]
-    for dx, dy, net in ((20, -30, drain), (-20, 0, gate), (20, 30, source), (20, 0, body)):
-        lines.append(label(x + dx, y + dy, net, next(labels), flip=dx > 0))
-    return lines
-
-
-def pmos(name, x, y, w, l, drain, gate, source, body, labels):
-    ad = f"{w * 0.29:.4g}"
-    pd = f"{2 * (w + 0.29):.4g}"
-    attributes = (f"name={name} L={l} W={w} nf=1 mult=1 ad={ad} as={ad} pd={pd} ps={pd} "
-                  f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X")
-    lines = [instance("sky130_fd_pr/pfet_01v8.sym", x, y, attributes)]
-    for dx, dy, net in ((20, 30, drain), (-20, 0, gate), (20, -30, source), (20, 0, body)):
+                  f"nrd={0.29 / w:.4g} nrs={0.29 / w:.4g} sa=0 sb=0 sd=0 model={model} spiceprefix=X")
+    lines = [instance(f"sky130_fd_pr/{model}.sym", x, y, attributes)]
+    for (dx, dy), net in zip(PINS[model], (drain, gate, source, body)):
         lines.append(label(x + dx, y + dy, net, next(labels), flip=dx > 0))
     return lines
 
@@ -79,12 +73,12 @@ def schematic(cell, fixed, reason):
     for index in range(SWITCHED_UNITS):
         lines += mim(f"CS{index + 1}", 100 + 120 * index, 200, "top", "bot", labels)
     lines.append(text(100, 250, "Switched half: 8 pF, added when wide is high"))
-    lines += nmos("MW", 100, 400, 20, 0.15, "bot", "wide", "vss", "vss", labels)
+    lines += mos("nfet_01v8", "MW", 100, 400, 20, 0.15, "bot", "wide", "vss", "vss", labels)
     lines.append(text(150, 380, "W=20 L=0.15: about 100 Ohm, 1 degree at 500 kHz against 8 pF"))
 
     # Hold gate to vcm
-    lines += nmos("MHN", 500, 400, 2, 0.15, "top", "hold", "vcm", "vss", labels)
-    lines += pmos("MHP", 800, 400, 4, 0.15, "top", "holdb", "vcm", "vdd", labels)
+    lines += mos("nfet_01v8", "MHN", 500, 400, 2, 0.15, "top", "hold", "vcm", "vss", labels)
+    lines += mos("pfet_01v8", "MHP", 800, 400, 4, 0.15, "top", "holdb", "vcm", "vdd", labels)
     lines.append(text(500, 450, "Hold gate: 2 kOhm with 64 pF is 0.13 us, well inside the hold count"))
 
     # Wire estimates
