@@ -3,7 +3,7 @@
 CELLS       := lubiq_gm lubiq_bias lubiq_dac lubiq_cap_bp lubiq_cap_lp
 NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON      ?= python3
 
 .PHONY: all netlists cosim response check signoff test clean

@@ -1,0 +1,93 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import loop
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+FREQ = np.logspace(2, 9, 141)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def two_pole(dc, first, second):
+    s = 2j * np.pi * FREQ
+    return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def probe_files(folder, case, name, gain):
+    # Driver gm = 2T into Ya = 1, loading Yb = 1, so the loop gain is exactly T.
+    gm = 2 * gain
+    va = -(gm + 1) / (gm + 2)
+    vb = va + 1
+    current = 1 / (gm + 2)
+    write(folder / f"v{case}{name}", {"frequency": FREQ, "va_re": va.real, "va_im": va.imag, "vb_re": vb.real, "vb_im": vb.imag})
+    write(folder / f"i{case}{name}", {"frequency": FREQ, "i_re": current.real, "i_im": current.imag})
+
+
+def run(script, folder, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stability_takes_the_worst_loop(tmp_path, order):
+    # the weak loop moves between codes and loops with the order
+    weak, strong, low = two_pole(1000, 1e4, 2e6), two_pole(1000, 1e4, 40e6), two_pole(50, 1e4, 40e6)
+    for code in (0, 31):
+        probe_files(tmp_path, code, "cmbp", weak if (code == 0) == bool(order) else strong)
+        probe_files(tmp_path, code, "cmlp", strong)
+        for name in ("fa1", "fb1", "fa2", "fb2", "fa3", "fb3"):
+            probe_files(tmp_path, code, name, low if name == ("fa2" if order else "fb3") else strong)
+    done = run("stability_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["cmfb_pm_deg"] == pytest.approx(loop.phase_margin(FREQ, weak), abs=0.05)
+    assert found["cmfb_pm_deg"] < 60 < found["fvf_pm_deg"]
+    assert found["cmfb_dc_gain"] == pytest.approx(1000, rel=1e-3)
+    assert found["fvf_dc_gain"] == pytest.approx(50, rel=1e-3)
+
+
+def test_stability_fails_on_a_missing_run(tmp_path):
+    probe_files(tmp_path, 0, "cmbp", two_pole(1000, 1e3, 4e6))
+    assert run("stability_post.py", tmp_path).returncode != 0
+    assert run("stability_post.py", tmp_path, "nonsense").returncode != 0
+
+
+@pytest.mark.parametrize("slower", ["ienable", "iramp"])
+def test_startup_takes_the_slower_settling(tmp_path, slower):
+    time = np.linspace(0, 12e-6, 12001)
+    fast = 5e-6 * (1 - np.exp(-time / 0.2e-6))
+    slow = np.where(time < 1e-6, 0.0, 5e-6 * (1 - np.exp(-(time - 1e-6) / 0.5e-6)))
+    columns = {"time": time, "ienable": slow if slower == "ienable" else fast, "iramp": slow if slower == "iramp" else fast}
+    write(tmp_path / "startup_wave", columns)
+    found = figures(run("startup_post.py", tmp_path).stdout)
+    # the slow one: from 1 us for enable, from 0 for the ramp; 1% of tau 0.5 us is 2.303 us
+    expected = 2.303 if slower == "ienable" else 3.303
+    assert found["settle_us"] == pytest.approx(expected, rel=0.01)
+
+
+def test_function_gain_and_ready(tmp_path):
+    time = np.linspace(0, 30e-6, 30001)
+    write(tmp_path / "function_wave", {"time": time, "vin": 0.05 * np.sin(2 * np.pi * 1e5 * time),
+                                       "vout": 0.045 * np.sin(2 * np.pi * 1e5 * time - 0.2)})
+    (tmp_path / "run.log").write_text("ready_time          =  3.75e-06\n")
+    found = figures(run("function_post.py", tmp_path).stdout)
+    assert found["pass_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    (tmp_path / "run.log").write_text("ready_time          =  2.5e-05\n")
+    assert run("function_post.py", tmp_path).returncode != 0
+    (tmp_path / "run.log").write_text("ready_time          =   failed\n")
+    assert run("function_post.py", tmp_path).returncode != 0
