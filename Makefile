@@ -19,6 +19,9 @@ xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
 xschem/lubiq_dac.sch: xschem/gen_dac.py
 	$(PYTHON) xschem/gen_dac.py
 
+xschem/lubiq_bias.sch: xschem/gen_bias.py xschem/gen_dac.py
+	$(PYTHON) xschem/gen_bias.py
+
 benches/saturation.sp: benches/gen_saturation.py
 	$(PYTHON) benches/gen_saturation.py
 

@@ -125,7 +125,7 @@ runs `make check`. A whole `make check` takes about 15 minutes on 8 cores.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `lubiq_gm`, `lubiq_bias`, `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`) |
+| `xschem/` | leaf cells: `lubiq_gm` (hand-written), `lubiq_bias` (written by `gen_bias.py`), `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`) |
 | `spice/` | hand-written levels above: `lubiq_core`, the IP top `lubiq`, and the sequencer's d_cosim drive |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
 | `benches/` | ngspice decks and the command benches of every row (`saturation.sp` is written by `gen_saturation.py`); `benches/blocks/` holds the cells' own design decks |
