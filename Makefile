@@ -22,7 +22,7 @@ xschem/lubiq_dac.sch: xschem/gen_dac.py
 xschem/lubiq_bias.sch: xschem/gen_bias.py xschem/gen_dac.py
 	$(PYTHON) xschem/gen_bias.py
 
-benches/saturation.sp: benches/gen_saturation.py
+benches/saturation.sp: benches/gen_saturation.py xschem/lubiq_gm.sch
 	$(PYTHON) benches/gen_saturation.py
 
 # xschem can exit 0 without writing a netlist, so the file is checked.

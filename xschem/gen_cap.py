@@ -8,13 +8,16 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # Unit MIM of 20 um x 20 um, 0.8 pF at 2 fF/um^2
 UNIT = 20
-SWITCHED_UNITS = 10
+SWITCHED_UNITS = 18
 
-# Fixed units: the node's C on the 1 MHz range (8 pF a side) less the gate,
-# junction, load and wire capacitance that the node already carries.
+# Fixed units: the node's C on the 1 MHz range (near 10 pF a side) less the
+# gate, junction, load and wire capacitance that the node already carries.
+# The switched part is larger than the fixed one, so on the 500 kHz range the
+# trimmed codes sit near the top of the DAC (21 to 28), where the quads' Vb
+# overdrive is small and their noise per unit G is lowest.
 BANKS = {
-    "lubiq_cap_bp": (1, "BP node already carries about 7 pF of quad gates (G2, G3) and CMFB gates"),
-    "lubiq_cap_lp": (7, "LP node carries about 2 pF of G1 quad gates, CMFB gates and the 0.2 pF output load"),
+    "lubiq_cap_bp": (1, "BP node already carries about 10 pF of quad and replica gates (G2, G3) and CMFB gates"),
+    "lubiq_cap_lp": (8, "LP node carries about 3 pF of G1 quad and replica gates, CMFB gates and the 0.2 pF output load"),
 }
 
 
@@ -64,22 +67,22 @@ def schematic(cell, fixed, reason):
                                             ("ipin", "holdb"), ("iopin", "vdd"), ("iopin", "vss"))):
         lines.append(instance(f"{symbol}.sym", -300, number * 30, f"name=p{number + 1} lab={net}"))
 
-    # Fixed half
+    # Fixed part
     for index in range(fixed):
         lines += mim(f"CF{index + 1}", 100 + 120 * index, 0, "top", "vss", labels)
-    lines.append(text(100, 50, f"Fixed half: {reason}"))
+    lines.append(text(100, 50, f"Fixed part: {reason}"))
 
-    # Switched half, 500 kHz range
+    # Switched part, 500 kHz range
     for index in range(SWITCHED_UNITS):
         lines += mim(f"CS{index + 1}", 100 + 120 * index, 200, "top", "bot", labels)
-    lines.append(text(100, 250, "Switched half: 8 pF, added when wide is high"))
+    lines.append(text(100, 250, f"Switched part: {SWITCHED_UNITS * 0.8:.1f} pF, added when wide is high"))
     lines += mos("nfet_01v8", "MW", 100, 400, 20, 0.15, "bot", "wide", "vss", "vss", labels)
-    lines.append(text(150, 380, "W=20 L=0.15: about 100 Ohm, 1 degree at 500 kHz against 8 pF"))
+    lines.append(text(150, 380, f"W=20 L=0.15: about 100 Ohm, under 1 degree at 500 kHz against {SWITCHED_UNITS * 0.8:.1f} pF"))
 
     # Hold gate to vcm
     lines += mos("nfet_01v8", "MHN", 500, 400, 2, 0.15, "top", "hold", "vcm", "vss", labels)
     lines += mos("pfet_01v8", "MHP", 800, 400, 4, 0.15, "top", "holdb", "vcm", "vdd", labels)
-    lines.append(text(500, 450, "Hold gate: 2 kOhm with 64 pF is 0.13 us, well inside the hold count"))
+    lines.append(text(500, 450, "Hold gate: 2 kOhm with the node's 25 pF is 50 ns, well inside the hold count"))
 
     # Wire estimates
     lines.append(instance("capa.sym", 1200, 400, "name=CW1 m=1 value=20f footprint=1206 device=\"ceramic capacitor\""))

@@ -83,7 +83,7 @@ T {copy of MPB: exactly
 follower} 400 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -700 0 0 {name=MPN
-L=4 W=2 nf=1 mult=1
+L=4 W=2.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 640 -700 0 0 {name=l13 lab=ib}
 C {devices/lab_pin.sym} 680 -730 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 680 -700 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 680 -670 0 1 {name=l16 lab=nbias}
-T {half of MPB: 2.5 uA
-for the tail bias} 620 -640 0 0 0.15 0.15 {}
+T {2.5/4 against MPB:
+3.1 uA for the tails} 620 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 880 -700 0 0 {name=MXIB
 L=0.5 W=0.42 nf=1 mult=1
@@ -109,7 +109,7 @@ T {small standard-vt switch,
 low leakage when on} 840 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MLP
-L=2 W=56 nf=1 mult=1
+L=3 W=100 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -118,14 +118,14 @@ C {devices/lab_pin.sym} 1180 -700 0 0 {name=l21 lab=cmi}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l24 lab=outp}
-T {lvt 56/2: vdsat 0.31 V at
-52 uA, ff 85 C, so it stays
+T {lvt 100/3: vdsat 0.33 V at
+80 uA, ff 85 C, so it stays
 saturated at 1.62 V with vcm
-+50 mV; L=2 for gds and the
-cmo pole} 1160 -640 0 0 0.15 0.15 {}
++50 mV. L=3 for gds (LP gain
+at fast) and flicker} 1160 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -700 0 0 {name=MLN
-L=2 W=56 nf=1 mult=1
+L=3 W=100 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1440 -670 0 1 {name=l28 lab=outn}
 T {matched to MLP} 1380 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -700 0 0 {name=MD1
-L=2 W=8.9 nf=1 mult=1
+L=3 W=23.8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -146,13 +146,14 @@ C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmi}
 C {devices/lab_pin.sym} 1660 -730 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1660 -700 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmi}
-T {W=8.9, loads 6.3x: the replica
-then covers 95% of the quads'
-common-mode gm at typical, 99%
-at fast and 89% at slow. It must
-stay under 100%, or the BP node
-gets a negative common-mode
-conductance} 1600 -640 0 0 0.15 0.15 {}
+T {23.8/3, loads 4.2x: the replica
+covers 97.6% of the quads' common-
+mode gm at typical, 99.2% at fast
+and 94% at slow. Above 100% the BP
+node gets a negative common-mode
+conductance. A fifth of the load
+current keeps the cmi pole above
+4 MHz under the L=3 loads} 1600 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -700 0 0 {name=MD2
 L=2 W=4.6 nf=1 mult=1
@@ -164,7 +165,7 @@ C {devices/lab_pin.sym} 1840 -700 0 0 {name=l33 lab=sense}
 C {devices/lab_pin.sym} 1880 -730 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1880 -700 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1880 -670 0 1 {name=l36 lab=sense}
-T {4.6/2 for the 2.5 uA
+T {4.6/2 for the 3.1 uA
 of the sense side} 1820 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2080 -700 0 0 {name=MXCO
@@ -206,13 +207,13 @@ C {devices/lab_pin.sym} 2540 -670 0 1 {name=l158 lab=cmo}
 T {returns the sense current to
 cmo, so the replica sets the
 loads. 3.8 against 4.6 in MD2
-makes the pairs sink 0.4 uA at
+makes the pairs sink 0.5 uA at
 balance, the replica's typical
 shortfall, which centres the
 outputs on vcm} 2480 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=M1A
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -221,12 +222,15 @@ C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=v1p}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=outn}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=va}
-T {13.5/12: 162 um2 gate
-for flicker, W trims G
-to 35 uS at 0.14 V} 1160 -290 0 0 0.15 0.15 {}
+T {16.2/12: 194 um2 gate
+for flicker. W sets G to
+43 uS at code 16, which
+with the larger banks
+brings the output noise
+under 200 uV at fast} 1160 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -350 0 0 {name=M2A
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -238,7 +242,7 @@ C {devices/lab_pin.sym} 1440 -320 0 1 {name=l52 lab=va}
 T {matched quad device} 1380 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -350 0 0 {name=M3A
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -250,7 +254,7 @@ C {devices/lab_pin.sym} 1660 -320 0 1 {name=l56 lab=vb}
 T {matched quad device} 1600 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -350 0 0 {name=M4A
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -262,7 +266,7 @@ C {devices/lab_pin.sym} 1880 -320 0 1 {name=l60 lab=vb}
 T {matched quad device} 1820 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2080 -350 0 0 {name=M1B
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -274,7 +278,7 @@ C {devices/lab_pin.sym} 2100 -320 0 1 {name=l64 lab=va}
 T {matched quad device} 2040 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -350 0 0 {name=M2B
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -286,7 +290,7 @@ C {devices/lab_pin.sym} 2320 -320 0 1 {name=l68 lab=va}
 T {matched quad device} 2260 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -350 0 0 {name=M3B
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -298,7 +302,7 @@ C {devices/lab_pin.sym} 2540 -320 0 1 {name=l72 lab=vb}
 T {matched quad device} 2480 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2740 -350 0 0 {name=M4B
-L=12 W=13.5 nf=1 mult=1
+L=12 W=16.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -320,9 +324,9 @@ C {devices/lab_pin.sym} 3020 -380 0 1 {name=l78 lab=sense}
 C {devices/lab_pin.sym} 3020 -350 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 3020 -320 0 1 {name=l80 lab=tailp}
 T {lvt keeps the tail above
-0.25 V at slow; 2/4 at 1.3 uA
-gives gm near 16 uS, so the LP
-loop crosses near 3.6 MHz on
+0.2 V at slow; 2/4 at 1.6 uA
+gives gm near 18 uS, so the LP
+loop crosses near 2.9 MHz on
 the 1 MHz range} 2960 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3220 -350 0 0 {name=MC2
@@ -362,8 +366,8 @@ C {devices/lab_pin.sym} 3680 -320 0 1 {name=l92 lab=tailn}
 T {matched to MC1} 3620 -230 0 0 0.15 0.15 {}
 
 T {quad common-mode replica} 3840 -480 0 0 0.3 0.3 {}
-T {The replica is quad B at one sixth, and MD1 mirrors its current into
-each load at 6.3 times. Each load then follows its side's common-mode
+T {The replica is quad B at one quarter, and MD1 mirrors its current into
+each load at 4.2 times. Each load then follows its side's common-mode
 current, so the two integrators' common modes no longer couple through
 the quads. Input 1 needs no replica of its own: at G2 and G3 it sits on
 the same node as input 2, and at G1 it is the filter input. At G1 the
@@ -373,7 +377,7 @@ MD1 and the replica sit on cmi, behind the loop break, so cmo carries
 only the pairs' difference current.} 3840 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3880 -350 0 0 {name=MR1
-L=12 W=2.25 nf=1 mult=1
+L=12 W=3.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -382,13 +386,15 @@ C {devices/lab_pin.sym} 3860 -350 0 0 {name=l159 lab=v2p}
 C {devices/lab_pin.sym} 3900 -380 0 1 {name=l160 lab=cmi}
 C {devices/lab_pin.sym} 3900 -350 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 3900 -320 0 1 {name=l162 lab=va}
-T {2.25/12: a sixth of a quad
-device at its length. W is kept
-above 2 um, as narrower devices
-lose tracking over corners} 3840 -290 0 0 0.15 0.15 {}
+T {3.94/12: a quarter of a quad
+device at its length, trimmed
+for the coverage noted at MD1.
+W is kept above 2 um, as
+narrower devices lose tracking
+over corners} 3840 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -350 0 0 {name=MR2
-L=12 W=2.25 nf=1 mult=1
+L=12 W=3.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -400,7 +406,7 @@ C {devices/lab_pin.sym} 4120 -320 0 1 {name=l166 lab=vb}
 T {matched to MR1} 4060 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4320 -350 0 0 {name=MR3
-L=12 W=2.25 nf=1 mult=1
+L=12 W=3.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -412,7 +418,7 @@ C {devices/lab_pin.sym} 4340 -320 0 1 {name=l170 lab=va}
 T {matched to MR1} 4280 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4540 -350 0 0 {name=MR4
-L=12 W=2.25 nf=1 mult=1
+L=12 W=3.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -450,7 +456,7 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
 T {same as MFA} 180 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
-L=1 W=10 nf=1 mult=1
+L=1 W=13 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -459,8 +465,10 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
-T {10/1 sinks 60 uA with
-Va down to 0.1 V at slow} 400 60 0 0 0.15 0.15 {}
+T {13/1 sinks 143 uA at fast
+(Va 0.30 V) and 44 uA at
+slow (Va 0.13 V), at the
+edge of saturation} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
 L=1 W=5 nf=1 mult=1
@@ -473,7 +481,8 @@ C {devices/lab_pin.sym} 680 -30 0 1 {name=l106 lab=vb}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l108 lab=vss}
 T {5/1, the Vb branch
-carries under 30 uA} 620 60 0 0 0.15 0.15 {}
+carries 21 to 75 uA
+(slow to fast, code 0)} 620 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MNB
 L=2 W=2 nf=1 mult=1
@@ -534,9 +543,11 @@ C {devices/lab_pin.sym} 2980 0 0 0 {name=l125 lab=nbias}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l126 lab=tailp}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l128 lab=vss}
-T {2/2 at 2.5 uA, vdsat 0.14 V.
-MD3 doubles the pair output,
-so 2.5 uA a pair is enough} 2960 60 0 0 0.15 0.15 {}
+T {2/2 at 3.1 uA. MD3 doubles
+the pair output, so 3.1 uA a
+pair holds the outputs within
+23 mV of vcm at every corner
+and the LP loop above 55 deg} 2960 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3220 0 0 0 {name=MT2
 L=2 W=2 nf=1 mult=1
