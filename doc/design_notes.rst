@@ -30,6 +30,44 @@ Loads out of saturation at fast, hot and 1.62 V
    cells on one node at 8 pF). Loads at L=1.5 were tried to win the margin back,
    but raised the output conductance to 3.75 uS and were dropped.
 
+Output noise of 258 uV at fast
+   The first cut gave 203.5 uV at typical and 258.4 uV at fast (code 14)
+   against 200 uV. At fast the quads made 65% of the noise power, because
+   their overdrives scale with the bias (0.50 and 0.29 V at fast against 0.32
+   and 0.17 V at typical), and the loads most of the rest. The switched half of
+   each bank grew from 10 to 18 units, which moves every trimmed code to the
+   top of the DAC, where b is small and the noise per unit of G lowest. The
+   quads grew to 16.2/12 for 1.2 times the G, and the loads to 100/3. The noise
+   is 192.6, 146.3 and 105.1 uV at fast, typical and slow, for 127 uW more
+   power. The bank lever is used up: slow now trims to code 28, three codes
+   from the end.
+
+LP gain of -1.08 dB at fast
+   The LP DC gain goes as 1/(1 + g_lp/G), and G2's output conductance was
+   0.13 G at fast, mostly the loads at L=2. Loads at L=3 bring the gain at
+   fast to -0.84 dB.
+
+CMFB phase margin of 25 degrees with the longer loads
+   The replica path lagged the quads' direct common-mode coupling behind the
+   slower pole at cmi, and halving the pair current did not help, since the
+   loop gain stays near one from 1 to 3 MHz. The CMFB diode MD1 now carries a
+   fifth of the load current (replica a quarter of quad B, MD1 23.8/3), which
+   keeps the cmi pole above 4 MHz.
+
+Replica over-cancelled when widened
+   At W=4.5 the replica came within a few percent of full cancellation (DC
+   loop gain 92 at fast, code 31), and a little wider it lifts the outputs 16
+   to 58 mV above vcm, costs 100 uW and takes the fast gain to -1.0 dB. It is
+   W=3.94, for 97.6, 99.2 and 94.0% coverage at typical, fast and slow.
+
+Quad headroom at slow fell to 4.5 mV
+   The BP common mode sat 20 mV low at slow with 2.5 uA CMFB tails. The tails
+   are 3.1 uA, for 7.2 mV.
+
+Va shunt in triode at fast
+   With the larger quad current MSA went 48 mV into triode at fast. It is
+   13/1 and sits at the edge (-8 mV).
+
 Bias ``lubiq_bias`` and DAC ``lubiq_dac``
 -----------------------------------------
 

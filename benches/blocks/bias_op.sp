@@ -1,6 +1,6 @@
 lubiq_bias operating point with transconductor ib loads
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_bias.spice
 .temp 27
 
 .param supply=1.8

@@ -1,6 +1,6 @@
 lubiq_bias start-up from enable, from a supply ramp, and power-down current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_bias.spice
 .temp 27
 .param supply=1.8
 

@@ -1,7 +1,7 @@
 lubiq_dac vcm follower loop gain at 5, 64 and 70 pF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/lubiq_bias.spice
-.include /work/main/build/xschem/lubiq_dac.spice
+.include ../../build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_dac.spice
 .temp 27
 .param supply=1.8 cbank=5p
 

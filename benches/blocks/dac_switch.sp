@@ -1,7 +1,7 @@
 lubiq_dac tap tree overdrive at ss, -40 C, 1.62 V over every code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.include /work/main/build/xschem/lubiq_bias.spice
-.include /work/main/build/xschem/lubiq_dac.spice
+.include ../../build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_dac.spice
 .temp -40
 .param supply=1.62 code=0
 

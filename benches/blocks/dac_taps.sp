@@ -1,7 +1,7 @@
 lubiq_dac taps over all 32 codes, with lubiq_bias feeding ibd
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/lubiq_bias.spice
-.include /work/main/build/xschem/lubiq_dac.spice
+.include ../../build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_dac.spice
 .temp 27
 .param supply=1.8 code=0
 

@@ -1,7 +1,7 @@
 lubiq_bias and lubiq_dac wake into 64 pF, power-down current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/build/xschem/lubiq_bias.spice
-.include /work/main/build/xschem/lubiq_dac.spice
+.include ../../build/xschem/lubiq_bias.spice
+.include ../../build/xschem/lubiq_dac.spice
 .temp 27
 .param supply=1.8
 

@@ -37,47 +37,49 @@ lowpass DC gain is one.
 Schematic (no layout yet), from the sign-off run `signoff run signoff/lubiq.toml`
 of this revision, tabled by `scripts/results_table.py` from its
 `spec/values.csv`. Trimmed rows use the code that each bench finds at its own
-corner; function, power and range_change run at code 16. Corners:
+corner; function, power and range_change run at code 16, untrimmed. Corners:
 typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast
 (ff, 1.98 V, 85 C, low R and C). A dash is a corner where the row does not run. The own rows
 cm_loop_polarity, stability_vcm and range_change come from the design review.
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
-| f3db_500k | -5 to 5 % | 0.06081 | -0.553 | 1.049 | - | met |
-| f3db_1m | -5 to 5 % | 0.3693 | -0.9715 | -0.8493 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.105 to 1.309 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.078 to 1.304 | met |
-| trim_span_500k | >= 2 codes | 14 | 12 | 14 | - | met |
-| trim_span_1m | >= 2 codes | 14 | 13 | 14 | - | met |
+| f3db_500k | -5 to 5 % | 0.0855 | -0.9196 | -0.8957 | - | met |
+| f3db_1m | -5 to 5 % | 0.3196 | -0.1401 | -1.048 | - | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.201 to 1.041 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.11 to 1.232 | met |
+| trim_span_500k | >= 2 codes | 6 | 3 | 10 | - | met |
+| trim_span_1m | >= 2 codes | 15 | 14 | 13 | - | met |
 | peaking_500k | <= 1.0 dB | 0 | 0 | 0 | - | met |
-| peaking_1m | <= 1.0 dB | 0 | 0 | 0 | - | met |
-| thd | <= -35 dBc | -64.05 | -55.77 | -62.47 | - | met |
-| thd_stretch (stretch) | <= -45 dBc | -64.05 | - | - | - | stretch, met |
-| noise | <= 200 uV | 203.5 | 148.3 | 258.4 | - | open |
-| power | <= 1000 uW | 667.9 | - | - | - | met |
-| powerdown | <= 2 uA | - | - | 0.1312 | - | met |
-| wake_500k | <= 10 us | 5.173 | 4.457 | 5.14 | - | met |
-| wake_1m | <= 10 us | 4.229 | 3.582 | 4.254 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 5.173 | 4.457 | 5.14 | - | stretch, missed |
-| wake_1m_stretch (stretch) | <= 5 us | 4.229 | 3.582 | 4.254 | - | stretch, met |
-| function_typical | -1 to 1 dB | -0.763 | - | - | - | met |
-| function | -1 to 1 dB | -0.763 | -0.6667 | -1.078 | - | open at fast |
-| quad_saturation | >= 0 mV | 64.04 | 7.096 | 126.2 | - | met |
-| stability_cmfb | >= 45 deg | 64.9 to 79.43 | 70.96 to 82.66 | 60.57 to 77.09 | - | met |
-| stability_fvf | >= 45 deg | 66.78 to 68.42 | 69.23 to 70.13 | 67.94 to 72.18 | - | met |
+| peaking_1m | <= 1.0 dB | 1.047e-05 | 0 | 0 | - | met |
+| thd | <= -35 dBc | -71.09 | -51.21 | -61.38 | - | met |
+| thd_stretch (stretch) | <= -45 dBc | -71.09 | - | - | - | stretch, met |
+| noise | <= 200 uV | 146.3 | 105.1 | 192.6 | - | met |
+| power | <= 1000 uW | 794.7 | - | - | - | met |
+| powerdown | <= 2 uA | - | - | 0.1531 | - | met |
+| wake_500k | <= 10 us | 5.215 | 5.302 | 5.256 | - | met |
+| wake_1m | <= 10 us | 4.252 | 3.563 | 4.288 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 5.215 | 5.302 | 5.256 | - | stretch, missed |
+| wake_1m_stretch (stretch) | <= 5 us | 4.252 | 3.563 | 4.288 | - | stretch, met |
+| function_typical | -1 to 1 dB | -0.5821 | - | - | - | met |
+| function | -1 to 1 dB | -0.5821 | -0.5369 | -0.8416 | - | met |
+| quad_saturation | >= 0 mV | 64 | 7.343 | 125.5 | - | met |
+| stability_cmfb | >= 45 deg | 69.26 to 88.61 | 80.29 to 89.91 | 58.62 to 87.81 | - | met |
+| stability_fvf | >= 45 deg | 63.59 to 69.11 | 66.1 to 69.9 | 64.71 to 65.04 | - | met |
 | startup | <= 3 us | 2.586 | 2.621 | 2.613 | - | met |
-| model_f3db | -3 to 3 % | - | - | - | - | not built |
-| logic_bench | <= 0 failures | - | - | - | - | not built |
-| logic_reset | <= 0 outputs | - | - | - | - | not built |
-| flow_violations | <= 0 violations | - | - | - | - | not built |
-| flow_setup_slow | >= 0 ns | - | - | - | - | not built |
-| flow_setup_fast | >= 0 ns | - | - | - | - | not built |
-| flow_hold_slow | >= 0 ns | - | - | - | - | not built |
-| flow_hold_fast | >= 0 ns | - | - | - | - | not built |
-| cm_loop_polarity | >= 1 V/V | 10.91 to 10.91 | 5.727 to 5.727 | 16.94 to 16.94 | - | met |
-| stability_vcm | >= 45 deg | 64.62 to 64.91 | 67.12 to 67.4 | 63.38 to 63.41 | - | met |
-| range_change | -1 to 1 dB | -0.7271 | - | - | - | met |
+| model_f3db | -3 to 3 % | - | - | - | - | open, not built |
+| logic_bench | <= 0 failures | - | - | - | - | open, not built |
+| logic_reset | <= 0 outputs | - | - | - | - | open, not built |
+| flow_violations | <= 0 violations | - | - | - | - | open, not built |
+| flow_setup_slow | >= 0 ns | - | - | - | - | open, not built |
+| flow_setup_fast | >= 0 ns | - | - | - | - | open, not built |
+| flow_hold_slow | >= 0 ns | - | - | - | - | open, not built |
+| flow_hold_fast | >= 0 ns | - | - | - | - | open, not built |
+| cm_loop_polarity | >= 1 V/V | 8.542 to 8.542 | 4.648 to 4.648 | 10.75 to 10.75 | - | met |
+| stability_vcm | >= 45 deg | 68.35 to 69.05 | 71.21 to 71.38 | 66.83 to 68.04 | - | met |
+| range_change | -1 to 1 dB | -0.5316 | - | - | - | met |
+
+![LP response at typical, trimmed, schematic](doc/response.png)
 
 Rows marked open stand in `signoff/pending` with their reasons. The
 datasheet figures, their sources and trim states are in
@@ -93,7 +95,7 @@ make check        # builds everything, runs signoff on every configuration in si
 ```
 
 `.ci/run` installs the Python packages and any missing system packages, then
-runs `make check`. A whole `make check` takes about 15 minutes on 8 cores.
+runs `make check`. A whole `make check` takes about 10 minutes on 8 cores.
 
 ### Tools
 
