@@ -2,7 +2,7 @@
 
 * Loop-break probes. Each pair of loop-break pins (lo_X the loop output, li_X
 * its input) is joined through a zero-volt source, with a current source beside
-* it that injects nothing. Only the stability bench sets these to one, one at a
+* it that injects nothing. Only the stability benches set these to one, one at a
 * time, for the Tian probe runs.
 .param lbv_cmbp=0 lbi_cmbp=0 lbv_cmlp=0 lbi_cmlp=0
 .param lbv_fa1=0 lbi_fa1=0 lbv_fb1=0 lbi_fb1=0
