@@ -29,7 +29,3 @@ xcore inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] wide
 coutp outp 0 0.2p
 coutn outn 0 0.2p
 
-* The nodesets start the operating point at the state that the hold at wake
-* establishes. With the first CMFB the solver landed in a latched state with LP
-* near vdd and BP low, and the nodesets are kept as a guard.
-.nodeset v(outp)=1.07 v(outn)=1.07 v(bpp)=1.07 v(bpn)=1.07 v(xcore.lo_cmlp)=1.1 v(xcore.lo_cmbp)=1.1

@@ -117,8 +117,9 @@ The common modes of the two integrators latched
    drains feed the load gates, so the loads follow the quads' common-mode
    current and the coupling is cancelled at its source. The LP loop now
    measures +21 to +28 and the BP loop +11 to +13 at typical, and the row
-   cm_loop_polarity holds it. The static benches still seed the operating
-   point with nodesets at the state that hold sets at wake.
+   cm_loop_polarity holds it. The nodesets that steered the static benches'
+   operating point away from the latch were dropped once the replica was in,
+   and every row gave the same figure without them.
 
 CMFB replica of narrow devices tracked badly
    A full eight-device replica at W=1.125 came out 17% weak from the

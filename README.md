@@ -47,7 +47,7 @@ cm_loop_polarity, stability_vcm and range_change come from the design review.
 | f3db_500k | -5 to 5 % | 0.0855 | -0.9196 | -0.8957 | - | met |
 | f3db_1m | -5 to 5 % | 0.3196 | -0.1401 | -1.048 | - | met |
 | f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.201 to 1.041 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.11 to 1.232 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.112 to 1.23 | met |
 | trim_span_500k | >= 2 codes | 6 | 3 | 10 | - | met |
 | trim_span_1m | >= 2 codes | 15 | 14 | 13 | - | met |
 | peaking_500k | <= 1.0 dB | 0 | 0 | 0 | - | met |
