@@ -119,7 +119,7 @@ The common modes of the two integrators latched
    measures +21 to +28 and the BP loop +11 to +13 at typical, and the row
    cm_loop_polarity holds it. The nodesets that steered the static benches'
    operating point away from the latch were dropped once the replica was in,
-   and every row gave the same figure without them.
+   and every figure stayed within 0.01 of its value with them.
 
 CMFB replica of narrow devices tracked badly
    A full eight-device replica at W=1.125 came out 17% weak from the
