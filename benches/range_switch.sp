@@ -3,16 +3,8 @@
 .include ../spice/lubiq_core.spice
 .include ../spice/lubiq_seq_drive.spice
 .include ../spice/lubiq.spice
-.include lubiq_drive.inc
+.include lubiq_tone.inc
 .param code=16 range_1m=0 en_at=0.5u range_at=8u
-
-vdd vdd 0 dc {vdd}
-
-* 100 kHz, 100 mVpp differential around vcm
-vinp inp_s vcm dc 0 sin(0 25m 100k)
-vinn inn_s vcm dc 0 sin(0 -25m 100k)
-
-xip inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] range_1m en rst_n clk ready vdd 0 lubiq
 
 .meas tran ready_drop when v(ready)={vdd/2} fall=1
 .meas tran wide_drop when v(xip.wide)={vdd/2} fall=1

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margins from Tian probe runs: the worst common-mode and follower loops of stability.sp, or with the
-argument vcm, the vcm follower of vcm_stability.sp."""
+"""Phase margins from the Tian probe runs of stability.sp: the worst common-mode, follower and vcm loops."""
 
 import os
 import pathlib
@@ -26,27 +25,23 @@ def margin(folder, case, name):
             loop.dc_gain(gain))
 
 
-def main(arguments):
+def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    if arguments == ["vcm"]:
-        groups, cases = (("vcm", ("",)),), VCM_CASES
-    elif not arguments:
-        groups, cases = (("cmfb", COMMON_MODE), ("fvf", FOLLOWERS)), CODES
-    else:
-        raise SystemExit(f"unknown loops {arguments}")
+    # The vcm files carry no loop name, only their case.
+    groups = (("cmfb", COMMON_MODE, CODES), ("fvf", FOLLOWERS, CODES), ("vcm", ("",), VCM_CASES))
     worst, lowest = {}, {}
-    for group, names in groups:
+    for group, names, cases in groups:
         for case in cases:
             for name in names:
                 degrees, unity, dc = margin(folder, case, name)
                 print(f"loop {name or group} case {case}: {degrees:.1f} degrees at {unity / 1e6:.3g} MHz, DC loop gain {dc:.3g}")
                 worst[group] = min(worst.get(group, 360.0), degrees)
                 lowest[group] = min(lowest.get(group, 1e12), dc)
-    for group, _ in groups:
+    for group, _, _ in groups:
         print(f"{group}_pm_deg = {worst[group]:.4g}")
         print(f"{group}_dc_gain = {lowest[group]:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

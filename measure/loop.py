@@ -38,8 +38,8 @@ def dc_gain(gain):
 def phase_margin(freq, gain):
     """180 degrees plus the phase of T where |T| first falls through 1, the phase starting in (-270, 90].
 
-    A loop whose |T| stays below one over the whole sweep can't ring or
-    oscillate, and is given the full 180 degrees.
+    A loop whose |T| stays below one over the whole sweep can't oscillate
+    while its open-loop plant is stable, and is given the full 180 degrees.
     """
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     if freq.shape != gain.shape or len(freq) < 3 or not np.all(np.diff(freq) > 0):

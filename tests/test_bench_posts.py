@@ -52,6 +52,8 @@ def test_stability_takes_the_worst_loop(tmp_path, order):
         probe_files(tmp_path, code, "cmlp", strong)
         for name in ("fa1", "fb1", "fa2", "fb2", "fa3", "fb3"):
             probe_files(tmp_path, code, name, low if name == ("fa2" if order else "fb3") else strong)
+    for case in ("00", "01", "10", "11"):
+        probe_files(tmp_path, case, "", weak if case == ("11" if order else "00") else strong)
     done = run("stability_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
@@ -59,12 +61,12 @@ def test_stability_takes_the_worst_loop(tmp_path, order):
     assert found["cmfb_pm_deg"] < 60 < found["fvf_pm_deg"]
     assert found["cmfb_dc_gain"] == pytest.approx(1000, rel=1e-3)
     assert found["fvf_dc_gain"] == pytest.approx(50, rel=1e-3)
+    assert found["vcm_pm_deg"] == pytest.approx(found["cmfb_pm_deg"])
 
 
 def test_stability_fails_on_a_missing_run(tmp_path):
     probe_files(tmp_path, 0, "cmbp", two_pole(1000, 1e3, 4e6))
     assert run("stability_post.py", tmp_path).returncode != 0
-    assert run("stability_post.py", tmp_path, "nonsense").returncode != 0
 
 
 @pytest.mark.parametrize("slower", ["ienable", "iramp"])
