@@ -19,9 +19,6 @@ xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
 xschem/lubiq_dac.sch: xschem/gen_dac.py
 	$(PYTHON) xschem/gen_dac.py
 
-xschem/lubiq_bias.sch: xschem/gen_bias.py xschem/gen_dac.py
-	$(PYTHON) xschem/gen_bias.py
-
 benches/saturation.sp: benches/gen_saturation.py xschem/lubiq_gm.sch
 	$(PYTHON) benches/gen_saturation.py
 
@@ -56,3 +53,21 @@ test:
 
 clean:
 	rm -rf build
+
+# Layout of lubiq_gm, drawn by Magic in batch, then extracted and matched.
+# Magic waits at its prompt after a script error, so stdin is closed and the
+# GDS is checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+
+all: build/layout/lubiq_gm.gds
+
+layout: build/layout/lubiq_gm.gds build/xschem/lubiq_gm.spice
+	signoff extract signoff/lubiq_gm.toml
+
+build/layout/lubiq_gm.gds: layout/lubiq_gm.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lubiq_gm.tcl < /dev/null > build/layout/lubiq_gm.log 2>&1
+	test -s $@

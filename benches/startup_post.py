@@ -1,34 +1,65 @@
 #!/usr/bin/env python3
-"""Settling of the reference current into 1% of its final value, after enable and after the supply ramp."""
+"""Settling of the reference current into 1% of the running copy's current, after enable and after each supply ramp."""
 
 import os
 import pathlib
 import sys
 
-import numpy as np
-
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from measure import ngspice, settle  # noqa: E402
 
-ENABLE_AT = 1e-6
-FINAL_WINDOW = 1e-6
+TOLERANCE = 0.01
+REFERENCE_WINDOW = 2e-6
+REFERENCE_SPREAD = 1e-3
+# The sinks are 5 uA-class at typical, so anything under 1 uA is a stuck reference.
+MINIMUM_CURRENT = 1e-6
+# A stuck case is given the time left after its edge, so that time must exceed the limit.
+MINIMUM_WINDOW = 4e-6
+# Enable counts from half swing, a supply ramp from the moment it is within 0.01% of its end.
+ENABLE_LEVEL = 0.5
+SUPPLY_LEVEL = 0.9999
+
+CASES = [
+    ("enable_settle_us", "ienable", "enable", ENABLE_LEVEL),
+    ("ramp_settle_us", "iramp_fast", "supply_fast", SUPPLY_LEVEL),
+    ("slow_ramp_settle_us", "iramp_slow", "supply_slow", SUPPLY_LEVEL),
+]
 
 
-def settled(time, current, start):
-    final = float(np.mean(current[time >= time[-1] - FINAL_WINDOW]))
-    return settle.settling_time(time, current, start, final), final
+def figures(wave):
+    missing = {"time", "ireference"}.union(*({current, edge} for _, current, edge, _ in CASES)) - set(wave)
+    if missing:
+        raise ValueError(f"the waveform lacks {', '.join(sorted(missing))}")
+    time = wave["time"]
+    expected = settle.steady_value(time, wave["ireference"], REFERENCE_WINDOW, REFERENCE_SPREAD)
+    if expected < MINIMUM_CURRENT:
+        raise ValueError(f"the running copy carries {expected * 1e6:.3g} uA, not a reference current")
+    found = {"ib_expected_ua": expected * 1e6}
+    for name, current, edge, level in CASES:
+        start = settle.crossing_time(time, wave[edge], level * wave[edge][-1])
+        if time[-1] - start < MINIMUM_WINDOW:
+            raise ValueError(f"the run ends {(time[-1] - start) * 1e6:.3g} us after the {edge} edge")
+        try:
+            found[name] = settle.settling_time(time, wave[current], start, expected, TOLERANCE) * 1e6
+        except settle.NotSettled:
+            # The time left after the edge is a lower bound, and it fails the row.
+            found[name] = (time[-1] - start) * 1e6
+            print(f"startup: {current} is still outside 1% of {expected * 1e6:.4g} uA at the end of the run",
+                  file=sys.stderr)
+    found["settle_us"] = max(found[name] for name, _, _, _ in CASES)
+    return found
 
 
 def main():
-    wave = ngspice.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup_wave")
-    time = wave["time"]
-    from_enable, current = settled(time, wave["ienable"], ENABLE_AT)
-    from_ramp, _ = settled(time, wave["iramp"], 0.0)
-    print(f"ib_ua = {current * 1e6:.4g}")
-    print(f"enable_settle_us = {from_enable * 1e6:.4g}")
-    print(f"ramp_settle_us = {from_ramp * 1e6:.4g}")
-    print(f"settle_us = {max(from_enable, from_ramp) * 1e6:.4g}")
+    try:
+        wave = ngspice.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup_wave")
+        found = figures(wave)
+    except (ValueError, ngspice.SimulationError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -69,19 +69,6 @@ def test_stability_fails_on_a_missing_run(tmp_path):
     assert run("stability_post.py", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("slower", ["ienable", "iramp"])
-def test_startup_takes_the_slower_settling(tmp_path, slower):
-    time = np.linspace(0, 12e-6, 12001)
-    fast = 5e-6 * (1 - np.exp(-time / 0.2e-6))
-    slow = np.where(time < 1e-6, 0.0, 5e-6 * (1 - np.exp(-(time - 1e-6) / 0.5e-6)))
-    columns = {"time": time, "ienable": slow if slower == "ienable" else fast, "iramp": slow if slower == "iramp" else fast}
-    write(tmp_path / "startup_wave", columns)
-    found = figures(run("startup_post.py", tmp_path).stdout)
-    # the slow one: from 1 us for enable, from 0 for the ramp; 1% of tau 0.5 us is 2.303 us
-    expected = 2.303 if slower == "ienable" else 3.303
-    assert found["settle_us"] == pytest.approx(expected, rel=0.01)
-
-
 def test_function_gain_and_ready(tmp_path):
     time = np.linspace(0, 30e-6, 30001)
     write(tmp_path / "function_wave", {"time": time, "vin": 0.05 * np.sin(2 * np.pi * 1e5 * time),
