@@ -6,11 +6,16 @@ import sys
 import numpy as np
 
 import lubiq_bench
-from measure import ngspice, settle
+from measure import edges, ngspice, settle
 
 EN_AT = 1e-6
 STOP = 20e-6
 FINAL_WINDOW = 2e-6
+COMMON_MODES = ("v(vcm)", "bp_cm", "lp_cm")
+
+# The hold gates kick vcm by about 10 mV for a few ns at the release edge, so the
+# held common modes are read this long before it.
+HELD_LEAD = 10e-9
 
 
 def main():
@@ -18,18 +23,39 @@ def main():
     code, _, _ = lubiq_bench.trim(corner)
 
     inputs = ["vinp inp_s vcm dc 0.05", "vinn inn_s vcm dc -0.05"]
-    control = ["let vout = v(outp) - v(outn)", "wrdata wake_wave vout v(vcm) v(ready)"]
+    control = ["let vout = v(outp) - v(outn)",
+               "let bp_cm = (v(bpp) + v(bpn)) / 2", "let lp_cm = (v(outp) + v(outn)) / 2",
+               "wrdata wake_wave vout v(vcm) bp_cm lp_cm v(xip.bias_en) v(xip.hold) v(ready)"]
     text = lubiq_bench.sequenced_deck(corner, "Lubiq wake at the trimmed code", control, code, inputs, EN_AT, STOP)
     ngspice.run(text, corner.folder, "wake", minutes=25)
     wave = ngspice.read_table(corner.folder / "wake_wave")
     time, vout = wave["time"], wave["vout"]
-    final = float(np.mean(vout[time >= STOP - FINAL_WINDOW]))
-    ready = time[np.argmax(wave["v(ready)"] > corner.vdd / 2)] if np.any(wave["v(ready)"] > corner.vdd / 2) else None
-    if ready is None:
-        raise SystemExit("ready never rose")
+    final_window = time >= STOP - FINAL_WINDOW
+    final = float(np.mean(vout[final_window]))
+    vcm_final = float(np.mean(wave["v(vcm)"][final_window]))
+
+    # Sequencer edges
+    half = corner.vdd / 2
+    bias_on = edges.crossing(time, wave["v(xip.bias_en)"], half, rising=True, after=EN_AT)
+    release = edges.crossing(time, wave["v(xip.hold)"], half, rising=False, after=bias_on)
+    ready = edges.crossing(time, wave["v(ready)"], half, rising=True, after=bias_on)
+
+    # Common modes while held
+    # charge_us is the time from bias_en until vcm and both bank tops stay within 1% of
+    # their held values. A hold count cut short leaves it near the release time.
+    held_at = release - HELD_LEAD
+    held = {name: edges.value_at(time, wave[name], held_at) for name in COMMON_MODES}
+    before = time <= held_at
+    charge = max(settle.settling_time(time[before], wave[name][before], bias_on, held[name]) for name in COMMON_MODES)
+    top_short = max(vcm_final - held[name] for name in ("bp_cm", "lp_cm")) / vcm_final
 
     lubiq_bench.say("code", code)
     lubiq_bench.say("ready_us", (ready - EN_AT) * 1e6)
+    lubiq_bench.say("release_us", (release - EN_AT) * 1e6)
+    lubiq_bench.say("release_mv", abs(edges.value_at(time, vout, release)) * 1e3)
+    lubiq_bench.say("charge_us", charge * 1e6)
+    lubiq_bench.say("vcm_short_pct", (vcm_final - held["v(vcm)"]) / vcm_final * 100)
+    lubiq_bench.say("top_short_pct", top_short * 100)
     lubiq_bench.say("final_mv", final * 1e3)
     lubiq_bench.say("settle_us", settle.settling_time(time, vout, EN_AT, final) * 1e6)
     return 0

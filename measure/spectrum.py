@@ -3,21 +3,34 @@
 import numpy as np
 
 
-def tone(time, value, frequency, periods, harmonic=1, points_per_period=256):
-    """Amplitude of one harmonic over the last whole periods of a waveform, by a single-bin DFT."""
+def _window(time, value, frequency, periods, count):
+    """The last whole periods of a waveform, resampled on an even grid of count points."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.shape != value.shape or len(time) < 4 or not np.all(np.diff(time) >= 0):
         raise ValueError("a waveform needs matching, time-ordered vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not a number")
     if frequency <= 0 or periods < 1:
         raise ValueError("a tone needs a positive frequency and at least one period")
     span = periods / frequency
     if time[-1] - time[0] < span * (1 - 1e-9):
         raise ValueError(f"the waveform lasts {time[-1] - time[0]:.3g} s, shorter than {periods} periods")
-    count = int(periods * points_per_period * max(1, harmonic))
     grid = time[-1] - span + np.arange(count) * span / count
-    sampled = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def tone(time, value, frequency, periods, harmonic=1, points_per_period=256):
+    """Amplitude of one harmonic over the last whole periods of a waveform, by a single-bin DFT."""
+    count = int(periods * points_per_period * max(1, harmonic))
+    grid, sampled = _window(time, value, frequency, periods, count)
     phase = np.exp(-2j * np.pi * harmonic * frequency * grid)
     return float(2 * abs(np.mean(sampled * phase)))
+
+
+def mean(time, value, frequency, periods, points_per_period=256):
+    """Mean of a waveform over the same last whole periods, with its sign."""
+    _, sampled = _window(time, value, frequency, periods, int(periods * points_per_period))
+    return float(np.mean(sampled))
 
 
 def thd_dbc(time, value, frequency, periods, harmonics=7):

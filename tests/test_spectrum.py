@@ -29,6 +29,20 @@ def test_gain_sign():
     assert spectrum.gain_db(TIME, 0.05 * np.sin(2 * np.pi * F0 * TIME), source, F0, 2) == pytest.approx(6.02, abs=0.01)
 
 
+def test_mean_keeps_its_sign_and_skips_the_start():
+    # a 30 mV start-up step before the window must not count
+    wave = 0.1 * np.sin(2 * np.pi * F0 * TIME) - 0.0042 + np.where(TIME < 20e-6, 0.03, 0.0)
+    assert spectrum.mean(TIME, wave, F0, 2) == pytest.approx(-0.0042, abs=2e-6)
+    assert spectrum.mean(TIME, -wave, F0, 2) == pytest.approx(0.0042, abs=2e-6)
+
+
+def test_mean_of_uneven_samples():
+    # dense samples on the positive half-periods must not pull the mean up
+    time = np.unique(np.concatenate([TIME, np.linspace(30e-6, 35e-6, 20001), np.linspace(40e-6, 45e-6, 20001)]))
+    wave = 0.9 + 0.2 * np.sin(2 * np.pi * F0 * time)
+    assert spectrum.mean(time, wave, F0, 2) == pytest.approx(0.9, abs=1e-5)
+
+
 def test_short_or_garbled_waveforms_fail():
     with pytest.raises(ValueError):
         spectrum.tone(TIME[:100], np.ones(100), F0, 2)
@@ -36,3 +50,7 @@ def test_short_or_garbled_waveforms_fail():
         spectrum.tone(TIME, np.ones(5), F0, 2)
     with pytest.raises(ValueError):
         spectrum.thd_dbc(TIME, np.zeros_like(TIME), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.mean(TIME[:100], np.ones(100), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.mean(TIME, np.where(TIME > 45e-6, np.nan, 1.0), F0, 2)

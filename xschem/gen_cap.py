@@ -29,9 +29,10 @@ def label(x, y, net, number, flip=False):
     return f"C {{lab_pin.sym}} {x} {y} 0 {int(flip)} {{name=l{number} sig_type=std_logic lab={net}}}"
 
 
-# Pin offsets from the symbol origin; pfet_01v8.sym has source and drain the other way up.
-PINS = {"nfet_01v8": ((20, -30), (-20, 0), (20, 30), (20, 0)),
-        "pfet_01v8": ((20, 30), (-20, 0), (20, -30), (20, 0))}
+# Pin offsets from the symbol origin. The pfet symbols have source and drain the other way up.
+NMOS_PINS = ((20, -30), (-20, 0), (20, 30), (20, 0))
+PMOS_PINS = ((20, 30), (-20, 0), (20, -30), (20, 0))
+PINS = {"nfet_01v8": NMOS_PINS, "nfet_01v8_lvt": NMOS_PINS, "pfet_01v8_lvt": PMOS_PINS}
 
 
 def mos(model, name, x, y, w, l, drain, gate, source, body, labels):
@@ -80,9 +81,14 @@ def schematic(cell, fixed, reason):
     lines.append(text(150, 380, f"W=20 L=0.15: about 100 Ohm, under 1 degree at 500 kHz against {SWITCHED_UNITS * 0.8:.1f} pF"))
 
     # Hold gate to vcm
-    lines += mos("nfet_01v8", "MHN", 500, 400, 2, 0.15, "top", "hold", "vcm", "vss", labels)
-    lines += mos("pfet_01v8", "MHP", 800, 400, 4, 0.15, "top", "holdb", "vcm", "vdd", labels)
-    lines.append(text(500, 450, "Hold gate: 2 kOhm with the node's 25 pF is 50 ns, well inside the hold count"))
+    # Standard-Vt devices do not conduct at ss, -40 C, 1.62 V with vcm near 0.97 V, so both are lvt.
+    lines += mos("nfet_01v8_lvt", "MHN", 500, 400, 5, 0.15, "top", "hold", "vcm", "vss", labels)
+    lines.append(text(500, 450, "W=5 L=0.15 lvt: carries the hold while vcm is below 0.7 V early in the wake"))
+    lines += mos("pfet_01v8_lvt", "MHP", 800, 400, 20, 0.35, "top", "holdb", "vcm", "vdd", labels)
+    lines.append(text(800, 480, "W=20 L=0.35 lvt (shortest lvt pfet): 0.8 kOhm at slow with vcm at 0.97 V, "
+                                "where the nfet is off, so the cells' current moves the held output under 1 mV"))
+    lines.append(text(500, 510, "Gate at most 1.5 kOhm over the wake ramp at slow: 50 ns with the node's 35 pF, "
+                                "far inside the hold count"))
 
     # Wire estimates
     lines.append(instance("capa.sym", 1200, 400, "name=CW1 m=1 value=20f footprint=1206 device=\"ceramic capacitor\""))

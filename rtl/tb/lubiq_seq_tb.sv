@@ -4,9 +4,9 @@
 
 module lubiq_seq_tb;
 
-  // Unequal counts so that a swapped range shows up
-  localparam int N500 = 12;
-  localparam int N1M  = 7;
+  // Hold counts that the design must carry, checked to the clock
+  localparam int N500 = 51;
+  localparam int N1M  = 29;
 
   localparam time Period = 100ns;
 
@@ -19,10 +19,8 @@ module lubiq_seq_tb;
   int passed = 0;
   int failed = 0;
 
-  lubiq_seq #(
-    .N500 (N500),
-    .N1M  (N1M)
-  ) dut (
+  // Default counts, as in the d_cosim wrapper
+  lubiq_seq dut (
     .clk      (clk),
     .rst_n    (rst_n),
     .en       (en),
@@ -141,11 +139,25 @@ module lubiq_seq_tb;
     edges(N500 + 5);
     expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "stays off");
 
-    // Wake on the 1 MHz range, then switch during the count
+    // Wake on the 1 MHz range
     at_falling_edge();
     en = 1'b1;
     edges(3);
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wake on the 1 MHz range");
+    edges(N1M - 1);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before the 1 MHz wake count ends");
+    edges(1);
+    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready exactly N1M edges after bias_en");
+
+    // Switch to 500 kHz during a 1 MHz count
+    at_falling_edge();
+    en = 1'b0;
+    edges(N1M + 5);
+    expect_outputs(1'b0, 1'b0, 1'b1, 1'b0, "off before the next wake");
+    at_falling_edge();
+    en = 1'b1;
+    edges(3);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "second wake on the 1 MHz range");
     edges(2);
     at_falling_edge();
     range_1m = 1'b0;
@@ -185,7 +197,9 @@ module lubiq_seq_tb;
     en = 1'b1;
     edges(3);
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wide loaded with bias_en");
-    edges(N1M);
+    edges(N1M - 1);
+    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before N1M");
+    edges(1);
     expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready after N1M");
 
     // Asynchronous reset while running
