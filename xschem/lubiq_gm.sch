@@ -16,7 +16,6 @@ T {source followers} -40 -130 0 0 0.3 0.3 {}
 T {off switches} 1060 -130 0 0 0.3 0.3 {}
 T {CMFB tails} 2960 -130 0 0 0.3 0.3 {}
 T {follower loop compensation} -40 200 0 0 0.3 0.3 {}
-T {wire estimates} 560 200 0 0 0.3 0.3 {}
 T {fay/fag, fby/fbg and cmo/cmi are joined outside the cell.
 Each pair is a loop break for the stability testbench.} -600 -170 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -560 -1040 0 0 {name=p1 lab=v1p}
@@ -574,31 +573,3 @@ W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l135 lab=fby}
 C {devices/lab_pin.sym} 260 330 0 1 {name=l136 lab=vss}
 T {same as CCA} 300 280 0 0 0.15 0.15 {}
-
-C {devices/capa.sym} 600 300 0 0 {name=CWOP m=1 value=8f}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l137 lab=outp}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l138 lab=vss}
-C {devices/capa.sym} 720 300 0 0 {name=CWON m=1 value=8f}
-C {devices/lab_pin.sym} 720 270 0 1 {name=l139 lab=outn}
-C {devices/lab_pin.sym} 720 330 0 1 {name=l140 lab=vss}
-C {devices/capa.sym} 840 300 0 0 {name=CWVA m=1 value=5f}
-C {devices/lab_pin.sym} 840 270 0 1 {name=l141 lab=va}
-C {devices/lab_pin.sym} 840 330 0 1 {name=l142 lab=vss}
-C {devices/capa.sym} 960 300 0 0 {name=CWVB m=1 value=5f}
-C {devices/lab_pin.sym} 960 270 0 1 {name=l143 lab=vb}
-C {devices/lab_pin.sym} 960 330 0 1 {name=l144 lab=vss}
-C {devices/capa.sym} 1080 300 0 0 {name=CWCI m=1 value=8f}
-C {devices/lab_pin.sym} 1080 270 0 1 {name=l145 lab=cmi}
-C {devices/lab_pin.sym} 1080 330 0 1 {name=l146 lab=vss}
-C {devices/capa.sym} 1200 300 0 0 {name=CWCO m=1 value=3f}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=l147 lab=cmo}
-C {devices/lab_pin.sym} 1200 330 0 1 {name=l148 lab=vss}
-C {devices/capa.sym} 1320 300 0 0 {name=CWIB m=1 value=3f}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l149 lab=ib}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l150 lab=vss}
-C {devices/capa.sym} 1440 300 0 0 {name=CWNB m=1 value=3f}
-C {devices/lab_pin.sym} 1440 270 0 1 {name=l151 lab=nbias}
-C {devices/lab_pin.sym} 1440 330 0 1 {name=l152 lab=vss}
-C {devices/capa.sym} 1560 300 0 0 {name=CWSN m=1 value=2f}
-C {devices/lab_pin.sym} 1560 270 0 1 {name=l153 lab=sense}
-C {devices/lab_pin.sym} 1560 330 0 1 {name=l154 lab=vss}

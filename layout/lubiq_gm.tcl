@@ -1,0 +1,436 @@
+# Lubiq transconductor lubiq_gm, drawn with the kit's device generators
+
+# Device sizes: model, W and L in um, as in xschem/lubiq_gm.sch. Devices drawn
+# alike share a line: quad is M1A to M4B, replica MR1 to MR4, cmfb_pair MC1 to
+# MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
+# off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA and CCB.
+set sizes {
+    quad             nfet_01v8      16.2  12
+    replica          nfet_01v8      3.94  12
+    MFA              nfet_01v8      8     2
+    MFB              nfet_01v8      8     2
+    MSA              nfet_01v8      13    1
+    MSB              nfet_01v8      5     1
+    cmfb_pair        nfet_01v8_lvt  2     4
+    tail             nfet_01v8      2     2
+    MNB              nfet_01v8      2     2
+    off_n            nfet_01v8      0.42  0.5
+    load             pfet_01v8_lvt  100   3
+    MD1              pfet_01v8_lvt  23.8  3
+    MD2              pfet_01v8_lvt  4.6   2
+    MD3              pfet_01v8_lvt  3.8   2
+    MPB              pfet_01v8_lvt  4     4
+    mirror_follower  pfet_01v8_lvt  4     4
+    MPN              pfet_01v8_lvt  2.5   4
+    off_p            pfet_01v8      0.42  0.5
+    mim              cap_mim_m3_1   30    30
+}
+
+# Rows from the bottom. Each device: instance, size line, fingers that one
+# schematic device takes, nets of the diffusion columns from the left, nets
+# of the gates. A multi-finger instance can hold several schematic devices.
+#
+# The quad rows hold one finger of each quad device each, in mirrored order
+# (M1A M3A M4A M2A M1B M3B M4B M2B, then the reverse), so that all eight share
+# the array's centroid and each has one finger of either source side. The
+# CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
+set nmos_rows {
+    quad_lower {
+        {dummy_ql   quad      2 {vss vss} {vss}}
+        {quad_lower quad      2 {va outn vb outp va outp vb outn va} {v1p v1n v1p v1n v2p v2n v2p v2n}}
+        {dummy_qr   quad      2 {vss vss} {vss}}
+        {replica_p  replica   1 {va cmi vb} {v2p v2p}}
+    }
+    quad_upper {
+        {dummy_ul   quad      2 {vss vss} {vss}}
+        {quad_upper quad      2 {va outn vb outp va outp vb outn va} {v2n v2p v2n v2p v1n v1p v1n v1p}}
+        {dummy_ur   quad      2 {vss vss} {vss}}
+        {replica_n  replica   1 {vb cmi va} {v2n v2n}}
+    }
+    follower_cmfb {
+        {mfa        MFA       1 {fay va} {vra}}
+        {msa        MSA       2 {va vss va} {fag fag}}
+        {msb        MSB       1 {vss vb} {fbg}}
+        {mfb        MFB       1 {vb fby} {vrb}}
+        {dummy_cl   cmfb_pair 2 {vss vss} {vss}}
+        {cmfb       cmfb_pair 2 {sense tailp cmo tailp sense tailn cmo tailn sense} {outp vcm vcm outp outn vcm vcm outn}}
+        {dummy_cr   cmfb_pair 2 {vss vss} {vss}}
+        {tails      tail      1 {tailp vss tailn} {nbias nbias}}
+        {mnb        MNB       1 {nbias vss} {nbias}}
+        {mxnb       off_n     1 {nbias vss} {enb}}
+        {mxfa       off_n     1 {fag vss} {enb}}
+        {mxfb       off_n     1 {fbg vss} {enb}}
+    }
+}
+
+# Load fingers in pairs P N N P P N N P between dummies, so both sides
+# share one centroid
+set pmos_rows {
+    pmos {
+        {loads      load      8 {vdd vdd outp vdd outn vdd outn vdd outp vdd outp vdd outn vdd outn vdd outp vdd vdd}
+                              {vdd cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi vdd}}
+        {md1        MD1       2 {cmi vdd cmi} {cmi cmi}}
+        {mpb        MPB             1 {ib vdd} {ib}}
+        {mpfa       mirror_follower 1 {fay vdd} {ib}}
+        {mpfb       mirror_follower 1 {vdd fby} {ib}}
+        {mpn        MPN             1 {nbias vdd} {ib}}
+        {mxib       off_p           1 {ib vdd} {en}}
+        {mxco       off_p           1 {cmo vdd} {en}}
+        {mxci       off_p           1 {cmi vdd} {en}}
+        {md2        MD2             1 {sense vdd} {sense}}
+        {md3        MD3             1 {vdd cmo} {sense}}
+    }
+}
+
+# Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates
+set trunks {vss fay fby outp va vb outn v1p v2n v1n v2p cmi cmo sense nbias fag fbg ib vdd}
+
+# Order of the tracks in every channel. The two sides of a node never run
+# side by side, since their coupling counts twice in the differential mode.
+# G2 and G3 join v1p with v2n and v1n with v2p, so those may.
+set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fag fbg vra vrb vcm tailp tailn en enb}
+
+# Ports in the order of the schematic's subcircuit line; va and vb are named too
+set ports {v1p v1n v2p v2n outp outn vra vrb vcm cmo cmi fay fag fby fbg ib en enb vdd vss}
+set named {va vb}
+
+# Pitches and clearances (um)
+set track_pitch 0.5
+set track_width 0.3
+set trunk_pitch 0.8
+set trunk_width 0.4
+set device_gap 0.5
+set ring_width 0.5
+
+# Geometry helpers
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.18
+    pad m2 $x $y 0.18
+    pad via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.19
+    pad m3 $x $y 0.19
+    pad via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    pad m3 $x $y 0.22
+    pad m4 $x $y 0.22
+    pad via3 $x $y 0.16
+}
+
+# Tap bar between two points on one axis, contacted up to metal1
+proc tap_bar {x1 y1 x2 y2 tap contact} {
+    global ring_width
+    set half [expr {$ring_width / 2.0}]
+    foreach {layer width} [list $tap $ring_width $contact 0.17 li $ring_width mcon 0.17 m1 $ring_width] {
+        set h [expr {$width / 2.0}]
+        if {$y1 == $y2} {
+            rect $layer [expr {$x1 - $half}] [expr {$y1 - $h}] [expr {$x2 + $half}] [expr {$y1 + $h}]
+        } else {
+            rect $layer [expr {$x1 - $h}] [expr {$y1 - $half}] [expr {$x1 + $h}] [expr {$y2 + $half}]
+        }
+    }
+}
+
+proc tap_ring {x1 y1 x2 y2 tap contact} {
+    tap_bar $x1 $y1 $x2 $y1 $tap $contact
+    tap_bar $x1 $y2 $x2 $y2 $tap $contact
+    tap_bar $x1 $y1 $x1 $y2 $tap $contact
+    tap_bar $x2 $y1 $x2 $y2 $tap $contact
+}
+
+# Kit devices, one generated cell for each distinct set of parameters.
+# Transistors get no guard ring of their own and gate contacts on top only.
+proc device_cell {model width length fingers} {
+    global cells
+    set key "$model $width $length $fingers"
+    if {![info exists cells($key)]} {
+        set parameters [sky130::sky130_fd_pr__${model}_defaults]
+        dict set parameters w $width
+        dict set parameters l $length
+        if {$model ne "cap_mim_m3_1"} {
+            dict set parameters nf $fingers
+            dict set parameters guard 0
+            dict set parameters botc 0
+        }
+        set parameters [sky130::sky130_fd_pr__${model}_check $parameters]
+        set cells($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model {*}$parameters]
+    }
+    return $cells($key)
+}
+
+proc place {cell name x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# Size of one finger of a device line, its gate contact offset, and the
+# offset of the generated cell's origin above the diffusion centre. With
+# only top gate contacts the generator centres the bounding box, not the
+# diffusion.
+proc finger {key per_device} {
+    global size
+    lassign $size($key) model width length
+    set gate_contact [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+    set shift [expr {($gate_contact + 0.035) / 2.0}]
+    return [list $model [grid [expr {double($width) / $per_device}]] $length $gate_contact $shift]
+}
+
+drc off
+load lubiq_gm -silent
+box values 0 0 0 0
+
+foreach {key model width length} $sizes {
+    set size($key) [list $model $width $length]
+}
+
+# Tracks of one row: diffusion nets under it, gate nets over it
+proc row_tracks {devices} {
+    global track_order
+    set under {}
+    set over {}
+    foreach device $devices {
+        lassign $device name key per columns gates
+        foreach net $columns {if {$net ni $under} {lappend under $net}}
+        foreach net $gates {if {$net ni $over} {lappend over $net}}
+    }
+    set tracks {}
+    foreach nets [list $under $over] {
+        set ordered {}
+        foreach net $track_order {
+            if {$net in $nets} {lappend ordered $net}
+        }
+        if {[llength $ordered] != [llength $nets]} {
+            error "a net of [list $nets] is missing from the track order"
+        }
+        lappend tracks $ordered
+    }
+    return $tracks
+}
+
+# Rows stacked in y inside one tap ring, with a tap bar between rows so
+# that no diffusion is far from a tap
+proc stack_region {rows y} {
+    global track_pitch ring_width
+    upvar 1 placed placed slots slots
+    set ring_bottom [expr {$y + $ring_width / 2.0}]
+    set bars {}
+    set y [expr {$ring_bottom + $ring_width / 2.0 + 0.6}]
+    foreach {row devices} $rows {
+        if {$row ne [lindex $rows 0]} {
+            set bar [expr {$y - $track_pitch + 0.6 + $ring_width / 2.0}]
+            lappend bars $bar
+            set y [expr {$bar + $ring_width / 2.0 + 0.6}]
+        }
+        lassign [row_tracks $devices] under over
+        foreach net $under {
+            lappend slots [list $net $y under $row]
+            set y [expr {$y + $track_pitch}]
+        }
+        set row_y [expr {$y - $track_pitch + 0.6}]
+        set top 0
+        foreach device $devices {
+            lassign $device name key per
+            lassign [finger $key $per] model width length gate_contact
+            set top [expr {max($top, $width + $gate_contact + 0.165)}]
+        }
+        set placed($row) $row_y
+        set y [expr {$row_y + $top + 0.5}]
+        foreach net $over {
+            lappend slots [list $net $y over $row]
+            set y [expr {$y + $track_pitch}]
+        }
+    }
+    set ring_top [expr {$y - $track_pitch + 0.6 + $ring_width / 2.0}]
+    return [list $ring_bottom $ring_top $bars]
+}
+
+# Band of trunks left of the rings, MIMs left of the band
+lassign [finger mim 1] model mim_width mim_length
+set mim_cell [device_cell cap_mim_m3_1 $mim_width $mim_length 1]
+set mim_half_width [expr {$mim_width / 2.0 + 1.0}]
+set mim_half_length [expr {$mim_length / 2.0 + 0.2}]
+set band_left [expr {2.0 * $mim_half_width + 1.5}]
+
+# The MIM bottom plates join the vss trunk on metal3. Other metal3 must keep
+# 1.34 um from the MIM and 0.4 um from that wide plate, hence the gap after vss.
+set trunk_x {}
+set x $band_left
+foreach net $trunks {
+    dict set trunk_x $net $x
+    set x [expr {$x + ($net eq "vss" ? 2.0 * $trunk_pitch : $trunk_pitch)}]
+}
+set ring_left [expr {$x + 1.0}]
+set rows_left [expr {$ring_left + $ring_width / 2.0 + $device_gap}]
+
+set slots {}
+lassign [stack_region $nmos_rows 0] nmos_bottom nmos_top nmos_bars
+lassign [stack_region $pmos_rows [expr {$nmos_top + $ring_width / 2.0 + 3.0}]] pmos_bottom pmos_top pmos_bars
+
+# Devices, left to right in each row, diffusion bottoms on the row line.
+# Each pin is a jog to the channel: columns go down, gates go up.
+set pins {}
+set right_edge $rows_left
+foreach {row devices} [concat $nmos_rows $pmos_rows] {
+    set x $rows_left
+    set row_y $placed($row)
+    foreach device $devices {
+        lassign $device name key per columns gates
+        lassign [finger $key $per] model width length gate_contact shift
+        set fingers [llength $gates]
+        if {[llength $columns] != $fingers + 1} {
+            error "$name: [llength $columns] columns for $fingers gates"
+        }
+        set pitch [expr {$length + 0.29}]
+        set extent [expr {$fingers * $pitch + 0.29}]
+        set center [expr {$x + $extent / 2.0}]
+        place [device_cell $model $width $length $fingers] $name $center [expr {$row_y + $width / 2.0 + $shift}]
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set column_x [expr {$center + ($column - $fingers / 2.0) * $pitch}]
+            lappend pins [list [lindex $columns $column] $column_x $row_y under $row 0.115]
+        }
+        for {set gate 0} {$gate < $fingers} {incr gate} {
+            set gate_x [expr {$center + ($gate - ($fingers - 1) / 2.0) * $pitch}]
+            lappend pins [list [lindex $gates $gate] $gate_x [expr {$row_y + $width + $gate_contact}] over $row 0.15]
+        }
+        set x [expr {$x + $extent + $device_gap}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+}
+set ring_right [expr {$right_edge + $ring_width / 2.0}]
+
+# Jogs onto the tracks, each track spanning its pins and its trunk
+set track_span {}
+set jogs {}
+foreach pin $pins {
+    lassign $pin net x y side row half
+    set slot [lsearch -inline -index 0 [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] $net]
+    set track_y [lindex $slot 1]
+    rect m1 [expr {$x - $half}] [expr {min($y, $track_y)}] [expr {$x + $half}] [expr {max($y, $track_y)}]
+    via1 $x $track_y
+    lappend jogs [list $net [expr {$x - 0.18}] [expr {min($y, $track_y - 0.18)}] [expr {$x + 0.18}] [expr {max($y, $track_y + 0.18)}]]
+    set key "$net $track_y"
+    if {[dict exists $track_span $key]} {
+        lassign [dict get $track_span $key] low high
+        dict set track_span $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set track_span $key [list $x $x]
+    }
+}
+
+# Jogs of different nets must keep metal1 spacing
+set count [llength $jogs]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $jogs $i] net ax1 ay1 ax2 ay2
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $jogs $j] other bx1 by1 bx2 by2
+        if {$net ne $other && $ax1 < $bx2 + 0.14 && $bx1 < $ax2 + 0.14 && $ay1 < $by2 + 0.14 && $by1 < $ay2 + 0.14} {
+            error "jogs of $net and $other collide near [grid $ax1] [grid $ay1]"
+        }
+    }
+}
+
+set trunk_span {}
+dict for {key span} $track_span {
+    lassign $key net y
+    lassign $span low high
+    if {[dict exists $trunk_x $net]} {
+        set low [dict get $trunk_x $net]
+        via2 $low $y
+        if {[dict exists $trunk_span $net]} {
+            lassign [dict get $trunk_span $net] bottom top
+            dict set trunk_span $net [list [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+        } else {
+            dict set trunk_span $net [list $y $y]
+        }
+    }
+    set half [expr {$track_width / 2.0}]
+    rect m2 [expr {$low - $half}] [expr {$y - $half}] [expr {$high + $half}] [expr {$y + $half}]
+    if {$net eq "vss" && $y < $nmos_top} {via1 $ring_left $y}
+    if {$net eq "vdd" && $y > $pmos_bottom} {via1 $ring_left $y}
+}
+
+# A net that reaches more than one track must have a trunk
+dict for {key span} $track_span {
+    set net [lindex $key 0]
+    if {[llength [dict keys $track_span "$net *"]] > 1 && ![dict exists $trunk_x $net]} {
+        error "net $net has several tracks and no trunk"
+    }
+}
+
+# MIMs stacked left of the band, turned so that their bottom-plate contacts
+# face away from it. Each top plate reaches its trunk on metal4.
+set mim_y [expr {$nmos_bottom + $mim_half_length}]
+foreach {name net} {cca fay ccb fby} {
+    place $mim_cell $name $mim_half_width $mim_y 180
+    set x [dict get $trunk_x $net]
+    rect m4 [expr {$mim_half_width}] [expr {$mim_y - 1.0}] [expr {$x + 0.22}] [expr {$mim_y + 1.0}]
+    via3 $x [expr {$mim_y - 0.6}]
+    via3 $x [expr {$mim_y + 0.6}]
+    lassign [dict get $trunk_span $net] bottom top
+    dict set trunk_span $net [list [expr {min($bottom, $mim_y - 0.6)}] [expr {max($top, $mim_y + 0.6)}]]
+    rect m3 [expr {2.0 * $mim_half_width - 1.0}] [expr {$mim_y - $mim_half_length + 1.0}] \
+        [dict get $trunk_x vss] [expr {$mim_y + $mim_half_length - 1.0}]
+    lassign [dict get $trunk_span vss] bottom top
+    dict set trunk_span vss [list [expr {min($bottom, $mim_y - $mim_half_length + 1.0)}] [expr {max($top, $mim_y + $mim_half_length - 1.0)}]]
+    set mim_y [expr {$mim_y + 2.0 * $mim_half_length + 2.0}]
+}
+
+dict for {net span} $trunk_span {
+    lassign $span bottom top
+    set x [dict get $trunk_x $net]
+    set half [expr {$trunk_width / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+}
+
+# Guard rings and the PMOS well
+tap_ring $ring_left $nmos_bottom $ring_right $nmos_top psd psc
+tap_ring $ring_left $pmos_bottom $ring_right $pmos_top nsd nsc
+foreach y $nmos_bars {tap_bar $ring_left $y $ring_right $y psd psc}
+foreach y $pmos_bars {tap_bar $ring_left $y $ring_right $y nsd nsc}
+set well [expr {$ring_width / 2.0 + 0.4}]
+rect nwell [expr {$ring_left - $well}] [expr {$pmos_bottom - $well}] [expr {$ring_right + $well}] [expr {$pmos_top + $well}]
+
+# Labels: on the trunk top where there is one, else on the track
+set index 0
+foreach net [concat $ports $named] {
+    if {[dict exists $trunk_span $net]} {
+        set x [dict get $trunk_x $net]
+        set y [expr {[lindex [dict get $trunk_span $net] 1] - 0.1}]
+        set layer m3
+    } else {
+        set key [lindex [dict keys $track_span "$net *"] 0]
+        set x [lindex [dict get $track_span $key] 0]
+        set y [lindex $key 1]
+        set layer m2
+    }
+    pad $layer $x $y 0.1
+    label $net c $layer
+    if {$net in $ports} {
+        incr index
+        port make $index
+    }
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/lubiq_gm.gds
+quit -noprompt
