@@ -19,7 +19,7 @@ xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
 xschem/lubiq_dac.sch: xschem/gen_dac.py
 	$(PYTHON) xschem/gen_dac.py
 
-benches/saturation.sp: benches/gen_saturation.py xschem/lubiq_gm.sch
+benches/saturation.sp: benches/gen_saturation.py build/xschem/lubiq_gm.spice spice/lubiq_core.spice
 	$(PYTHON) benches/gen_saturation.py
 
 # xschem can exit 0 without writing a netlist, so the file is checked.
@@ -71,3 +71,27 @@ build/layout/lubiq_gm.gds: layout/lubiq_gm.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lubiq_gm.tcl < /dev/null > build/layout/lubiq_gm.log 2>&1
 	test -s $@
+
+# Crossings of supply, temperature and passives, recorded outside CI. The runs
+# of one bench share files, so each bench takes its crossings one after
+# another; with make -j 2 two benches run at once, one ngspice each. The
+# supply is set again with --at, so rows held at 1.62 V run once, at the
+# crossing's own supply.
+CROSSINGS        := slow:1.62 fast_low_supply:1.62 slow_low_rc:1.62 fast_high_rc:1.98 fast_low_supply_high_rc:1.62
+CROSSING_BENCHES := startup trim saturation stability wake function noise
+
+.PHONY: crossings $(CROSSING_BENCHES:%=crossings-%)
+
+crossings: $(CROSSING_BENCHES:%=crossings-%)
+	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings \
+	  $(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))) > build/crossings/table.rst
+
+$(CROSSING_BENCHES:%=crossings-%): crossings-%: all
+	mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	  corner=$${crossing%%:*}; start=$$(date +%s); \
+	  signoff sim benches/crossings.toml $* --corner $$corner --at vdd=$${crossing##*:} --samples 0 -j 1 \
+	    --out build/crossings/$*_$$corner > build/crossings/$*_$$corner.log 2>&1 \
+	    || echo "signoff sim $* at $$corner exited $$?"; \
+	  echo "$* at $$corner: $$(( $$(date +%s) - start )) s"; \
+	done

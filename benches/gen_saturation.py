@@ -1,47 +1,102 @@
 #!/usr/bin/env python3
-"""Writes saturation.sp: each quad device of the three cells copied onto a kit replica in the bench."""
+"""Writes saturation.sp: every conducting device of the three cells copied onto a kit replica in the bench."""
 
 import pathlib
 import re
+import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
+NETLIST = HERE.parent / "build" / "xschem" / "lubiq_gm.spice"
 
-# Cell pins on the core nets: v1p v1n v2p v2n outp outn
-CELLS = {
-    "xg1": ("inp", "inn", "outp", "outn", "bpp", "bpn"),
-    "xg2": ("bpp", "bpn", "bpn", "bpp", "outp", "outn"),
-    "xg3": ("bpp", "bpn", "bpn", "bpp", "bpn", "bpp"),
-}
-
-# Quad device: gate pin, drain pin, source net (as wired in lubiq_gm)
-DEVICES = {
-    "m1a": ("v1p", "outn", "va"), "m2a": ("v1n", "outp", "va"), "m3a": ("v1n", "outn", "vb"), "m4a": ("v1p", "outp", "vb"),
-    "m1b": ("v2p", "outp", "va"), "m2b": ("v2n", "outn", "va"), "m3b": ("v2n", "outp", "vb"), "m4b": ("v2p", "outn", "vb"),
-}
-PINS = ("v1p", "v1n", "v2p", "v2n", "outp", "outn")
+CORE = HERE.parent / "spice" / "lubiq_core.spice"
+CELLS = ("xg1", "xg2", "xg3")
+QUADS = ("xm1a", "xm2a", "xm3a", "xm4a", "xm1b", "xm2b", "xm3b", "xm4b")
+SWITCH_GATES = ("en", "enb")
 
 
-def quad_size():
-    """The quad device's size, read from M1A in the cell's schematic, with the symbol's junction formulas."""
-    text = (HERE.parent / "xschem" / "lubiq_gm.sch").read_text()
-    found = re.search(r"name=M1A\s+L=([\d.]+) W=([\d.]+) nf=1", text)
-    if not found:
-        raise SystemExit("M1A has no L and W in xschem/lubiq_gm.sch")
-    length, width = float(found[1]), float(found[2])
+def devices():
+    """Every MOSFET of lubiq_gm as (name, model, drain, gate, source, bulk, size), less the power-down switches."""
+    if not NETLIST.exists():
+        raise SystemExit(f"{NETLIST} is missing; run make netlists first")
+    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("XM") or len(fields) < 6:
+            continue
+        name, drain, gate, source, bulk, model = fields[:6]
+        width = re.search(r"\bW=([\d.]+)", line)
+        length = re.search(r"\bL=([\d.]+)", line)
+        if not (width and length and model.startswith("sky130_fd_pr__")):
+            raise SystemExit(f"can't read the device line: {line[:80]}")
+        if gate in SWITCH_GATES:
+            continue
+        found.append((name.lower(), model, drain, gate, source, bulk, float(width[1]), float(length[1])))
+    if not any(name in QUADS for name, *_ in found):
+        raise SystemExit(f"no quad device found in {NETLIST}")
+    return found
+
+
+def size(width, length):
     area, perimeter = width * 0.29, 2 * (width + 0.29)
     return (f"L={length:g} W={width:g} nf=1 ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g} "
             f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
 
 
-def node(net):
-    return net if net in ("inp", "inn", "outp", "outn", "bpp", "bpn") else f"xcore.{net}"
+def cell_ports():
+    """Each cell's pins mapped onto the nets of lubiq_core, read from its instance lines."""
+    netlist = NETLIST.read_text()
+    header = re.search(r"(?m)^\.subckt lubiq_gm ([^\n]+)", netlist)
+    core = CORE.read_text()
+    top = re.search(r"(?m)^\.subckt lubiq_core ([^\n]+)", core)
+    if not header or not top:
+        raise SystemExit("can't find the lubiq_gm or lubiq_core subckt line")
+    pins = header[1].split()
+    outer = top[1].split()
+    ports = {}
+    for cell in CELLS:
+        line = re.search(rf"(?m)^{cell} ([^\n]+) lubiq_gm\s*$", core)
+        if not line or len(line[1].split()) != len(pins):
+            raise SystemExit(f"can't read the instance {cell} in {CORE}")
+        ports[cell] = {}
+        for pin, net in zip(pins, line[1].split()):
+            ports[cell][pin] = "0" if net == "vss" else net if net in outer else f"xcore.{net}"
+    return ports
+
+
+def node(ports, cell, net):
+    return ports[cell].get(net, f"xcore.{cell}.{net}")
+
+
+def checks(replica, model, kind, name):
+    """Control lines that fold one replica's margins into the running worst."""
+    probe = f"@m.xr_{replica}.m{model}"
+    sign = "" if kind == "n" else "-"
+    lines = [f"    let drain = {sign}(v(d_{replica}) - v(s_{replica})) - {probe}[vdsat]",
+             "    if drain < const.device_worst",
+             "      let const.device_worst = drain",
+             "      let const.device_code = $code",
+             f"      set device_name = {name}",
+             "    end"]
+    if name.split("_")[1] in QUADS:
+        lines += [f"    let gate = {sign}(v(g_{replica}) - v(s_{replica})) - {probe}[vth]",
+                  "    if gate < const.quad_worst",
+                  "      let const.quad_worst = gate",
+                  "      let const.quad_code = $code",
+                  "    end",
+                  "    if drain < const.quad_worst",
+                  "      let const.quad_worst = drain",
+                  "      let const.quad_code = $code",
+                  "    end"]
+    return lines
 
 
 def main():
-    quad = quad_size()
+    cell_devices = devices()
+    ports = cell_ports()
     lines = [
-        "* Lubiq quad headroom: every quad device copied onto a kit replica, all codes, both input peaks",
-        "* Generated by gen_saturation.py; edit the script, not this file.",
+        "* Lubiq headroom: every conducting device of the three cells copied onto a kit replica, all codes, both input peaks",
+        "* Generated by gen_saturation.py from the lubiq_gm netlist; edit the script, not this file.",
         "",
         ".include ../spice/lubiq_core.spice",
         ".include lubiq_static.inc",
@@ -52,35 +107,37 @@ def main():
         "",
         "* Replicas read vth and vdsat, which the devices of an extracted cell no longer give by name.",
     ]
-    names = []
-    for cell, nets in CELLS.items():
-        pins = dict(zip(PINS, nets))
-        for device, (gate, drain, source) in DEVICES.items():
-            name = f"{cell[1:]}{device}"
-            names.append(name)
-            lines += [
-                f"ed_{name} d_{name} 0 {node(pins[drain])} 0 1",
-                f"eg_{name} g_{name} 0 {node(pins[gate])} 0 1",
-                f"es_{name} s_{name} 0 {node(f'{cell}.{source}')} 0 1",
-                f"xr_{name} d_{name} g_{name} s_{name} 0 sky130_fd_pr__nfet_01v8 {quad}",
-            ]
-    lines += ["", ".control", "set num_threads=1", "let worst = 10", "let worst_code = -1"]
-    lines += ["foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31",
+    control = []
+    for cell in CELLS:
+        for name, model, drain, gate, source, bulk, width, length in cell_devices:
+            replica = f"{cell[1:]}{name[1:]}"
+            kind = "p" if "pfet" in model else "n"
+            terminals = []
+            for role, net in zip("dgsb", (drain, gate, source, bulk)):
+                lines.append(f"e{role}_{replica} {role}_{replica} 0 {node(ports, cell, net)} 0 1")
+                terminals.append(f"{role}_{replica}")
+            lines.append(f"xr_{replica} {' '.join(terminals)} {model} {size(width, length)}")
+            control += checks(replica, model, kind, f"{cell[1:]}_{name}")
+    lines += ["", ".control", "set num_threads=1",
+              "let quad_worst = 10", "let quad_code = -1", "let device_worst = 10", "let device_code = -1",
+              "set device_name = none",
+              "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31",
               "  foreach vin 0.05 -0.05",
               "    alterparam code = $code",
               "    alterparam vin_dc = $vin",
               "    reset",
-              "    op"]
-    for name in names:
-        model = f"@m.xr_{name}.msky130_fd_pr__nfet_01v8"
-        lines += [f"    let gate = v(g_{name}) - v(s_{name}) - {model}[vth]",
-                  f"    let drain = v(d_{name}) - v(s_{name}) - {model}[vdsat]",
-                  "    if gate < const.worst", "      let const.worst = gate", "      let const.worst_code = $code", "    end",
-                  "    if drain < const.worst", "      let const.worst = drain", "      let const.worst_code = $code", "    end"]
-    lines += ["    destroy all", "  end", "end",
-              "let margin_mv = const.worst * 1000", "print margin_mv", "print const.worst_code", "quit", ".endc", ".end"]
+              "    op",
+              *control,
+              "    destroy all", "  end", "end",
+              "let margin_mv = const.quad_worst * 1000",
+              "let device_margin_mv = const.device_worst * 1000",
+              "print margin_mv", "print const.quad_code",
+              "print device_margin_mv", "print const.device_code",
+              "echo worst device $device_name",
+              "quit", ".endc", ".end"]
     (HERE / "saturation.sp").write_text("\n".join(lines) + "\n")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

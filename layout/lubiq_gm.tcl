@@ -3,13 +3,13 @@
 # Device sizes: model, W and L in um, as in xschem/lubiq_gm.sch. Devices drawn
 # alike share a line: quad is M1A to M4B, replica MR1 to MR4, cmfb_pair MC1 to
 # MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
-# off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA and CCB.
+# off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2 and CCB.
 set sizes {
-    quad             nfet_01v8      16.2  12
-    replica          nfet_01v8      3.94  12
+    quad             nfet_01v8      19    12
+    replica          nfet_01v8      4.6   12
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
-    MSA              nfet_01v8      13    1
+    MSA              nfet_01v8      40    1
     MSB              nfet_01v8      5     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2
@@ -49,7 +49,7 @@ set nmos_rows {
     }
     follower_cmfb {
         {mfa        MFA       1 {fay va} {vra}}
-        {msa        MSA       2 {va vss va} {fag fag}}
+        {msa        MSA       4 {va vss va vss va} {fag fag fag fag}}
         {msb        MSB       1 {vss vb} {fbg}}
         {mfb        MFB       1 {vb fby} {vrb}}
         {dummy_cl   cmfb_pair 2 {vss vss} {vss}}
@@ -379,7 +379,7 @@ dict for {key span} $track_span {
 # MIMs stacked left of the band, turned so that their bottom-plate contacts
 # face away from it. Each top plate reaches its trunk on metal4.
 set mim_y [expr {$nmos_bottom + $mim_half_length}]
-foreach {name net} {cca fay ccb fby} {
+foreach {name net} {cca1 fay cca2 fay ccb fby} {
     place $mim_cell $name $mim_half_width $mim_y 180
     set x [dict get $trunk_x $net]
     rect m4 [expr {$mim_half_width}] [expr {$mim_y - 1.0}] [expr {$x + 0.22}] [expr {$mim_y + 1.0}]

@@ -7,11 +7,11 @@
 
 // Hold counts, in 10 MHz clocks from bias_en. Each covers the time at the slow
 // corner (ss, -40 C, 1.62 V, high R and C) for the reference to start and vcm to
-// bring the bank tops within 1% of their held value (4.58 us on 500 kHz, 2.62 us
+// bring the bank tops within 1% of their held value (3.51 us on 500 kHz, 2.39 us
 // on 1 MHz), plus 10%.
 module lubiq_seq #(
-  parameter int unsigned N500 = 51,
-  parameter int unsigned N1M  = 29
+  parameter int unsigned N500 = 39,
+  parameter int unsigned N1M  = 27
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -8,16 +8,15 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # Unit MIM of 20 um x 20 um, 0.8 pF at 2 fF/um^2
 UNIT = 20
-SWITCHED_UNITS = 18
+SWITCHED_UNITS = 15
 
-# Fixed units: the node's C on the 1 MHz range (near 10 pF a side) less the
+# Fixed units: the node's C on the 1 MHz range (near 12.5 pF a side) less the
 # gate, junction, load and wire capacitance that the node already carries.
-# The switched part is larger than the fixed one, so on the 500 kHz range the
-# trimmed codes sit near the top of the DAC (21 to 28), where the quads' Vb
-# overdrive is small and their noise per unit G is lowest.
+# The switched part equals the node's whole C on the 1 MHz range, so the
+# 500 kHz range has exactly twice the C and both ranges trim at the same code.
 BANKS = {
-    "lubiq_cap_bp": (1, "BP node already carries about 10 pF of quad and replica gates (G2, G3) and CMFB gates"),
-    "lubiq_cap_lp": (8, "LP node carries about 3 pF of G1 quad and replica gates, CMFB gates and the 0.2 pF output load"),
+    "lubiq_cap_bp": (4, "BP node already carries about 12 pF of quad and replica gates (G2, G3) and CMFB gates"),
+    "lubiq_cap_lp": (11, "LP node carries about 3 pF of G1 quad and replica gates, CMFB gates and the 0.2 pF output load"),
 }
 
 

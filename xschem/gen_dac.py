@@ -20,8 +20,12 @@ TAPS = 32
 SEGMENT_WIDTH = 5.73
 LONG_WIDTH = 0.69
 
+# string mirror
+MIRROR_W = 1.8
+MIRROR_L = 4
+
 # follower output mirror ratio
-OUTPUT_UNITS = 10
+OUTPUT_UNITS = 8
 
 MOS_PINS = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
@@ -149,11 +153,11 @@ def build():
 
     # string current mirror
     sheet.text("String current mirror", 0, -200, size=0.4)
-    sheet.mos("pfet_01v8_lvt", "MPD", 0, 0, 20, 4, "ibd", "ibd", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MPD", 0, 0, MIRROR_W, MIRROR_L, "ibd", "ibd", "vdd", "vdd",
               "lvt at W/L=5 keeps ibd near 0.8 V at ss, 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS1", 500, 0, 20, 4, "top", "ibd", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MPS1", 500, 0, MIRROR_W, MIRROR_L, "top", "ibd", "vdd", "vdd",
               "two diode copies give 10 uA, saturated at ff, 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS2", 1000, 0, 20, 4, "top", "ibd", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MPS2", 1000, 0, MIRROR_W, MIRROR_L, "top", "ibd", "vdd", "vdd",
               "two diode copies give 10 uA, saturated at ff, 1.62 V")
     sheet.mos("pfet_01v8", "MPE", 1500, 0, 0.42, 0.5, "ibd", "en", "vdd", "vdd",
               "off switch, minimum size")
@@ -161,25 +165,24 @@ def build():
     # resistor string, top down
     sheet.text("Geometric tap string, res_high_po", 0, 200, size=0.4)
     length = length_for(SEGMENT_WIDTH, HEADROOM_RESISTANCE)
-    sheet.res(SEGMENT_WIDTH, "RT", 0, 300, length, "top", f"t{TAPS - 1}", "vss",
-              "1 kohm lifts vcm a few mV over tap 31 against the follower gain error")
-    y = 400
-    for k in range(TAPS - 1, 0, -1):
+    sheet.res(SEGMENT_WIDTH, "RT", 0, 300, length, "top", "vrb", "vss",
+              "lifts vcm over vrb, which sets the Vb pair's overdrive")
+    length = length_for(LONG_WIDTH, BASE_STEP)
+    sheet.res(LONG_WIDTH, "RB0", 0, 400, length, "vrb", "t0", "vss",
+              "dR0 = 10 kohm, 0.1 V at 10 uA")
+    y = 500
+    for k in range(1, TAPS):
         ohms = tap_resistance(k) - tap_resistance(k - 1)
         length = length_for(SEGMENT_WIDTH, ohms)
-        sheet.res(SEGMENT_WIDTH, f"RS{k}", 0, y, length, f"t{k}", f"t{k - 1}", "vss",
-                  f"{ohms:.1f} ohm puts tap {k} at dR0*r^{k}, wide poly for a short segment")
+        sheet.res(SEGMENT_WIDTH, f"RS{k}", 0, y, length, f"t{k - 1}", f"t{k}", "vss",
+                  f"{ohms:.1f} ohm puts tap {k} at dR0*r^{k} under vrb, wide poly for a short segment")
         y += 100
-    length = length_for(LONG_WIDTH, BASE_STEP)
-    sheet.res(LONG_WIDTH, "RB0", 0, y, length, "t0", "vra", "vss",
-              "dR0 = 10 kohm, 0.1 V at 10 uA")
-    y += 100
     half = length_for(LONG_WIDTH, OFFSET_RESISTANCE / 2)
-    sheet.res(LONG_WIDTH, "RA1", 0, y, half, "vra", "vram", "vss",
-              "half of 24 kohm, vra 0.24 V over the replica")
+    sheet.res(LONG_WIDTH, "RA1", 0, y, half, f"t{TAPS - 1}", "vram", "vss",
+              "half of 24 kohm, tap 31 0.24 V over the replica")
     y += 100
     sheet.res(LONG_WIDTH, "RA2", 0, y, half, "vram", "rep", "vss",
-              "half of 24 kohm, vra 0.24 V over the replica")
+              "half of 24 kohm, tap 31 0.24 V over the replica")
     y += 200
 
     # replica of the follower device
@@ -199,7 +202,7 @@ def build():
         pitch = 180 * 2 ** level
         outputs = []
         for index, node in enumerate(nodes):
-            out = "vrb" if level == 4 else f"s{level}_{index // 2}"
+            out = "vra" if level == 4 else f"s{level}_{index // 2}"
             if index % 2 == 0:
                 outputs.append(out)
             high = index % 2 == 1
@@ -232,8 +235,10 @@ def build():
     sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 4, 1, "d2", "vfb", "tail", "vss",
               "lvt keeps the tail saturated at ss, 1.62 V")
     sheet.text("vfb is joined to vcm outside the cell, where the stability bench breaks the loop", x0 + 500, 420)
-    sheet.mos("nfet_01v8", "MT", x0 + 250, 550, 8, 2, "tail", "rep", "vss", "vss",
-              "replica device, 5 uA tail")
+    sheet.mos("nfet_01v8", "MT1", x0, 550, 8, 2, "tail", "rep", "vss", "vss",
+              "replica device, 5 uA")
+    sheet.mos("nfet_01v8", "MT2", x0 + 500, 550, 8, 2, "tail", "rep", "vss", "vss",
+              "second replica device: the 10 uA tail gives the slew without a larger mirror ratio")
     sheet.mos("pfet_01v8_lvt", "MP1", x0, 0, 4, 1, "d1", "d1", "vdda", "vdd",
               "lvt for headroom at 1.62 V")
     sheet.mos("pfet_01v8_lvt", "MP2", x0 + 500, 0, 4, 1, "d2", "d2", "vdda", "vdd",
@@ -245,7 +250,7 @@ def build():
     for unit in range(1, OUTPUT_UNITS + 1):
         x = x0 + 1000 + unit * 500
         sheet.mos("pfet_01v8_lvt", f"MOP{unit}", x, 0, 4, 1, "vcm", "d1", "vdda", "vdd",
-                  f"unit {unit} of {OUTPUT_UNITS}: slew {OUTPUT_UNITS} x 5 uA")
+                  f"unit {unit} of {OUTPUT_UNITS}: slew {OUTPUT_UNITS} x 10 uA, 47 uA at ss, -40 C")
         sheet.mos("nfet_01v8", f"MON{unit}", x, 300, 2, 1, "vcm", "n5", "vss", "vss",
                   f"unit {unit} of {OUTPUT_UNITS}")
 
@@ -264,7 +269,7 @@ def build():
 
     # wire estimates
     sheet.text("Wire estimates", x0, 1400, size=0.4)
-    wires = [("ibd", "5f"), ("top", "5f"), ("vra", "5f"), ("vrb", "10f"),
+    wires = [("ibd", "5f"), ("top", "5f"), ("vra", "10f"), ("vrb", "5f"),
              ("rep", "5f"), ("vcm", "10f"), ("d1", "3f"), ("n5", "3f"),
              ("code[4]", "5f"), ("codeb4", "5f")]
     for index, (net, value) in enumerate(wires):

@@ -212,7 +212,7 @@ shortfall, which centres the
 outputs on vcm} 2480 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=M1A
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -221,15 +221,15 @@ C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=v1p}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=outn}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=va}
-T {16.2/12: 194 um2 gate
-for flicker. W sets G to
-43 uS at code 16, which
-with the larger banks
-brings the output noise
-under 200 uV at fast} 1160 -290 0 0 0.15 0.15 {}
+T {19/12: 228 um2 gate
+for flicker. W sets G per
+code so that both ranges
+trim near code 16 at
+typical, with the banks
+at exactly 2:1} 1160 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -350 0 0 {name=M2A
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -241,7 +241,7 @@ C {devices/lab_pin.sym} 1440 -320 0 1 {name=l52 lab=va}
 T {matched quad device} 1380 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -350 0 0 {name=M3A
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1660 -320 0 1 {name=l56 lab=vb}
 T {matched quad device} 1600 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1860 -350 0 0 {name=M4A
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1880 -320 0 1 {name=l60 lab=vb}
 T {matched quad device} 1820 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2080 -350 0 0 {name=M1B
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -277,7 +277,7 @@ C {devices/lab_pin.sym} 2100 -320 0 1 {name=l64 lab=va}
 T {matched quad device} 2040 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -350 0 0 {name=M2B
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 2320 -320 0 1 {name=l68 lab=va}
 T {matched quad device} 2260 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2520 -350 0 0 {name=M3B
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -301,7 +301,7 @@ C {devices/lab_pin.sym} 2540 -320 0 1 {name=l72 lab=vb}
 T {matched quad device} 2480 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2740 -350 0 0 {name=M4B
-L=12 W=16.2 nf=1 mult=1
+L=12 W=19 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -376,7 +376,7 @@ MD1 and the replica sit on cmi, behind the loop break, so cmo carries
 only the pairs' difference current.} 3840 -200 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 3880 -350 0 0 {name=MR1
-L=12 W=3.94 nf=1 mult=1
+L=12 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -385,7 +385,7 @@ C {devices/lab_pin.sym} 3860 -350 0 0 {name=l159 lab=v2p}
 C {devices/lab_pin.sym} 3900 -380 0 1 {name=l160 lab=cmi}
 C {devices/lab_pin.sym} 3900 -350 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 3900 -320 0 1 {name=l162 lab=va}
-T {3.94/12: a quarter of a quad
+T {4.6/12: a quarter of a quad
 device at its length, trimmed
 for the coverage noted at MD1.
 W is kept above 2 um, as
@@ -393,7 +393,7 @@ narrower devices lose tracking
 over corners} 3840 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -350 0 0 {name=MR2
-L=12 W=3.94 nf=1 mult=1
+L=12 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 4120 -320 0 1 {name=l166 lab=vb}
 T {matched to MR1} 4060 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4320 -350 0 0 {name=MR3
-L=12 W=3.94 nf=1 mult=1
+L=12 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -417,7 +417,7 @@ C {devices/lab_pin.sym} 4340 -320 0 1 {name=l170 lab=va}
 T {matched to MR1} 4280 -290 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 4540 -350 0 0 {name=MR4
-L=12 W=3.94 nf=1 mult=1
+L=12 W=4.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -455,7 +455,7 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
 T {same as MFA} 180 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
-L=1 W=13 nf=1 mult=1
+L=1 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -464,10 +464,12 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
-T {13/1 sinks 143 uA at fast
-(Va 0.30 V) and 44 uA at
-slow (Va 0.13 V), at the
-edge of saturation} 400 60 0 0 0.15 0.15 {}
+T {40/1: at code 31 Va is at
+its lowest and the Va pair
+current at its highest, so
+the shunt is wide enough to
+keep 30 mV over vdsat at
+every corner} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
 L=1 W=5 nf=1 mult=1
@@ -560,16 +562,25 @@ C {devices/lab_pin.sym} 3240 0 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 3240 30 0 1 {name=l132 lab=vss}
 T {matched to MT1} 3180 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CCA
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CCA1
 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l133 lab=fay}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l134 lab=vss}
-T {30x30 um, 1.8 pF:
-follower loop margin
-above 70 deg} 40 280 0 0 0.15 0.15 {}
+T {two 30x30 um units, 3.6 pF:
+the wide Va shunt raises the
+loop's crossover, and the G3
+loop on 1 MHz needs both for
+45 deg at fast} 40 280 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 460 0 0 {name=CCA2
+W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 430 0 1 {name=l190 lab=fay}
+C {devices/lab_pin.sym} 0 490 0 1 {name=l191 lab=vss}
+T {second unit of CCA} 40 440 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 300 0 0 {name=CCB
 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 270 0 1 {name=l135 lab=fby}
 C {devices/lab_pin.sym} 260 330 0 1 {name=l136 lab=vss}
-T {same as CCA} 300 280 0 0 0.15 0.15 {}
+T {30x30 um, 1.8 pF: the Vb
+loop keeps 68 deg with one unit} 300 280 0 0 0.15 0.15 {}
