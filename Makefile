@@ -13,10 +13,10 @@ all: netlists cosim benches/saturation.sp
 include rtl/cosim.mk
 
 # Schematics
-xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py
+xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py xschem/schematic_writer.py
 	$(PYTHON) xschem/gen_cap.py
 
-xschem/lubiq_dac.sch: xschem/gen_dac.py
+xschem/lubiq_dac.sch: xschem/gen_dac.py xschem/schematic_writer.py
 	$(PYTHON) xschem/gen_dac.py
 
 benches/saturation.sp: benches/gen_saturation.py build/xschem/lubiq_gm.spice spice/lubiq_core.spice
@@ -72,11 +72,10 @@ build/layout/lubiq_gm.gds: layout/lubiq_gm.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lubiq_gm.tcl < /dev/null > build/layout/lubiq_gm.log 2>&1
 	test -s $@
 
-# Crossings of supply, temperature and passives, recorded outside CI. The runs
-# of one bench share files, so each bench takes its crossings one after
-# another; with make -j 2 two benches run at once, one ngspice each. The
-# supply is set again with --at, so rows held at 1.62 V run once, at the
-# crossing's own supply.
+# Crossings of supply, temperature and passives, recorded outside CI. Each
+# bench takes its crossings in turn, so make -j 2 runs at most two simulations
+# at once. The supply is given again with --at because rows held at 1.62 V
+# would otherwise add a second run at every crossing.
 CROSSINGS        := slow:1.62 fast_low_supply:1.62 slow_low_rc:1.62 fast_high_rc:1.98 fast_low_supply_high_rc:1.62
 CROSSING_BENCHES := startup trim saturation stability wake function noise
 

@@ -15,8 +15,8 @@ set sizes {
     tail             nfet_01v8      2     2
     MNB              nfet_01v8      2     2
     off_n            nfet_01v8      0.42  0.5
-    load             pfet_01v8_lvt  100   3
-    MD1              pfet_01v8_lvt  23.8  3
+    load             pfet_01v8_lvt  120   3
+    MD1              pfet_01v8_lvt  28.6  3
     MD2              pfet_01v8_lvt  4.6   2
     MD3              pfet_01v8_lvt  3.8   2
     MPB              pfet_01v8_lvt  4     4

@@ -13,16 +13,21 @@ BODY_TC2 = 0.122e-5
 BODY_TNOM = 30.0
 
 # string
+# Steps of 3% span 2.5 times over 31 codes in Vb - Va. The crossings of fast
+# transistors with high R and C at 1.62 V and of slow transistors with low R
+# and C need about 1.8 times in cutoff, with four codes spare at each end.
 STRING_CURRENT = 10e-6
-STEP_RATIO = 1.023
-BASE_STEP = 0.1 / STRING_CURRENT
-OFFSET_RESISTANCE = 0.24 / STRING_CURRENT
+STEP_RATIO = 1.03
+BASE_STEP = 0.0967 / STRING_CURRENT
+OFFSET_RESISTANCE = 0.22 / STRING_CURRENT
 HEADROOM_RESISTANCE = 1000.0
 TAPS = 32
 SEGMENT_WIDTH = 5.73
 LONG_WIDTH = 0.69
 
 # string mirror
+# Narrow on purpose: at ff, 85 C, 1.62 V it leaves saturation, so the string
+# current and vcm fall there and the transconductors' loads keep their headroom.
 MIRROR_W = 1.8
 MIRROR_L = 4
 
@@ -84,7 +89,7 @@ def build():
               "lifts vcm over vrb, which sets the Vb pair's overdrive")
     length = length_for(LONG_WIDTH, BASE_STEP)
     sheet.res(LONG_WIDTH, "RB0", 0, 400, length, "vrb", "t0", "vss",
-              "dR0 = 10 kohm, 0.1 V at 10 uA")
+              "dR0 = 9.67 kohm, 97 mV at 10 uA")
     y = 500
     for k in range(1, TAPS):
         ohms = tap_resistance(k) - tap_resistance(k - 1)
@@ -94,10 +99,10 @@ def build():
         y += 100
     half = length_for(LONG_WIDTH, OFFSET_RESISTANCE / 2)
     sheet.res(LONG_WIDTH, "RA1", 0, y, half, f"t{TAPS - 1}", "vram", "vss",
-              "half of 24 kohm, tap 31 0.24 V over the replica")
+              "half of 22 kohm, tap 31 0.22 V over the replica")
     y += 100
     sheet.res(LONG_WIDTH, "RA2", 0, y, half, "vram", "rep", "vss",
-              "half of 24 kohm, tap 31 0.24 V over the replica")
+              "half of 22 kohm, tap 31 0.22 V over the replica")
     y += 200
 
     # replica of the follower device

@@ -108,7 +108,7 @@ T {small standard-vt switch,
 low leakage when on} 840 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MLP
-L=3 W=100 nf=1 mult=1
+L=3 W=120 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -117,14 +117,14 @@ C {devices/lab_pin.sym} 1180 -700 0 0 {name=l21 lab=cmi}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l24 lab=outp}
-T {lvt 100/3: vdsat 0.33 V at
-80 uA, ff 85 C, so it stays
-saturated at 1.62 V with vcm
-+50 mV. L=3 for gds (LP gain
-at fast) and flicker} 1160 -640 0 0 0.15 0.15 {}
+T {lvt 120/3: at ff, 85 C,
+1.62 V, where the DAC lowers
+vcm, the loads keep 44 mV over
+vdsat with the signal. L=3 for
+gds (LP gain) and flicker} 1160 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -700 0 0 {name=MLN
-L=3 W=100 nf=1 mult=1
+L=3 W=120 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1440 -670 0 1 {name=l28 lab=outn}
 T {matched to MLP} 1380 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1640 -700 0 0 {name=MD1
-L=3 W=23.8 nf=1 mult=1
+L=3 W=28.6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -145,14 +145,14 @@ C {devices/lab_pin.sym} 1620 -700 0 0 {name=l29 lab=cmi}
 C {devices/lab_pin.sym} 1660 -730 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 1660 -700 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 1660 -670 0 1 {name=l32 lab=cmi}
-T {23.8/3, loads 4.2x: the replica
-covers 97.6% of the quads' common-
-mode gm at typical, 99.2% at fast
-and 94% at slow. Above 100% the BP
+T {28.6/3, loads 4.2x: a fifth of
+the load current keeps the cmi
+pole above 4 MHz under the L=3
+loads. The replica must cover a
+little less than all of the quads'
+common-mode gm. Above 100% the BP
 node gets a negative common-mode
-conductance. A fifth of the load
-current keeps the cmi pole above
-4 MHz under the L=3 loads} 1600 -640 0 0 0.15 0.15 {}
+conductance} 1600 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -700 0 0 {name=MD2
 L=2 W=4.6 nf=1 mult=1

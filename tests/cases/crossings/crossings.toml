@@ -1,0 +1,16 @@
+# Two corners and the rows of the trim and saturation benches
+include = "tests/cases/crossings/limits.toml"
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 1.98
+temp = 85
+res = "low"
+cap = "low"
+
+[[spec]]
+name = "quad_margin_target"
+figure = "saturation.margin_mv"
+min = 25
+unit = "mV"

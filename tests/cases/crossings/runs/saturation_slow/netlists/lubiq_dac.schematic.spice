@@ -1,0 +1,1 @@
+* lubiq_dac schematic

@@ -1,0 +1,1 @@
+* lubiq_gm as extracted
