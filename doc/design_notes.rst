@@ -3,6 +3,8 @@ Design notes
 
 Each entry is a design failure met while building Lubiq, with its cause and
 the fix. Figures are from schematic runs at the typical corner unless stated.
+The entries under "Second cut" come from the repairs of the first cut, and
+their figures are from runs with lubiq_gm extracted unless stated.
 
 Transconductor ``lubiq_gm``
 ---------------------------
@@ -158,3 +160,182 @@ Sequencer outputs stuck low in a second run
 vlnggen named its library after the first .v file
    With only .sv sources it wrote a hidden ``.so``. The make rule builds in a
    scratch folder and moves the library it finds.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow, with ``make -j 7 crossings`` on this revision
+(lubiq_gm extracted, the other blocks schematic). The slow and cold crossing
+is the slow corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with
+low R and C, and the passives are crossed against the transistors as ss,
+-40 C, 1.62 V with low R and C and as ff, 85 C with high R and C at 1.98 V and
+at 1.62 V. Every figure meets its limit. The trim keeps four codes at both
+ends (codes 4 and 6 with slow transistors and low R and C, 27 with fast
+transistors, high R and C and 1.62 V), the least quad headroom is 6.7 mV at
+the slow corner, and the only misses are the 500 kHz wake's 5 us stretch bar
+(6.15 to 6.32 us). The first run, with 2.3% DAC steps, ran out of code at the
+two fast crossings with high R and C (see below). The function and saturation
+decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
+
+.. include:: crossings.rst
+
+Second cut
+----------
+
+Loads in near-triode at the low-supply crossing
+   At ff, 85 C, 1.62 V vcm sat at 1.25 V, 0.37 V under the supply, and the
+   loads (lvt 100/3, 51 uA each) kept only 80 mV over their vdsat of 0.27 V.
+   Their output conductance there was 14 uS against a G near 60 uS, which
+   took the lowpass gain to -5.3 dB at code 16. The root cause is the Vb
+   pair: its overdrive b scales with the bias by about 3 from slow to fast,
+   so at fast the quads carried twice the current that their G needs. Three
+   changes together give -0.78 dB there. The tree selects the Va tap instead
+   of the Vb tap (-2.6 dB alone), so b is the least the replica gives at
+   every code and a = b + d follows the code. Loads of 200/3 then gave
+   -1.55 dB but cost 8 uV of noise and left 44 degrees on the CMFB loop, and
+   were dropped. The string's PMOS mirror went from 20/4 to 1.8/4, so it
+   leaves saturation at the low supply and vcm settles near 1.14 V (-0.78 dB
+   with the 1 kOhm RT). Its side effect is a cutoff that follows the supply at
+   a fixed code (review case D1). With the wider DAC below, loads of 120/3
+   give -0.77 dB there.
+
+Banks not 2:1 put the 500 kHz range at the top of the DAC
+   The switched half of each bank was larger than the node's C on the 1 MHz
+   range, so the 500 kHz range needed 1.27 times the G and trimmed 9 to 12
+   codes above the 1 MHz range. Each bank's switched part now equals the
+   node's whole C on 1 MHz (15 units, with 4 fixed units on BP and 11 on LP),
+   and the quads are 19/12 so that typical trims near the middle of the DAC
+   on both ranges (code 15 with the final 3% steps). Noise at fast stayed met
+   (181.6 uV), because the Va-tap scheme lowers the excess factor at mid
+   codes.
+
+Va shunt in triode at code 31
+   With the tree on the Va tap, code 31 puts Va at its lowest and the Va
+   pair's current at its highest, so the 13/1 shunt went 24 to 77 mV into
+   triode at every corner. At 40/1 it kept 33 mV at slow, until the lower
+   offset of the wider DAC (below) took it to 14 mV at slow and 7 mV at ff,
+   85 C, 1.62 V. It is 56/1.
+
+Trim ran out of code at the passives-against-transistors crossings
+   With steps of 2.3% the crossing runs (make crossings) trimmed at code 31
+   with fast transistors and high R and C, at 1.98 V (0 and 1 codes spare)
+   and at 1.62 V, where code 31 reached only -4.1% on 500 kHz. The passive
+   corners alone move the cutoff 1.5 times at ss, -40 C but 1.26 times at ff,
+   85 C, transistors and temperature add 1.13 to 1.25 times that the bias
+   does not cancel, and the narrow string mirror takes 5% more at 1.62 V.
+   The Va-tap scheme had also narrowed the span in cutoff from 2.2 to 1.85
+   times. Steps of 3% (dR0 of 9.67 kOhm) give 2.2 times in cutoff and leave
+   four codes at both ends of the crossings. The larger top step lifts vcm, so
+   the offset under tap 31 fell from 24 to 22 kOhm, and the loads grew to
+   120/3 (MD1 28.6/3) to keep the gain at the low-supply crossing.
+
+Va follower margin of 41.5 degrees on 1 MHz at fast
+   The wider shunt raised the follower loop's crossover to 16 MHz, and the
+   G3 loop, whose quads have their gates and drains on the BP node, fell to
+   41.5 degrees. The kit's MIM generator draws at most 30 by 30 um, so the
+   compensation is two 30x30 units (3.6 pF), for 50.7 degrees. The Vb loop
+   keeps one unit and 68 degrees.
+
+vcm follower with longer mirrors lost its margin
+   Mirrors at L=2 for more DC gain and an output ratio of 16 for slew left
+   the follower 33 to 37 degrees, because 16 output gates load the mirror
+   node. The tail is doubled instead (two replica devices, 10 uA) with a ratio
+   of 8, which gives 47 uA of slew at ss, -40 C and 75 degrees.
+
+Quad headroom at slow short of its 25 mV target
+   The Vb pair's overdrive is the replica's plus the drop across RT, and both
+   scale with the bias by about 3 from slow to fast, while the PMOS loads at
+   the low-supply crossing want the least vcm. Attempts, all with lubiq_gm as
+   schematic except the final figure:
+
+   1. Va-tap scheme with RT of 1 kOhm: 7.7 mV at slow.
+   2. RT of 4 kOhm: 24.8 mV at slow, but the whole circuit at ff, 85 C,
+      1.62 V fell to -1.47 dB, which misses the function_low_supply row.
+   3. RT of 2.5 kOhm with loads at L=2: 17.1 mV, -1.17 dB at the crossing and
+      194.8 uV of noise at fast. RT of 2.5 kOhm with the L=3 loads: 16.3 mV
+      and -1.09 dB.
+
+   A Vb follower at four times the replica's current density raised b as
+   hoped but shifted every tap by the Vgs difference, so the cutoff fell by
+   half and trim ran out of code. The design keeps RT at 1 kOhm. The best
+   figure is 6.7 mV at slow in the filter with lubiq_gm extracted and the 3%
+   DAC steps (13.6 mV on the lone cell, gm_quad_saturation), against the
+   row's 0 mV and the 25 mV target, which stays listed in signoff/pending. A non-scaling part in b, for
+   example a threshold difference, is the remaining lever.
+
+Hold gates off at slow
+   A standard-Vt transmission gate at vcm 0.97 V on a 1.62 V supply measured
+   37 MOhm (nfet) and 132 kOhm (pfet), so the 1 MHz output read 83 mV while
+   held and the 3.56 us wake came from the leak. The gates are lvt, nfet 5/0.15
+   and pfet 20/0.35. The lvt nfet is still useless near vcm at slow (131 kOhm
+   at W=10), and the pfet carries the hold there at 0.8 kOhm.
+
+vcm sags under the held banks
+   At slow the cells' free output common mode sits 10 to 16 mV under vcm, so
+   with working hold gates about 7 uA flows into vcm through them and the
+   follower drops 1 to 2%. The hold counts are set from the bank tops
+   reaching 1% of their held value, which is the state the filter starts
+   from, rather than from vcm reaching its free value.
+
+vcm read at the hold edge
+   The gates' charge kicks vcm by about 10 mV for a few ns at the edge. The
+   wake bench reads vcm 10 ns before the edge.
+
+Reference settled slowly after enable
+   The beta multiplier's slow mode had a time constant near 0.3 us with the
+   four sinks on ng, and the kick let go at 50 to 88% of the final current,
+   so settling took 1.1 to 1.7 us after the kick. The sinks now hang on their
+   own diode (MN3, fed by MP3), for a time constant near 180 ns at every
+   corner.
+
+Standard-Vt kick stalled at slow
+   The kick is a follower from pg to ng, so it can lift ng only to about st
+   less its threshold, which held the core near 60% at ss, 1.62 V. The kick is
+   lvt.
+
+A kick that never let go
+   A variant that sensed the PMOS current against a pull-up on enb stayed
+   partly on at ss, 1.98 V, -40 C, and the current settled 10% high. A bench
+   that compared the reference with a copy of itself would have passed it, so
+   the bench's running copy holds its own kick off.
+
+Strong kicks overshot
+   Kicks that pulled pg to vss or pushed ng from a PMOS source overshot by 1.5
+   to 2.6 times, because the core's regeneration carries past the operating
+   point. PMOS at L=2 (1 to 2% of current shift over corners) and a 4:1 mirror
+   (6% at slow) were also dropped.
+
+nfet_01v8 at L=20 fails the operating point at ss
+   As the L=20 pfet did. The reference devices stay at L=13.
+
+Layout: device origin off the diffusion
+   With gate contacts on top only, the kit's generator centres the bounding
+   box, not the diffusion, so the diffusion sat 0.155 um (nfet) or 0.1775 um
+   (pfet) below the origin and gave 597 metal1 spacing errors. Placement adds
+   the offset.
+
+Layout: a procedure named snap
+   It replaced Magic's own command, which the generator uses. It is named
+   grid.
+
+Layout: latch-up rules LU.2 and LU.3
+   Diffusion sat more than 15 um from a tap in the wide rows, and the load
+   fingers were 25 um tall. Tap bars run between rows, and the loads are
+   folded into 12.5 um fingers.
+
+Layout: MIM rules capm.11 and met3.3d
+   The vss trunk runs next to the plates, with a gap before the next trunk.
+
+Layout: Magic waits at its prompt after a script error
+   The make rule closes stdin and checks that the GDS was written.
+
+Layout: complementary tracks side by side
+   outp and outn, v1p and v1n, v2p and v2n coupled 35, 19 and 21 fF, which
+   counts twice in the differential mode. A track order that keeps the two
+   sides of a node apart brings this to 1.6 to 2.4 fF.
+
+Layout: a lone cell wired as G3 has a second state
+   With v2 tied to its own outputs one cell settled with both outputs near
+   1.58 V at typical. The lone-cell bench drives v2 instead. In the filter the
+   row cm_loop_polarity holds the common-mode loops.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reading the requirements and the plan
 and working concrete cases by hand. A second reading of the plan added V1 and
 V2, and the first simulations of the whole filter added N1. Each row names the
-run that covers it. Status is that of the schematic in the sign-off run whose
-figures the README's results table gives.
+run that covers it. Status is that of the sign-off run whose figures the
+README's results table gives, with lubiq_gm extracted in all three positions
+and the other cells as schematics with wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ figures the README's results table gives.
      - At 8 pF a side the excess factor is 24 to 37 and thermal noise alone
        reaches 183 to 215 uV; 10 um^2 quad devices add 320 uV of flicker.
      - high
-     - C of about 23 pF a side on the 500 kHz range (8 pF on 1 MHz), G near
-       43 uS at code 16, quad devices of 194 um^2.
+     - C near 25 pF a side on the 500 kHz range and half of it on 1 MHz,
+       quad devices of 228 um^2 (19/12).
      - noise at every corner, thermal and flicker parts printed
      - met at all three corners
    * - R3
@@ -40,7 +41,7 @@ figures the README's results table gives.
        1 MHz range allows for.
      - high
      - Gate and junction capacitance count in each node's C. The BP bank has
-       one fixed MIM unit and the LP bank eight.
+       four fixed MIM units and the LP bank eleven.
      - f3db_1m, peaking_1m
      - met at all three corners
    * - R4
@@ -61,16 +62,18 @@ figures the README's results table gives.
    * - R6
      - At ss, -40 C, 1.62 V no standard-Vt switch of the tap tree conducts.
      - high
-     - lvt tree, at least 0.27 V of overdrive at every tap at ss.
+     - lvt tree. Since the tree moved to the Va taps (C3, C2) its taps sit
+       lower, where the lvt PMOS has 0.22 to 0.29 V of overdrive at ss.
      - trim at slow over all 32 codes, wake at slow
-     - trim and wake rows met at slow; the switch overdrive of 0.27 V comes
-       from the DAC's design deck benches/blocks/dac_switch.sp
+     - trim and wake rows met at slow; the overdrive figures come from the
+       review of the change (D1 row), not from a row
    * - R7
      - The banks start from ground at each wake, and vcm charging 32 pF from
        10 to 25 uA pushes the wake to 9.1 us.
      - medium
-     - vcm follower slewing 52 uA at typical. Hold count of 30 cycles.
-     - wake_500k, wake_1m at slow; startup
+     - vcm follower slewing 47 uA at ss, -40 C (C4). Hold counts of 39
+       cycles on 500 kHz and 27 on 1 MHz.
+     - wake_500k, wake_1m and wake_release at every corner; startup
      - met at all three corners
    * - R8
      - The range pin switched the banks while ready stayed high for 200 to
@@ -95,8 +98,9 @@ figures the README's results table gives.
      - medium
      - The saturation deck copies each quad device's terminal voltages from
        named nets onto kit replicas in the bench.
-     - quad_saturation (on the schematic so far)
-     - met at all three corners on the schematic; no extracted cell yet
+     - quad_saturation and device_saturation in the filter, and
+       gm_quad_saturation on the lone cell, all on the extracted cell
+     - met at all three corners, extracted
    * - V1
      - The vcm follower is a feedback amplifier whose stability was never
        shown. Its load drops from 64 pF to a few pF at release, and its pin had
@@ -126,3 +130,135 @@ figures the README's results table gives.
        CMFB alone would need about 7 mS a cell.
      - cm_loop_polarity (own row), at every corner and range
      - met at all three corners
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms and run outside its benches
+(crossings, a second model set, mismatch seeds, sequences the benches did not
+drive). Each case was reproduced before it was written down. The fixes changed
+the tuning scheme, so the change was read once more by a reviewer who had only
+the specification, the plan and the change, and who ran decks of their own
+(D1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The hold gates (standard-Vt 2/0.15 and 4/0.15) do not conduct at slow,
+       where vcm sits near 0.97 V on a 1.62 V supply. The output followed the
+       input to 83 mV of 95 mV while held, and the wake figure measured the
+       leak.
+     - high
+     - lvt gates, nfet 5/0.15 and pfet 20/0.35. The pfet carries the hold at
+       slow (0.8 kOhm there). The wake bench prints the output at the hold
+       edge.
+     - wake_release (own row, 5 mV) at every corner and range
+     - fixed: 0.04 to 0.51 mV
+   * - C2
+     - At ff, 85 C, 1.62 V vcm stays at 1.25 V and the loads fall out of
+       saturation, so the lowpass gain drops to -4.2 and -5.6 dB.
+     - high
+     - The tree now selects the Va tap, so the Vb pair runs at the least
+       overdrive at every code and the quads carry far less standing current.
+       The string's PMOS mirror is narrow (1.8/4), so at low supply it leaves
+       saturation and vcm settles lower (1.15 V). The loads are 120/3 and the
+       Va shunt 56/1.
+     - function_low_supply, quad_saturation_low_supply and
+       device_saturation_low_supply (own rows, fast at 1.62 V)
+     - fixed: -0.77 dB, 120 mV and 32 mV
+   * - C3
+     - The 500 kHz range trims at codes 21 to 28, near the top of the DAC,
+       and the slow corner runs out of code with a second model set or the
+       extracted cell.
+     - high
+     - Banks at exactly 2:1 (switched part equal to the node's whole C on
+       1 MHz), and quads of 19/12, so both ranges trim at the same code, near
+       the middle. DAC steps of 3% for the passives-against-transistors
+       crossings.
+     - trim_span_500k and trim_span_1m on the extracted cell; crossings table
+       in the design notes
+     - fixed: typical trims at 15 on both ranges, at least 11 codes spare at
+       every corner and 4 at every crossing
+   * - C4
+     - vcm is 5.6% short at hold release on the 500 kHz range at slow. The
+       follower slews 29 to 37 uA there into about 72 pF, and both ranges
+       count 30 clocks.
+     - medium
+     - Follower tail of 10 uA and an output mirror of 8, for 47 uA at ss,
+       -40 C. Reference settling cut from 2.6 to under 1 us. Hold counts per
+       range, 39 and 27 clocks, from the charge time at slow plus 10%.
+     - wake rows, which print vcm and the bank tops at release and the charge
+       time
+     - fixed for the hold (vcm 1.4% short of its free value at slow, under
+       the held banks). The 500 kHz wake of 6.3 us still misses its 5 us
+       stretch bar, listed in signoff/pending; the 1 MHz one meets it
+       (4.1 us)
+   * - C5
+     - The Va shunt sits below vdsat at slow and at the low-supply crossing,
+       and no row looks at any device but the quads.
+     - medium
+     - The saturation deck copies every conducting device of the three cells
+       onto kit replicas and reports the least drain margin. The shunt is
+       40/1.
+     - device_saturation and device_saturation_low_supply (own rows)
+     - fixed: 27 mV at slow and 32 mV at the low-supply crossing, the shunt
+       still the tightest device there
+   * - C6
+     - The startup row cannot fail: a reference stuck at zero settles into
+       1% of its own final value at once. The supply ramp is 1 us only.
+     - medium
+     - Settling judged against a second, running copy of the reference whose
+       kick is held off. A 100 us supply ramp is a second case. The planted
+       fault startup_kick_open disconnects the kick.
+     - startup, with the fault; tests of the settling measurement
+     - fixed: 0.70 to 0.92 us; the fault reads 104 us at every corner
+   * - C7
+     - Margins that layout will eat: quad headroom 7.3 mV at slow, function
+       -0.84 dB at fast, noise 192.6 uV at fast.
+     - medium
+     - Targets on the extracted cell: quad headroom 25 mV, function within
+       0.6 dB, noise 185 uV.
+     - quad_saturation, function, noise
+     - function (-0.25 to -0.31 dB) and noise (181.6 uV) met; quad headroom
+       6.7 mV at slow, short of its target after three recorded attempts
+       (design notes), and listed in signoff/pending
+   * - C8
+     - Mismatch is judged on the cutoff only; six seeds gave THD down to
+       -64 dBc and output offsets up to 12.7 mV.
+     - medium
+     - THD over 20 samples as an own row; offset and output common mode
+       printed by the THD bench and given in the datasheet.
+     - thd_mismatch (own row)
+     - fixed: -52.0 dBc at worst
+   * - C9
+     - lubiq_bias was typed out by a script, and two generators carried
+       writers of their own.
+     - low
+     - lubiq_bias is an ordinary xschem schematic. gen_cap.py and gen_dac.py
+       share one writer.
+     - read at review
+     - fixed
+   * - C10
+     - The sequencer's reset is released asynchronously.
+     - low
+     - A reset synchroniser, checked by the logic bench and the flow.
+     - logic_reset, flow rows
+     - open, with the sequencer's verification
+   * - D1
+     - The narrow string mirror makes the cutoff follow the supply at a fixed
+       code: at ff, 85 C, code 13 on 1 MHz moves from 1004 kHz at 1.98 V to
+       890 kHz at 1.62 V, and at tt by 2.2% from 1.8 to 1.62 V.
+     - low
+     - None in the circuit. Trim is per corner, and the cutoff's supply
+       sensitivity at a fixed code is given in the datasheet. The tracking
+       loop that comes later removes it.
+     - none (the reviewer's own decks)
+     - open, recorded

@@ -9,7 +9,7 @@ set sizes {
     replica          nfet_01v8      4.6   12
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
-    MSA              nfet_01v8      40    1
+    MSA              nfet_01v8      56    1
     MSB              nfet_01v8      5     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2

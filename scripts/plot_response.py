@@ -33,7 +33,7 @@ def main(run_folder, picture):
     axes.set_ylim(-40, 5)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Lubiq LP response, typical, trimmed (schematic)", fontsize=9)
+    axes.set_title("Lubiq LP response, typical, trimmed (lubiq_gm extracted)", fontsize=9)
     figure.tight_layout()
     figure.savefig(picture)
     return 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from the values.csv of a signoff run: each row's figure at each corner."""
+"""Prints the README's results table from the values.csv of a signoff run: each row's figure at each corner and its status."""
 
 import csv
 import pathlib
@@ -10,7 +10,7 @@ CORNERS = ("typical", "slow", "fast")
 
 
 def limits(config):
-    """{row: 'min .. max'} from the locked limits and the project's own rows."""
+    """{row: ('min .. max' text, stretch, min, max)} from the locked limits and the project's own rows."""
     text = "".join(path.read_text() for path in config)
     found = {}
     for block in re.split(r"(?m)^\[\[spec\]\][ \t]*$", text)[1:]:
@@ -24,8 +24,18 @@ def limits(config):
             bound = f">= {low[1]}"
         elif high and not low:
             bound = f"<= {high[1]}"
-        found[name] = (bound + (f" {unit[1]}" if unit else ""), stretch)
+        found[name] = (bound + (f" {unit[1]}" if unit else ""), stretch,
+                       float(low[1]) if low else None, float(high[1]) if high else None)
     return found
+
+
+def status(numbers, stretch, low, high):
+    """met or missed over every figure of the row, open where the row printed none."""
+    if not numbers:
+        return "open, not built"
+    met = all((low is None or value >= low) and (high is None or value <= high) for value in numbers)
+    verdict = "met" if met else "missed"
+    return f"stretch, {verdict}" if stretch else verdict
 
 
 def main(values, *config):
@@ -38,9 +48,9 @@ def main(values, *config):
             figures.setdefault(entry["row"], {}).setdefault(key, []).append(float(entry["value"]))
     if not figures:
         raise SystemExit(f"{values} holds no figures")
-    print("| Row | Limit | Typical | Slow | Fast | Mismatch (20) |")
-    print("|---|---|---|---|---|---|")
-    for name, (bound, stretch) in bounds.items():
+    print("| Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |")
+    print("|---|---|---|---|---|---|---|")
+    for name, (bound, stretch, low, high) in bounds.items():
         cells = []
         for key in (*CORNERS, "mismatch"):
             numbers = figures.get(name, {}).get(key)
@@ -50,6 +60,8 @@ def main(values, *config):
                 cells.append(f"{numbers[0]:.4g}")
             else:
                 cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
+        every = [value for numbers in figures.get(name, {}).values() for value in numbers]
+        cells.append(status(every, stretch, low, high))
         print(f"| {name}{' (stretch)' * stretch} | {bound} | " + " | ".join(cells) + " |")
     return 0
 

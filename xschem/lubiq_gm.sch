@@ -117,11 +117,10 @@ C {devices/lab_pin.sym} 1180 -700 0 0 {name=l21 lab=cmi}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l22 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1220 -670 0 1 {name=l24 lab=outp}
-T {lvt 120/3: at ff, 85 C,
-1.62 V, where the DAC lowers
-vcm, the loads keep 44 mV over
-vdsat with the signal. L=3 for
-gds (LP gain) and flicker} 1160 -640 0 0 0.15 0.15 {}
+T {lvt 120/3: saturated with
+the signal at ff, 85 C, 1.62 V,
+where the DAC lowers vcm. L=3
+for gds (LP gain) and flicker} 1160 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1420 -700 0 0 {name=MLN
 L=3 W=120 nf=1 mult=1
@@ -455,7 +454,7 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
 T {same as MFA} 180 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
-L=1 W=40 nf=1 mult=1
+L=1 W=56 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -464,12 +463,12 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
-T {40/1: at code 31 Va is at
+T {56/1: at code 31 Va is at
 its lowest and the Va pair
 current at its highest, so
 the shunt is wide enough to
-keep 30 mV over vdsat at
-every corner} 400 60 0 0 0.15 0.15 {}
+keep 27 mV over vdsat at
+every corner and crossing} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
 L=1 W=5 nf=1 mult=1

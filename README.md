@@ -27,46 +27,56 @@ the same paper.
 ```
 
 Each transconductor gives `Io = G*((v1p - v1n) - (v2p - v2n))` with
-`G = 2K(Vb - Va)`, the difference of the two quad source voltages, which the
-DAC sets from the code. With C on each side of both nodes the response is
+`G = 2K(Vb - Va)`, the difference of the two quad source voltages. The DAC
+holds Vb just under `vcm` and sets Va from the code. With C on each side of both nodes the response is
 `2G^2/C^2 / (s^2 + s*2G/C + 2G^2/C^2)`: Q is 1/sqrt(2) by wiring, and the
 lowpass DC gain is one.
 
 ## Results
 
-Schematic (no layout yet), from the sign-off run `signoff run signoff/lubiq.toml`
-of this revision, tabled by `scripts/results_table.py` from its
-`spec/values.csv`. Trimmed rows use the code that each bench finds at its own
-corner; function, power and range_change run at code 16, untrimmed. Corners:
-typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast
-(ff, 1.98 V, 85 C, low R and C). A dash is a corner where the row does not run. The own rows
-cm_loop_polarity, stability_vcm and range_change come from the design review.
+From the sign-off run `signoff run signoff/lubiq.toml` of this revision,
+tabled by `scripts/results_table.py` from its `spec/values.csv`. The
+transconductor lubiq_gm is the extracted layout in all three filter positions;
+the bias, the DAC and the banks are schematics with estimated wire loads.
+Trimmed rows use the code that each bench finds at its own corner (500 kHz
+range: 15, 19, 11 at typical, slow, fast; 1 MHz range: 15, 18, 13);
+function, power and range_change run at code 16, untrimmed. Corners: typical
+(tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
+85 C, low R and C); the rows named low_supply run at ff, 85 C, 1.62 V. A dash
+is a corner where the row does not run. The own rows cm_loop_polarity,
+stability_vcm, range_change, wake_release, thd_mismatch and the saturation
+and low-supply rows come from the design review. The drawn cell has its own
+configuration, `signoff/lubiq_gm.toml`, with one row on the cell alone (see
+the datasheet). Only `SIGNOFF PASS`, the last line of a run, is signed off.
+On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS` and
+`signoff/lubiq.toml` in `SIGNOFF OPEN`, with every open item in
+`signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
-| f3db_500k | -5 to 5 % | 0.0855 | -0.9196 | -0.8957 | - | met |
-| f3db_1m | -5 to 5 % | 0.3196 | -0.1401 | -1.048 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.201 to 1.041 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.112 to 1.23 | met |
-| trim_span_500k | >= 2 codes | 6 | 3 | 10 | - | met |
-| trim_span_1m | >= 2 codes | 15 | 14 | 13 | - | met |
-| peaking_500k | <= 1.0 dB | 0 | 0 | 0 | - | met |
-| peaking_1m | <= 1.0 dB | 1.047e-05 | 0 | 0 | - | met |
-| thd | <= -35 dBc | -71.09 | -51.21 | -61.38 | - | met |
-| thd_stretch (stretch) | <= -45 dBc | -71.09 | - | - | - | stretch, met |
-| noise | <= 200 uV | 146.3 | 105.1 | 192.6 | - | met |
-| power | <= 1000 uW | 794.7 | - | - | - | met |
-| powerdown | <= 2 uA | - | - | 0.1531 | - | met |
-| wake_500k | <= 10 us | 5.215 | 5.302 | 5.256 | - | met |
-| wake_1m | <= 10 us | 4.252 | 3.563 | 4.288 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 5.215 | 5.302 | 5.256 | - | stretch, missed |
-| wake_1m_stretch (stretch) | <= 5 us | 4.252 | 3.563 | 4.288 | - | stretch, met |
-| function_typical | -1 to 1 dB | -0.5821 | - | - | - | met |
-| function | -1 to 1 dB | -0.5821 | -0.5369 | -0.8416 | - | met |
-| quad_saturation | >= 0 mV | 64 | 7.343 | 125.5 | - | met |
-| stability_cmfb | >= 45 deg | 69.26 to 88.61 | 80.29 to 89.91 | 58.62 to 87.81 | - | met |
-| stability_fvf | >= 45 deg | 63.59 to 69.11 | 66.1 to 69.9 | 64.71 to 65.04 | - | met |
-| startup | <= 3 us | 2.586 | 2.621 | 2.613 | - | met |
+| f3db_500k | -5 to 5 % | 1.108 | 1.234 | -0.7022 | - | met |
+| f3db_1m | -5 to 5 % | -0.2817 | -1.309 | 0.8036 | - | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.375 to 1.075 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.162 to 1.261 | met |
+| trim_span_500k | >= 2 codes | 15 | 12 | 11 | - | met |
+| trim_span_1m | >= 2 codes | 15 | 13 | 13 | - | met |
+| peaking_500k | <= 1.0 dB | 0.0009183 | 0 | 0.002976 | - | met |
+| peaking_1m | <= 1.0 dB | 0.03893 | 0.01216 | 0.0708 | - | met |
+| thd | <= -35 dBc | -58.94 | -48.63 | -62.39 | - | met |
+| thd_stretch (stretch) | <= -45 dBc | -58.94 | - | - | - | stretch, met |
+| noise | <= 200 uV | 140.3 | 103.2 | 181.6 | - | met |
+| power | <= 1000 uW | 744 | - | - | - | met |
+| powerdown | <= 2 uA | - | - | 0.1745 | - | met |
+| wake_500k | <= 10 us | 6.23 | 6.252 | 6.263 | - | met |
+| wake_1m | <= 10 us | 4.037 | 4.063 | 4.03 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 6.23 | 6.252 | 6.263 | - | stretch, missed |
+| wake_1m_stretch (stretch) | <= 5 us | 4.037 | 4.063 | 4.03 | - | stretch, met |
+| function_typical | -1 to 1 dB | -0.3075 | - | - | - | met |
+| function | -1 to 1 dB | -0.3075 | -0.3131 | -0.2525 | - | met |
+| quad_saturation | >= 0 mV | 64.19 | 6.712 | 124.7 | - | met |
+| stability_cmfb | >= 45 deg | 70.59 to 87.74 | 80.62 to 88.48 | 56.42 to 86.29 | - | met |
+| stability_fvf | >= 45 deg | 52.96 to 58.14 | 66.2 to 67.91 | 50.74 to 56.87 | - | met |
+| startup | <= 3 us | 0.7399 | 0.9189 | 0.6951 | - | met |
 | model_f3db | -3 to 3 % | - | - | - | - | open, not built |
 | logic_bench | <= 0 failures | - | - | - | - | open, not built |
 | logic_reset | <= 0 outputs | - | - | - | - | open, not built |
@@ -75,9 +85,15 @@ cm_loop_polarity, stability_vcm and range_change come from the design review.
 | flow_setup_fast | >= 0 ns | - | - | - | - | open, not built |
 | flow_hold_slow | >= 0 ns | - | - | - | - | open, not built |
 | flow_hold_fast | >= 0 ns | - | - | - | - | open, not built |
-| cm_loop_polarity | >= 1 V/V | 8.542 to 8.542 | 4.648 to 4.648 | 10.75 to 10.75 | - | met |
-| stability_vcm | >= 45 deg | 68.35 to 69.05 | 71.21 to 71.38 | 66.83 to 68.04 | - | met |
-| range_change | -1 to 1 dB | -0.5316 | - | - | - | met |
+| cm_loop_polarity | >= 1 V/V | 8.93 to 8.93 | 4.998 to 4.998 | 11.52 to 11.53 | - | met |
+| stability_vcm | >= 45 deg | 75.32 to 76.06 | 77 to 77.55 | 75.46 to 76.35 | - | met |
+| range_change | -1 to 1 dB | -0.2982 | - | - | - | met |
+| wake_release | <= 5 mV | 0.1078 to 0.1078 | 0.486 to 0.5131 | 0.04376 to 0.04835 | - | met |
+| function_low_supply | -1 to 1 dB | - | - | -0.7728 | - | met |
+| quad_saturation_low_supply | >= 0 mV | - | - | 119.6 | - | met |
+| device_saturation | >= 0 mV | 46.06 | 27.06 | 64.42 | - | met |
+| device_saturation_low_supply | >= 0 mV | - | - | 32.04 | - | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -63.97 to -52.01 | met |
 
 ![LP response at typical, trimmed, schematic](doc/response.png)
 
@@ -97,6 +113,13 @@ make check        # builds everything, runs signoff on every configuration in si
 `.ci/run` installs the Python packages and any missing system packages, then
 runs `make check`. A whole `make check` takes about 10 minutes on 8 cores.
 
+Two longer runs are make targets outside CI. `make layout` draws lubiq_gm in
+Magic and extracts it (`make all` builds the GDS too). `make -j 7 crossings`
+runs each block's shortest bench at the crossings of supply, temperature and
+passives in `benches/crossings.toml`, about 10 minutes on 8 cores, and writes
+`build/crossings/table.rst`; its last results are tabled in
+[doc/design_notes.rst](doc/design_notes.rst).
+
 ### Tools
 
 | Tool | Used for |
@@ -104,6 +127,7 @@ runs `make check`. A whole `make check` takes about 10 minutes on 8 cores.
 | `signoff` | the sign-off command: runs every bench at every corner and judges each row against `signoff/lubiq.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 | all circuit simulation, with d_cosim for the sequencer |
 | xschem | netlists of the leaf cells |
+| Magic and KLayout | the transconductor's layout and its picture; signoff runs their DRC, Magic's extraction and netgen's LVS |
 | Verilator (through `ngspice vlnggen`) | the sequencer inside transistor benches |
 | Icarus Verilog | the sequencer's self-checking testbench |
 | SKY130A PDK at `$PDK_ROOT` | device models and the standard cells' transistor netlists |
@@ -127,10 +151,11 @@ runs `make check`. A whole `make check` takes about 10 minutes on 8 cores.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: `lubiq_gm` (hand-written), `lubiq_bias` (written by `gen_bias.py`), `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`) |
+| `xschem/` | leaf cells: `lubiq_gm` and `lubiq_bias` (hand-written), `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`); both generators share one schematic writer |
+| `layout/` | the Magic script that draws `lubiq_gm` with the kit's device generators |
 | `spice/` | hand-written levels above: `lubiq_core`, the IP top `lubiq`, and the sequencer's d_cosim drive |
 | `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
 | `benches/` | ngspice decks and the command benches of every row (`saturation.sp` is written by `gen_saturation.py`); `benches/blocks/` holds the cells' own design decks |
 | `measure/` | cutoff, trim, THD, noise, settling and loop-gain measurements, tested in `tests/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `signoff/` | the configurations (`lubiq.toml` for the filter, `lubiq_gm.toml` for the drawn transconductor), their locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes (with the crossings table) and the plots |
