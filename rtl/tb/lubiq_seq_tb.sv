@@ -62,6 +62,14 @@ module lubiq_seq_tb;
           what);
   endtask
 
+  // A hold count ends exactly after count edges: hold one edge before, ready on the last
+  task automatic expect_count_end(input int count, input logic wide_value, input string what);
+    edges(count - 1);
+    expect_outputs(1'b1, wide_value, 1'b1, 1'b0, {"hold one edge before the end of ", what});
+    edges(1);
+    expect_outputs(1'b1, wide_value, 1'b0, 1'b1, {"ready exactly at the end of ", what});
+  endtask
+
   // Bank safety monitor
   // We compare at the falling edge, where every registered output is stable.
   logic last_wide, last_ready;
@@ -110,10 +118,7 @@ module lubiq_seq_tb;
     expect_outputs(1'b0, 1'b1, 1'b1, 1'b0, "en still in the synchroniser");
     edges(1);
     expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "bias_en and hold on the third edge");
-    edges(N500 - 1);
-    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "hold one edge before the 500 kHz count ends");
-    edges(1);
-    expect_outputs(1'b1, 1'b1, 1'b0, 1'b1, "ready exactly N500 edges after hold");
+    expect_count_end(N500, 1'b1, "the 500 kHz wake count");
 
     // Range change while ready
     at_falling_edge();
@@ -124,10 +129,7 @@ module lubiq_seq_tb;
     expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "ready drops and hold rises before wide moves");
     edges(1);
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wide follows one edge later");
-    edges(N1M - 1);
-    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before the 1 MHz count ends");
-    edges(1);
-    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready exactly N1M edges after wide moves");
+    expect_count_end(N1M, 1'b0, "the count after the range change");
 
     // Power down from ready
     at_falling_edge();
@@ -144,10 +146,7 @@ module lubiq_seq_tb;
     en = 1'b1;
     edges(3);
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wake on the 1 MHz range");
-    edges(N1M - 1);
-    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before the 1 MHz wake count ends");
-    edges(1);
-    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready exactly N1M edges after bias_en");
+    expect_count_end(N1M, 1'b0, "the 1 MHz wake count");
 
     // Switch to 500 kHz during a 1 MHz count
     at_falling_edge();
@@ -165,10 +164,7 @@ module lubiq_seq_tb;
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "switch edge during the count");
     edges(1);
     expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "wide moves during the count");
-    edges(N500 - 1);
-    expect_outputs(1'b1, 1'b1, 1'b1, 1'b0, "count restarted for the 500 kHz range");
-    edges(1);
-    expect_outputs(1'b1, 1'b1, 1'b0, 1'b1, "ready after the restarted count");
+    expect_count_end(N500, 1'b1, "the restarted 500 kHz count");
 
     // en drop during the count
     at_falling_edge();
@@ -197,10 +193,7 @@ module lubiq_seq_tb;
     en = 1'b1;
     edges(3);
     expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "wide loaded with bias_en");
-    edges(N1M - 1);
-    expect_outputs(1'b1, 1'b0, 1'b1, 1'b0, "hold one edge before N1M");
-    edges(1);
-    expect_outputs(1'b1, 1'b0, 1'b0, 1'b1, "ready after N1M");
+    expect_count_end(N1M, 1'b0, "the count after wide was loaded on wake");
 
     // Asynchronous reset while running
     #23;
