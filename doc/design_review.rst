@@ -254,8 +254,9 @@ the specification, the plan and the change, and who ran decks of their own
      - open, with the sequencer's verification
    * - D1
      - The narrow string mirror makes the cutoff follow the supply at a fixed
-       code: at ff, 85 C, code 13 on 1 MHz moves from 1004 kHz at 1.98 V to
-       890 kHz at 1.62 V, and at tt by 2.2% from 1.8 to 1.62 V.
+       code. In the reviewer's own decks, on the DAC with 2.3% steps, code 13
+       on 1 MHz at ff, 85 C moved from 1004 kHz at 1.98 V to 890 kHz at
+       1.62 V, and the cutoff at tt fell 2.2% from 1.8 to 1.62 V.
      - low
      - None in the circuit. Trim is per corner, and the cutoff's supply
        sensitivity at a fixed code is given in the datasheet. The tracking
