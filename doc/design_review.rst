@@ -137,9 +137,8 @@ Review of the first cut
 The first cut was read as netlists and waveforms and run outside its benches
 (crossings, a second model set, mismatch seeds, sequences the benches did not
 drive). Each case was reproduced before it was written down. The fixes changed
-the tuning scheme, so the change was read once more by a reviewer who had only
-the specification, the plan and the change, and who ran decks of their own
-(D1).
+the tuning scheme, so the change was read once more against the specification,
+the plan and the change alone, with decks written for that reading (D1).
 
 .. list-table::
    :header-rows: 1
