@@ -253,12 +253,12 @@ the plan and the change alone, with decks written for that reading (D1).
      - open, with the sequencer's verification
    * - D1
      - The narrow string mirror makes the cutoff follow the supply at a fixed
-       code. In the reviewer's own decks, on the DAC with 2.3% steps, code 13
+       code. In the decks of that reading, on the DAC with 2.3% steps, code 13
        on 1 MHz at ff, 85 C moved from 1004 kHz at 1.98 V to 890 kHz at
        1.62 V, and the cutoff at tt fell 2.2% from 1.8 to 1.62 V.
      - low
      - None in the circuit. Trim is per corner, and the cutoff's supply
        sensitivity at a fixed code is given in the datasheet. The tracking
        loop that comes later removes it.
-     - none (the reviewer's own decks)
+     - none (the decks of that reading)
      - open, recorded
