@@ -8,7 +8,7 @@ PYTHON      ?= python3
 
 .PHONY: all netlists cosim response check signoff test clean
 
-all: netlists cosim benches/saturation.sp
+all: netlists cosim benches/saturation.sp benches/quad_size.inc
 
 include rtl/cosim.mk
 
@@ -19,7 +19,7 @@ xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py xschem/sche
 xschem/lubiq_dac.sch: xschem/gen_dac.py xschem/schematic_writer.py
 	$(PYTHON) xschem/gen_dac.py
 
-benches/saturation.sp: benches/gen_saturation.py build/xschem/lubiq_gm.spice spice/lubiq_core.spice
+benches/saturation.sp benches/quad_size.inc &: benches/gen_saturation.py build/xschem/lubiq_gm.spice spice/lubiq_core.spice
 	$(PYTHON) benches/gen_saturation.py
 
 # xschem can exit 0 without writing a netlist, so the file is checked.

@@ -3,8 +3,7 @@
 .include ../build/xschem/lubiq_bias.spice
 .include ../build/xschem/lubiq_dac.spice
 .param code=0 vin=0.05
-* Quad device as drawn, two fingers of W/2
-.param w_quad=16.2 l_quad=12 nf_quad=2
+.include quad_size.inc
 
 vdd vdd 0 dc {vdd}
 ven en_s 0 dc {vdd}
@@ -73,14 +72,14 @@ es3b s3b 0 xdut.vb 0 1
 ed4b d4b 0 outn 0 1
 eg4b g4b 0 v2p 0 1
 es4b s4b 0 xdut.vb 0 1
-xr1a d1a g1a s1a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr2a d2a g2a s2a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr3a d3a g3a s3a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr4a d4a g4a s4a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr1b d1b g1b s1b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr2b d2b g2b s2b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr3b d3b g3b s3b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
-xr4b d4b g4b s4b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad=2.35 as=2.35 pd=16.8 ps=16.8
+xr1a d1a g1a s1a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr2a d2a g2a s2a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr3a d3a g3a s3a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr4a d4a g4a s4a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr1b d1b g1b s1b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr2b d2b g2b s2b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr3b d3b g3b s3b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr4b d4b g4b s4b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
 
 .control
 set num_threads=1

@@ -268,7 +268,7 @@ an LVS match.
    * - Extracted wiring capacitance
      - 1,577 fF in all, of which 484 fF is between vdd and vss
    * - Quad headroom of the lone cell (gm_quad_saturation)
-     - 63.8 mV typical, 13.6 mV slow, 124.6 mV fast (codes 0 and 31)
+     - 63.9 mV typical, 13.7 mV slow, 124.7 mV fast (codes 0 and 31)
 
 .. figure:: lubiq_gm_layout.png
 

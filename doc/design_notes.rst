@@ -260,9 +260,16 @@ Quad headroom at slow short of its 25 mV target
    hoped but shifted every tap by the Vgs difference, so the cutoff fell by
    half and trim ran out of code. The design keeps RT at 1 kOhm. The best
    figure is 6.7 mV at slow in the filter with lubiq_gm extracted and the 3%
-   DAC steps (13.6 mV on the lone cell, gm_quad_saturation), against the
+   DAC steps (13.7 mV on the lone cell, gm_quad_saturation), against the
    row's 0 mV and the 25 mV target, which stays listed in signoff/pending. A non-scaling part in b, for
    example a threshold difference, is the remaining lever.
+
+Lone-cell replicas kept the old quad size
+   benches/gm_saturation.sp copied the quads' voltages onto replicas typed in
+   as 16.2/12 after the quads had grown to 19/12, so the lone-cell row read
+   vth and vdsat of the wrong device (13.6 against 13.7 mV at slow). The size
+   now comes from the cell's netlist through benches/quad_size.inc, which
+   gen_saturation.py writes with the filter's saturation deck.
 
 Hold gates off at slow
    A standard-Vt transmission gate at vcm 0.97 V on a 1.62 V supply measured
