@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import ngspice, settle  # noqa: E402
+from measure import edges, ngspice, settle  # noqa: E402
 
 TOLERANCE = 0.01
 REFERENCE_WINDOW = 2e-6
@@ -37,7 +37,7 @@ def figures(wave):
         raise ValueError(f"the running copy carries {expected * 1e6:.3g} uA, not a reference current")
     found = {"ib_expected_ua": expected * 1e6}
     for name, current, edge, level in CASES:
-        start = settle.crossing_time(time, wave[edge], level * wave[edge][-1])
+        start = edges.crossing(time, wave[edge], level * wave[edge][-1], rising=True)
         if time[-1] - start < MINIMUM_WINDOW:
             raise ValueError(f"the run ends {(time[-1] - start) * 1e6:.3g} us after the {edge} edge")
         try:

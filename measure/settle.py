@@ -7,7 +7,8 @@ class NotSettled(ValueError):
     pass
 
 
-def _waveform(time, value):
+def waveform(time, value):
+    """Time and value as float arrays, checked to be matching, time-ordered and finite."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 2 or not np.all(np.diff(time) >= 0):
         raise ValueError("a waveform needs matching, time-ordered vectors")
@@ -18,7 +19,7 @@ def _waveform(time, value):
 
 def settling_time(time, value, start, final, tolerance=0.01):
     """Time from start until the value last enters, and stays in, final +- tolerance * |final|."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if final == 0 or not np.isfinite(final) or not start < time[-1]:
         raise ValueError("settling needs a non-zero final value and a start inside the waveform")
     band = tolerance * abs(final)
@@ -34,24 +35,9 @@ def settling_time(time, value, start, final, tolerance=0.01):
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
 
 
-def crossing_time(time, value, level):
-    """First time the value rises to level, interpolated between samples."""
-    time, value = _waveform(time, value)
-    above = np.nonzero(value >= level)[0]
-    if not len(above):
-        raise ValueError("the waveform never reaches the level")
-    first = above[0]
-    if first == 0:
-        if value[0] > level:
-            raise ValueError("the waveform starts above the level")
-        return float(time[0])
-    share = (level - value[first - 1]) / (value[first] - value[first - 1])
-    return float(time[first - 1] + share * (time[first] - time[first - 1]))
-
-
 def steady_value(time, value, window, spread=1e-3):
     """Mean over the last window, which must hold within spread * |mean| peak to peak."""
-    time, value = _waveform(time, value)
+    time, value = waveform(time, value)
     if not 0 < window < time[-1] - time[0]:
         raise ValueError("the window must lie inside the waveform")
     tail = value[time >= time[-1] - window]

@@ -43,3 +43,13 @@ def test_garbled_waveforms_fail():
         edges.value_at(TIME, LOGIC, 11e-6)
     with pytest.raises(ValueError):
         edges.value_at([], [], 0.0)
+
+
+def test_crossing_of_a_supply_ramp():
+    ramp = np.clip(TIME / 10e-6, 0, 1) * 1.8
+    assert edges.crossing(TIME, ramp, 0.9, rising=True) == pytest.approx(5e-6, abs=1e-10)
+    assert edges.crossing(TIME, ramp, 0.9999 * 1.8, rising=True) == pytest.approx(9.999e-6, abs=1e-10)
+    with pytest.raises(ValueError):
+        edges.crossing(TIME, ramp, 2.0, rising=True)
+    with pytest.raises(ValueError):
+        edges.crossing(TIME, 1.8 - ramp, 0.9, rising=True)

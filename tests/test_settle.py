@@ -52,20 +52,6 @@ def test_garbled_waveform_fails():
         settle.settling_time(TIME, wave, 1e-6, 0.1)
 
 
-def test_crossing_of_a_ramp():
-    ramp = np.clip(TIME / 10e-6, 0, 1) * 1.8
-    assert settle.crossing_time(TIME, ramp, 0.9) == pytest.approx(5e-6, abs=1e-10)
-    assert settle.crossing_time(TIME, ramp, 0.9999 * 1.8) == pytest.approx(9.999e-6, abs=1e-10)
-
-
-def test_crossing_that_never_comes_fails():
-    ramp = np.clip(TIME / 10e-6, 0, 1) * 1.8
-    with pytest.raises(ValueError):
-        settle.crossing_time(TIME, ramp, 2.0)
-    with pytest.raises(ValueError):
-        settle.crossing_time(TIME, 1.8 - ramp, 0.9)
-
-
 def test_steady_value_of_a_settled_tail():
     wave = 5e-6 * (1 - np.exp(-TIME / 1e-6))
     assert settle.steady_value(TIME, wave, 2e-6) == pytest.approx(5e-6, rel=1e-6)
