@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Prints the README's results table from the values.csv of a signoff run: each row's figure at each corner and its status."""
+"""Prints the README's results table from a signoff run folder: each row's figure at each corner, and signoff's own verdict."""
 
 import csv
+import json
 import pathlib
 import re
 import sys
@@ -10,7 +11,7 @@ CORNERS = ("typical", "slow", "fast")
 
 
 def limits(config):
-    """{row: ('min .. max' text, stretch, min, max)} from the locked limits and the project's own rows."""
+    """{row: ('min .. max' text, stretch)} from the locked limits and the project's own rows."""
     text = "".join(path.read_text() for path in config)
     found = {}
     for block in re.split(r"(?m)^\[\[spec\]\][ \t]*$", text)[1:]:
@@ -24,22 +25,36 @@ def limits(config):
             bound = f">= {low[1]}"
         elif high and not low:
             bound = f"<= {high[1]}"
-        found[name] = (bound + (f" {unit[1]}" if unit else ""), stretch,
-                       float(low[1]) if low else None, float(high[1]) if high else None)
+        found[name] = (bound + (f" {unit[1]}" if unit else ""), stretch)
     return found
 
 
-def status(numbers, stretch, low, high):
-    """met or missed over every figure of the row, open where the row printed none."""
-    if not numbers:
-        return "open, not built"
-    met = all((low is None or value >= low) and (high is None or value <= high) for value in numbers)
-    verdict = "met" if met else "missed"
-    return f"stretch, {verdict}" if stretch else verdict
+def verdicts(report):
+    """{row: status} as signoff judged it in report.json, stretch rows from its notes."""
+    try:
+        spec = json.loads(pathlib.Path(report).read_text())["checks"]["spec"]
+        items, notes = spec["items"], spec.get("notes", [])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"cannot read the spec verdicts of {report}: {error}")
+    found = {}
+    for item in items:
+        if item.get("status") == "pass":
+            found[item["name"]] = "met"
+        elif item.get("status") == "fail":
+            found[item["name"]] = "open, pending" if item.get("pending") else "missed"
+        else:
+            raise SystemExit(f"{report}: row {item.get('name')} has the status {item.get('status')!r}")
+    for note in notes:
+        stretch = re.match(r"stretch row (\w+), (met|missed) ", note)
+        if stretch:
+            found[stretch[1]] = f"stretch, {stretch[2]}"
+    return found
 
 
-def main(values, *config):
+def main(run, *config):
     bounds = limits([pathlib.Path(path) for path in config])
+    judged = verdicts(pathlib.Path(run) / "report.json")
+    values = pathlib.Path(run) / "spec" / "values.csv"
     figures = {}
     with open(values, newline="") as stream:
         for entry in csv.DictReader(stream):
@@ -50,7 +65,7 @@ def main(values, *config):
         raise SystemExit(f"{values} holds no figures")
     print("| Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |")
     print("|---|---|---|---|---|---|---|")
-    for name, (bound, stretch, low, high) in bounds.items():
+    for name, (bound, stretch) in bounds.items():
         cells = []
         for key in (*CORNERS, "mismatch"):
             numbers = figures.get(name, {}).get(key)
@@ -60,8 +75,9 @@ def main(values, *config):
                 cells.append(f"{numbers[0]:.4g}")
             else:
                 cells.append(f"{min(numbers):.4g} to {max(numbers):.4g}")
-        every = [value for numbers in figures.get(name, {}).values() for value in numbers]
-        cells.append(status(every, stretch, low, high))
+        if name not in judged:
+            raise SystemExit(f"signoff gave no verdict on the row {name}")
+        cells.append(judged[name])
         print(f"| {name}{' (stretch)' * stretch} | {bound} | " + " | ".join(cells) + " |")
     return 0
 

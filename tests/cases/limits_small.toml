@@ -13,3 +13,15 @@ unit = "%"
 name = "stability_cmfb"
 min = 45
 unit = "deg"
+
+[[spec]]
+name = "noise_stretch"
+max = 180
+unit = "uV"
+stretch = true
+
+[[spec]]
+name = "model_f3db"
+min = -3
+max = 3
+unit = "%"

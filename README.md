@@ -35,7 +35,8 @@ lowpass DC gain is one.
 ## Results
 
 From the sign-off run `signoff run signoff/lubiq.toml` of this revision,
-tabled by `scripts/results_table.py` from its `spec/values.csv`. The
+tabled by `scripts/results_table.py` from its `spec/values.csv`, with the
+status that signoff gave each row in its `report.json`. The
 transconductor lubiq_gm is the extracted layout in all three filter positions;
 the bias, the DAC and the banks are schematics with estimated wire loads.
 Trimmed rows use the code that each bench finds at its own corner (500 kHz
@@ -77,14 +78,14 @@ On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS` and
 | stability_cmfb | >= 45 deg | 70.59 to 87.74 | 80.62 to 88.48 | 56.42 to 86.29 | - | met |
 | stability_fvf | >= 45 deg | 52.96 to 58.14 | 66.2 to 67.91 | 50.74 to 56.87 | - | met |
 | startup | <= 3 us | 0.7399 | 0.9189 | 0.6951 | - | met |
-| model_f3db | -3 to 3 % | - | - | - | - | open, not built |
-| logic_bench | <= 0 failures | - | - | - | - | open, not built |
-| logic_reset | <= 0 outputs | - | - | - | - | open, not built |
-| flow_violations | <= 0 violations | - | - | - | - | open, not built |
-| flow_setup_slow | >= 0 ns | - | - | - | - | open, not built |
-| flow_setup_fast | >= 0 ns | - | - | - | - | open, not built |
-| flow_hold_slow | >= 0 ns | - | - | - | - | open, not built |
-| flow_hold_fast | >= 0 ns | - | - | - | - | open, not built |
+| model_f3db | -3 to 3 % | - | - | - | - | open, pending |
+| logic_bench | <= 0 failures | - | - | - | - | open, pending |
+| logic_reset | <= 0 outputs | - | - | - | - | open, pending |
+| flow_violations | <= 0 violations | - | - | - | - | open, pending |
+| flow_setup_slow | >= 0 ns | - | - | - | - | open, pending |
+| flow_setup_fast | >= 0 ns | - | - | - | - | open, pending |
+| flow_hold_slow | >= 0 ns | - | - | - | - | open, pending |
+| flow_hold_fast | >= 0 ns | - | - | - | - | open, pending |
 | cm_loop_polarity | >= 1 V/V | 8.93 to 8.93 | 4.998 to 4.998 | 11.52 to 11.53 | - | met |
 | stability_vcm | >= 45 deg | 75.32 to 76.06 | 77 to 77.55 | 75.46 to 76.35 | - | met |
 | range_change | -1 to 1 dB | -0.2982 | - | - | - | met |
