@@ -166,7 +166,8 @@ Crossings
 
 Each block's shortest bench ran once at the crossings that the
 specification's ranges allow, with ``make -j 7 crossings`` on this revision
-(lubiq_gm extracted, the other blocks schematic). The slow and cold crossing
+(lubiq_gm extracted, the other blocks schematic), and the table below lists
+the verdict that signoff printed on each row. The slow and cold crossing
 is the slow corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with
 low R and C, and the passives are crossed against the transistors as ss,
 -40 C, 1.62 V with low R and C and as ff, 85 C with high R and C at 1.98 V and

@@ -1,30 +1,32 @@
 #!/usr/bin/env python3
-"""Writes the crossings table (reStructuredText) from the spec/values.csv of each run that `make crossings` leaves."""
+"""Writes the crossings table (reStructuredText) from the row verdicts that signoff printed in each run of `make crossings`."""
 
 import argparse
-import csv
 import pathlib
 import re
 import sys
 import tomllib
 
-# Block, bench, ranges in kHz (None where the bench has no range) and the figures tabled
+# Block of each bench, and whether it prints the code it trimmed to
 BENCHES = {
-    "startup": ("lubiq_bias", (None,), ("settle_us",)),
-    "trim": ("lubiq_dac and trim", (500, 1000), ("f3db_err_pct", "peaking_db", "code_margin")),
-    "saturation": ("lubiq_gm", (None,), ("margin_mv", "device_margin_mv")),
-    "stability": ("lubiq_gm", (500, 1000), ("cmfb_pm_deg", "fvf_pm_deg", "vcm_pm_deg", "cmfb_dc_gain")),
-    "wake": ("banks and hold", (500, 1000), ("settle_us", "release_mv")),
-    "function": ("whole circuit", (None,), ("pass_db",)),
-    "noise": ("whole circuit", (500,), ("vn_uvrms",)),
+    "startup": ("lubiq_bias", False),
+    "trim": ("lubiq_dac and trim", True),
+    "saturation": ("lubiq_gm", False),
+    "stability": ("lubiq_gm", False),
+    "wake": ("banks and hold", True),
+    "function": ("whole circuit", False),
+    "noise": ("whole circuit", True),
 }
 
-# The trim search must report its code, the other trimmed benches may
-CODED = {"trim": True, "wake": False, "noise": False}
+# A verdict line of `signoff sim`, for example
+# row wake_1m, met on the schematic: 4.03234 us (at most 10) at slow bw_khz=1000 vdd=1.62
+# A run wholly on extracted layouts names no netlist.
+VERDICT = re.compile(r"row (?P<row>\w+), (?P<verdict>met|missed)(?: on the (?P<netlist>[^:]+))?: "
+                     r"(?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+?)(;.*)?$")
 
 
 def configuration(path, seen=None):
-    """Corners and spec rows of a signoff configuration, following its includes from the project's root."""
+    """Corners and the names of the stretch rows of a signoff configuration, following its includes."""
     seen = seen or set()
     path = pathlib.Path(path)
     if path.resolve() in seen:
@@ -34,15 +36,15 @@ def configuration(path, seen=None):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"cannot read the configuration {path}: {error}")
-    corners, rows = {}, {}
+    corners, stretch = {}, set()
     includes = data.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        more_corners, more_rows = configuration(included, seen)
+        more_corners, more_stretch = configuration(included, seen)
         corners.update(more_corners)
-        rows.update(more_rows)
+        stretch |= more_stretch
     corners.update({corner["name"]: corner for corner in data.get("corner", [])})
-    rows.update({row["name"]: row for row in data.get("spec", [])})
-    return corners, rows
+    stretch |= {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+    return corners, stretch
 
 
 def describe(corner, vdd):
@@ -52,68 +54,47 @@ def describe(corner, vdd):
     return f"{corner['name']} ({', '.join(words)})"
 
 
-def bound(low, high, unit):
-    if low is not None and high is not None:
-        return f"{low:g} to {high:g} {unit}"
-    if low is not None:
-        return f"at least {low:g} {unit}"
-    return f"at most {high:g} {unit}"
-
-
-def holds(value, low, high):
-    return (low is None or value >= low) and (high is None or value <= high)
-
-
-def parse_where(where):
-    """'slow bw_khz=500.0 vdd=1.62' as the corner and {name: number}."""
+def where_terms(where):
+    """'slow bw_khz=500 vdd=1.62' as the corner and {name: number}."""
     corner, *pairs = where.split()
-    params = {}
+    terms = {}
     for pair in pairs:
         match = re.fullmatch(r"(\w+)=([-+0-9.eE]+)", pair)
         if not match:
-            raise ValueError(f"unexpected term {pair!r}")
-        params[match[1]] = float(match[2])
-    return corner, params
+            raise ValueError(f"unexpected term {pair!r} in {where!r}")
+        terms[match[1]] = float(match[2])
+    return corner, terms
 
 
-def read_values(path, rows):
-    """{(corner, bw_khz, vdd, where): {figure: (value, unit, netlist, [row, ...])}} from one run's values.csv."""
+def verdicts(log):
+    """Every row verdict that signoff printed in one run's log, in its order."""
     try:
-        with open(path, newline="") as stream:
-            entries = list(csv.DictReader(stream))
+        text = log.read_text()
     except OSError as error:
         raise ValueError(f"cannot read it: {error}")
-    if not entries:
-        raise ValueError("it holds no figures")
-    found = {}
-    for entry in entries:
-        try:
-            name, where, value = entry["row"], entry["where"], float(entry["value"])
-            unit, netlist = entry["unit"], entry["netlist"]
-        except (KeyError, TypeError, ValueError) as error:
-            raise ValueError(f"garbled entry {entry}: {error}")
-        if name not in rows:
-            raise ValueError(f"row {name} is not in the configuration")
-        corner, params = parse_where(where)
-        unknown = set(params) - {"bw_khz", "vdd"}
-        if unknown:
-            raise ValueError(f"{where!r} has terms the table does not know: {sorted(unknown)}")
-        figure = rows[name]["figure"].split(".", 1)[1]
-        key = (corner, params.get("bw_khz"), params.get("vdd"), where)
-        known = found.setdefault(key, {}).setdefault(figure, (value, unit, netlist, []))
-        if known[0] != value:
-            raise ValueError(f"{figure} at {where!r} reads both {known[0]} and {value}")
-        known[3].append(name)
+    found = []
+    for line in text.splitlines():
+        if not line.startswith("row "):
+            continue
+        match = VERDICT.match(line)
+        if not match:
+            raise ValueError(f"unread verdict line: {line}")
+        found.append(match.groupdict())
+    if not found:
+        raise ValueError("it holds no row verdict")
     return found
 
 
-def printed(folder, bench, where, name):
-    """The last value that a run printed under a name in its command log, or None."""
+def trimmed_code(folder, bench, where):
+    """The code that a run printed in its command log at that place."""
     log = folder / "spec" / bench / where.replace(" ", "_").replace("=", "_") / "command.log"
-    if not log.is_file():
-        return None
-    values = re.findall(rf"(?m)^{name} = (\S+)\s*$", log.read_text())
-    return values[-1] if values else None
+    try:
+        codes = re.findall(r"(?m)^code = (\d+)\s*$", log.read_text())
+    except OSError as error:
+        raise ValueError(f"cannot read {log}: {error}")
+    if not codes:
+        raise ValueError(f"no trimmed code in {log}")
+    return codes[-1]
 
 
 def netlist_label(folder, netlist):
@@ -125,28 +106,8 @@ def netlist_label(folder, netlist):
     return netlist
 
 
-def verdict(value, names, rows, code):
-    """'met' or 'missed' against the tightest of the rows that judged the figure, with stretch bars noted apart."""
-    binding = [rows[name] for name in names if not rows[name].get("stretch")]
-    stretch = [rows[name] for name in names if rows[name].get("stretch")]
-    if not binding:
-        raise ValueError(f"rows {names} hold no binding limit")
-    lows = [row["min"] for row in binding if "min" in row]
-    highs = [row["max"] for row in binding if "max" in row]
-    low, high = (max(lows) if lows else None), (min(highs) if highs else None)
-    unit = binding[0].get("unit", "")
-    words = "met" if holds(value, low, high) else "missed"
-    if code is not None:
-        words += f" at code {code}"
-    words += f" (limit {bound(low, high, unit)})"
-    for row in stretch:
-        mark = "met" if holds(value, row.get("min"), row.get("max")) else "missed"
-        words += f", stretch bar {bound(row.get('min'), row.get('max'), unit)} {mark}"
-    return words
-
-
 def table(config, runs, corner_names, bench_names):
-    corners, rows = configuration(config)
+    corners, stretch = configuration(config)
     lines, misses, failures = [], [], []
     for corner_name in corner_names:
         if corner_name not in corners:
@@ -154,50 +115,41 @@ def table(config, runs, corner_names, bench_names):
     for bench in bench_names:
         if bench not in BENCHES:
             raise SystemExit(f"the table knows no bench {bench}")
-        block, ranges, figures = BENCHES[bench]
-        for khz in ranges:
-            for corner_name in corner_names:
-                corner = corners[corner_name]
-                folder = pathlib.Path(runs) / f"{bench}_{corner_name}"
-                label = bench if khz is None else f"{bench}, {khz} kHz"
+        block, coded = BENCHES[bench]
+        for corner_name in corner_names:
+            corner = corners[corner_name]
+            folder = pathlib.Path(runs) / f"{bench}_{corner_name}"
+            log = pathlib.Path(runs) / f"{bench}_{corner_name}.log"
+            try:
+                found = verdicts(log)
+            except ValueError as error:
+                failures.append(f"{log}: {error}")
+                lines.append((block, bench, describe(corner, corner["vdd"]), "no verdicts (run failed or unreadable)", "missed"))
+                continue
+            for entry in found:
+                name, where = entry["row"], entry["where"].strip()
                 try:
-                    found = read_values(folder / "spec" / "values.csv", rows)
+                    at_corner, terms = where_terms(where)
+                    code = trimmed_code(folder, bench, where) if coded else None
                 except ValueError as error:
                     failures.append(f"{folder}: {error}")
-                    lines.append((block, label, describe(corner, corner["vdd"]), "no figures (run failed or unreadable)", "missed"))
-                    continue
-                keys = [key for key in found if key[0] == corner_name and key[1] == khz]
-                if len(keys) != 1:
-                    failures.append(f"{folder}: {len(keys)} result sets at {corner_name}, {khz} kHz")
-                    lines.append((block, label, describe(corner, corner["vdd"]), "no figures at this range", "missed"))
-                    continue
-                key = keys[0]
-                vdd = corner["vdd"] if key[2] is None else key[2]
-                code = printed(folder, bench, key[3], "code") if bench in CODED else None
-                code = code if code and code.isdigit() else None
-                if CODED.get(bench) and code is None:
-                    failures.append(f"{folder}: no trimmed code at {corner_name}, {khz} kHz")
-                for figure in figures:
-                    if figure not in found[key]:
-                        failures.append(f"{folder}: no {figure} at {corner_name}, {khz} kHz")
-                        shown = printed(folder, bench, key[3], figure)
-                        note = f", printed as {shown} by the bench" if shown else ""
-                        lines.append((block, label, describe(corner, vdd), f"{figure} not in values.csv{note}", "missed (not judged)"))
-                        continue
-                    value, unit, netlist, names = found[key][figure]
-                    try:
-                        words = verdict(value, names, rows, code)
-                    except ValueError as error:
-                        raise SystemExit(f"{folder}: {error}")
-                    if words.startswith("missed"):
-                        misses.append(f"{bench} {figure} = {value:.4g} {unit} at {corner_name}" + (f", {khz} kHz" if khz else ""))
-                    lines.append((block, label, describe(corner, vdd), f"{figure} = {value:.4g} {unit} ({netlist_label(folder, netlist)})", words))
+                    code = None
+                if at_corner != corner_name:
+                    failures.append(f"{log}: row {name} judged at {at_corner}, not {corner_name}")
+                label = bench if "bw_khz" not in terms else f"{bench}, {terms['bw_khz']:g} kHz"
+                words = entry["verdict"] + (f" at code {code}" if code else "") + f" (limit {entry['limit']})"
+                if name in stretch:
+                    words = f"stretch bar {words}"
+                elif entry["verdict"] == "missed":
+                    misses.append(f"{name} = {entry['value']} {entry['unit']} at {where}")
+                figure = f"{name} = {float(entry['value']):.4g} {entry['unit']} ({netlist_label(folder, entry['netlist'] or 'extracted')})"
+                lines.append((block, label, describe(corner, terms.get("vdd", corner["vdd"])), figure, words))
     return lines, misses, failures
 
 
 def render(lines):
     out = [".. list-table:: Lubiq at the crossings of supply, temperature and passives",
-           "   :header-rows: 1", "", "   * - Block", "     - Bench", "     - Crossing", "     - Figure", "     - Verdict"]
+           "   :header-rows: 1", "", "   * - Block", "     - Bench", "     - Crossing", "     - Row and figure", "     - Verdict"]
     for line in lines:
         out.append(f"   * - {line[0]}")
         out += [f"     - {cell}" for cell in line[1:]]
@@ -207,7 +159,7 @@ def render(lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", help="the configuration that defines the crossings, with its includes")
-    parser.add_argument("runs", help="folder that holds one BENCH_CORNER folder a run")
+    parser.add_argument("runs", help="folder that holds one BENCH_CORNER folder and BENCH_CORNER.log a run")
     parser.add_argument("corners", nargs="+", help="the crossings, in the order of the table")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches to table, with commas between them")
     args = parser.parse_args(argv)
@@ -217,7 +169,7 @@ def main(argv=None):
     for miss in misses:
         print(f"missed: {miss}", file=sys.stderr)
     for failure in failures:
-        print(f"no figure: {failure}", file=sys.stderr)
+        print(f"no verdict: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 

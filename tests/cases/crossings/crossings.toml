@@ -9,8 +9,3 @@ temp = 85
 res = "low"
 cap = "low"
 
-[[spec]]
-name = "quad_margin_target"
-figure = "saturation.margin_mv"
-min = 25
-unit = "mV"

@@ -1,4 +1,4 @@
-# Limits for the crossings table tests
+# Corners and rows for the crossings table tests; the table reads only the corners and the stretch flags
 [[corner]]
 name = "slow"
 process = "ss"
