@@ -4,6 +4,9 @@
 // raising ready. A range change while powered first drops ready and asserts hold,
 // switches wide one clock later and then restarts the count, so the banks never
 // change while ready is high.
+// rst_n is asserted asynchronously and released through two registers on the
+// clock, so every other register leaves reset on a clock edge with the full
+// recovery and removal time (design review, C10).
 
 // Hold counts, in 10 MHz clocks from bias_en. Each covers the time at the slow
 // corner (ss, -40 C, 1.62 V, high R and C) for the reference to start and vcm to
@@ -33,6 +36,7 @@ module lubiq_seq #(
     Switch
   } state_t;
 
+  logic                  rst_meta, rst_sync_n;
   logic                  en_meta, en_sync;
   logic                  range_meta, range_sync;
   state_t                state;
@@ -40,9 +44,20 @@ module lubiq_seq #(
   logic [CountWidth-1:0] count_load;
   logic                  range_moved;
 
-  // Input synchronisers
+  // Reset synchroniser: asynchronous assert, release on the second clock edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      rst_meta   <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta   <= 1'b1;
+      rst_sync_n <= rst_meta;
+    end
+  end
+
+  // Input synchronisers
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       en_meta    <= 1'b0;
       en_sync    <= 1'b0;
       range_meta <= 1'b0;
@@ -62,8 +77,8 @@ module lubiq_seq #(
   end
 
   // Sequence and registered outputs
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       state   <= Off;
       count   <= '0;
       bias_en <= 1'b0;
