@@ -11,6 +11,7 @@ PYTHON      ?= python3
 all: netlists cosim benches/saturation.sp benches/quad_size.inc
 
 include rtl/cosim.mk
+include flow/flow.mk
 
 # Schematics
 xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py xschem/schematic_writer.py

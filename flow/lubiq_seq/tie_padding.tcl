@@ -1,0 +1,4 @@
+# conb_1 beside some cells breaks npc.2 in the GDS, which the router does not
+# check. The tie cell therefore keeps a free site on each side through every
+# legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
