@@ -1,0 +1,103 @@
+"""Sequencer inside the model: the self-checking testbench in Icarus and Verilator, and the reset test in Icarus."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCES = ["rtl/lubiq_model.sv", "rtl/lubiq_seq.sv"]
+PARAMS = "tests/cases/lubiq_design.params"
+MINUTES = 10
+
+TEST_SUMMARY = re.compile(r"(?m)^summary: (\d+) checks, (\d+) failed$")
+RESET_SUMMARY = re.compile(r"(?m)^summary: (\d+) outputs, (\d+) samples, (\d+) unknown$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(command, folder, name):
+    """Run one step in the folder and return its log. A non-zero exit or a time-out raises."""
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: no end in {MINUTES} minutes") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode:
+        raise BenchError(f"{name}: exit code {done.returncode} (see {folder / name}.log)")
+    return log
+
+
+def only_match(pattern, log, name):
+    found = pattern.findall(log)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {len(found)} summary lines instead of one")
+    return [int(number) for number in found[0]]
+
+
+def testbench_summary(log, name="testbench"):
+    """Checks and failed checks from the testbench's summary line."""
+    checks, failed = only_match(TEST_SUMMARY, log, name)
+    if checks == 0 or failed > checks:
+        raise BenchError(f"{name}: {failed} failed of {checks} checks")
+    return checks, failed
+
+
+def reset_summary(log, name="reset test"):
+    """Outputs and unknown outputs from the reset test's summary line."""
+    outputs, samples, unknown = only_match(RESET_SUMMARY, log, name)
+    if outputs == 0 or samples == 0 or unknown > outputs:
+        raise BenchError(f"{name}: {unknown} unknown of {outputs} outputs over {samples} samples")
+    return outputs, unknown
+
+
+def icarus(testbench, folder, plusargs):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "tb.vvp", *sources], folder, "build")
+    return run(["vvp", "-n", "tb.vvp", *plusargs], folder, "run")
+
+
+def verilator(testbench, folder, plusargs):
+    folder.mkdir(parents=True, exist_ok=True)
+    top = pathlib.Path(testbench).stem
+    sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
+    # lubiq_seq has no timescale of its own, and Verilator stops on a mix
+    run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--top-module", top,
+         "-Mdir", "obj", "-o", top, "-j", "2", *sources], folder, "build")
+    return run([str(folder / "obj" / top), *plusargs], folder, "run")
+
+
+def main():
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SystemExit("the bench needs SIGNOFF_DIR")
+    plusargs = [f"+lubiq_params={ROOT / PARAMS}"]
+
+    try:
+        checks_icarus, failed_icarus = testbench_summary(
+            icarus("rtl/tb/lubiq_model_tb.sv", folder / "icarus", plusargs), "Icarus testbench")
+        checks_verilator, failed_verilator = testbench_summary(
+            verilator("rtl/tb/lubiq_model_tb.sv", folder / "verilator", plusargs), "Verilator testbench")
+        outputs, unknown = reset_summary(icarus("rtl/tb/lubiq_reset_tb.sv", folder / "reset", plusargs))
+    except BenchError as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    print(f"checks_icarus = {checks_icarus}")
+    print(f"checks_verilator = {checks_verilator}")
+    print(f"failures_icarus = {failed_icarus}")
+    print(f"failures_verilator = {failed_verilator}")
+    print(f"failures = {failed_icarus + failed_verilator}")
+    print(f"reset_outputs = {outputs}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
