@@ -22,7 +22,7 @@ rcode0 code_s code[0] 1k
 * Bias and DAC as in lubiq_core. The bias outputs of G2 and G3 go to copies
 * of the cell's own bias diode.
 xbias en enb ib ib2 ib3 ibd vdd 0 lubiq_bias
-xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vcm vdd 0 lubiq_dac
+xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vcm 0 vdd 0 lubiq_dac
 xload2 ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload3 ib3 ib3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cvcm vcm 0 10p

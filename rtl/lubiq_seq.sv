@@ -10,11 +10,11 @@
 
 // Hold counts, in 10 MHz clocks from bias_en. Each covers the time at the slow
 // corner (ss, -40 C, 1.62 V, high R and C) for the reference to start and vcm to
-// bring the bank tops within 1% of their held value (3.51 us on 500 kHz, 2.39 us
-// on 1 MHz), plus 10%.
+// bring the bank tops within 1% of their held value (2.18 us on 500 kHz, 1.98 us
+// on 1 MHz, with the follower's hold boost), plus 10%.
 module lubiq_seq #(
-  parameter int unsigned N500 = 39,
-  parameter int unsigned N1M  = 27
+  parameter int unsigned N500 = 24,
+  parameter int unsigned N1M  = 22
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -18,7 +18,7 @@ xiholdb hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_2
 
 * Bias and tuning DAC
 xbias en enb ib1 ib2 ib3 ibd vdd vss lubiq_bias
-xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm li_vcm vdd vss lubiq_dac
+xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm li_vcm hold vdd vss lubiq_dac
 
 * G1: input and LP feedback into BP
 xg1 inp inn outp outn bpp bpn vra vrb vcm lo_cmbp li_cmbp lo_fa1 li_fa1 lo_fb1 li_fb1 ib1 en enb vdd vss lubiq_gm

@@ -66,7 +66,7 @@ def build():
     # ports, in subckt order
     ports = [("ipin", f"code[{bit}]") for bit in (4, 3, 2, 1, 0)]
     ports += [("ipin", "ibd"), ("ipin", "en"), ("ipin", "enb")]
-    ports += [("opin", "vra"), ("opin", "vrb"), ("opin", "vcm"), ("ipin", "vfb")]
+    ports += [("opin", "vra"), ("opin", "vrb"), ("opin", "vcm"), ("ipin", "vfb"), ("ipin", "hold")]
     ports += [("iopin", "vdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         sheet.port(kind, net, -500, index * 40)
@@ -159,6 +159,12 @@ def build():
               "replica device, 5 uA")
     sheet.mos("nfet_01v8", "MT2", x0 + 500, 550, 8, 2, "tail", "rep", "vss", "vss",
               "second replica device: the 10 uA tail gives the slew without a larger mirror ratio")
+    sheet.text("Hold boost", x0 + 2000, 550, size=0.3)
+    for index in range(4):
+        sheet.mos("nfet_01v8", f"MTB{index + 1}", x0 + 2000 + index * 500, 700, 8, 2, "tail", "rep", "boost", "vss",
+                  "20 uA more tail while hold is high: 3 x the slew into the held banks")
+    sheet.mos("nfet_01v8", "MTS", x0 + 4000, 700, 4, 0.5, "boost", "hold", "vss", "vss",
+              "boost switch, 10 mV at 20 uA")
     sheet.mos("pfet_01v8_lvt", "MP1", x0, 0, 4, 1, "d1", "d1", "vdda", "vdd",
               "lvt for headroom at 1.62 V")
     sheet.mos("pfet_01v8_lvt", "MP2", x0 + 500, 0, 4, 1, "d2", "d2", "vdda", "vdd",

@@ -5,8 +5,8 @@
 module lubiq_model_tb;
 
   // Hold counts that the sequencer must carry, checked to the clock
-  localparam int N500 = 39;
-  localparam int N1M  = 27;
+  localparam int N500 = 24;
+  localparam int N1M  = 22;
 
   localparam time Period = 100ns;
   localparam int  Codes  = 32;

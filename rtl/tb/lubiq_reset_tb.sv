@@ -4,8 +4,8 @@
 
 module lubiq_reset_tb;
 
-  localparam int  N500    = 39;
-  localparam int  N1M     = 27;
+  localparam int  N500    = 24;
+  localparam int  N1M     = 22;
   localparam time Period  = 100ns;
   localparam int  Outputs = 8;
 
