@@ -12,6 +12,7 @@ all: netlists cosim benches/saturation.sp benches/quad_size.inc
 
 include rtl/cosim.mk
 include flow/flow.mk
+include model/model.mk
 
 # Schematics
 xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py xschem/schematic_writer.py
@@ -95,3 +96,12 @@ $(CROSSING_BENCHES:%=crossings-%): crossings-%: all
 	    || echo "signoff sim $* at $$corner exited $$?"; \
 	  echo "$* at $$corner: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# Datasheet plots, from the last whole sign-off run (make signoff) and the last
+# make model-sweep
+.PHONY: plots
+
+plots:
+	$(PYTHON) scripts/plot_response.py build/signoff/lubiq doc/response.png
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/lubiq doc
+	$(PYTHON) scripts/plot_codes.py build/model/sweep/sweep.csv doc/codes.png

@@ -347,3 +347,70 @@ Layout: a lone cell wired as G3 has a second state
    With v2 tied to its own outputs one cell settled with both outputs near
    1.58 V at typical. The lone-cell bench drives v2 instead. In the filter the
    row cm_loop_polarity holds the common-mode loops.
+
+Third cut
+---------
+
+500 kHz wake over its 5 us stretch bar
+   The hold count must cover the reference start and vcm bringing the bank
+   tops within 1% at slow, and on the 500 kHz range vcm lifts about 100 pF.
+   With a 10 uA follower tail that took 3.51 us from bias_en (count 39), and
+   the wake read 6.23 to 6.26 us. The wake benches at slow (schematic
+   blocks, lubiq_gm extracted) show the reference settled 0.7 us after
+   bias_en, then a slew of about 47 uA, then 1 us of small-signal approach.
+   Attempts, each with ``signoff sim signoff/lubiq.toml wake --corner slow``:
+
+   1. Four replica devices in the tail (20 uA): 2.45 us, which needs a count
+      of 27 and leaves the wake near 5.05 us. It also adds 90 uW in
+      operation.
+   2. Six replica devices (30 uA): 2.13 us, but 180 uW more in operation,
+      which leaves 8% of the power limit.
+   3. Two replica devices as before and four more behind a switch on
+      ``hold`` (MTB1 to MTB4, MTS), so the tail is 30 uA only while the
+      banks are held: 2.18 us on 500 kHz and 1.98 us on 1 MHz. The counts
+      are now 24 and 22, the wake is 4.73 to 4.76 us on 500 kHz and 3.53 to
+      3.56 us on 1 MHz, and power after ready is unchanged (744 uW).
+
+   The DAC gained a ``hold`` pin. Block decks tie it low, as after ready.
+
+Model characterised at the wrong input level
+   G falls about 1.2% per 10 mV of the quads' input common mode, and in the
+   filter each node sits 8 to 12 mV above vcm. With the lone cell's inputs at
+   vcm the model's cutoff came out 1.25% above the transistors' (typical,
+   code 16). The block deck now moves both input pairs onto the cell's own
+   output level in three passes before each code.
+
+Banks looked lossy
+   Driven single-ended around vcm, a bank's current returned through the vcm
+   follower and read as up to 30 uS of loss and 13% less capacitance at
+   1 MHz. Each bank pair is driven in antiphase.
+
+Slow DC sweeps in the model bench
+   Under signoff's ``ngbehavior=hsa`` ngspice solved each point of a DC sweep
+   from scratch (13,961 iterations against 1,016 for 41 points), so the bench
+   took 7.7 minutes. G comes from AC at 100 kHz and the cubic term from a slow
+   transient ramp, whose slope agrees with the AC value to 0.004%.
+
+Floating bias outputs in the model's block deck
+   ib2 and ib3 were left open, so under the planted bias fault one of them
+   floated and each code took minutes. Each now loads a copy of the cell's
+   bias diode.
+
+Flow: ABC's clock period
+   The flow takes the SDC's first period as picoseconds for ABC, so it would
+   have mapped for 100 ps. ``ABC_CLOCK_PERIOD_IN_PS`` is set to 100000.
+
+Flow: an empty DRC report
+   The router writes an empty report when it is clean, which can't be told
+   from a lost report. The flow bench also reads the route log's last
+   violation count and fails when the two disagree.
+
+Logic: a comment read as a Verilator pragma
+   A comment that began with the word Verilator stopped the build with
+   BADVLTPRAGMA. No comment begins with it.
+
+Logic: reset without an edge in Verilator
+   Verilator starts every variable at 0, so the synchronised reset makes no
+   negedge at time zero and the sequencer's outputs read 0 until the first
+   clock. The model testbench checks reset values after one edge, and the X
+   start is checked by the Icarus reset test.
