@@ -131,7 +131,7 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_1m = -1.185 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = -1.181 % (lubiq_gm extracted, other blocks schematic)
      - met at code 24 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
@@ -151,7 +151,7 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - peaking_1m = 0.01493 dB (lubiq_gm extracted, other blocks schematic)
+     - peaking_1m = 0.01494 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 24 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
@@ -301,7 +301,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_vcm = 77 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 77.55 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
@@ -321,7 +321,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_vcm = 77.04 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 77.35 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
@@ -341,7 +341,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_vcm = 78.56 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 78.88 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
@@ -351,7 +351,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_fvf = 58.25 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 58.26 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -361,7 +361,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_vcm = 72.68 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 72.95 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
@@ -371,7 +371,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_fvf = 56.31 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 56.3 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -381,132 +381,132 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_vcm = 73.35 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 73.8 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k = 6.252 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.749 us (lubiq_gm extracted, other blocks schematic)
      - met at code 19 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m = 4.063 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.559 us (lubiq_gm extracted, other blocks schematic)
      - met at code 18 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 6.252 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar missed at code 19 (limit at most 5)
+     - wake_500k_stretch = 4.749 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 19 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 4.063 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.559 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 18 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_release = 0.5131 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.4907 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 19 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k = 6.153 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.648 us (lubiq_gm extracted, other blocks schematic)
      - met at code 18 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m = 4.008 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.502 us (lubiq_gm extracted, other blocks schematic)
      - met at code 19 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 6.153 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar missed at code 18 (limit at most 5)
+     - wake_500k_stretch = 4.648 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 18 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 4.008 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.502 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 19 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_release = 0.07566 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.08161 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 19 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k = 6.315 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.815 us (lubiq_gm extracted, other blocks schematic)
      - met at code 4 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m = 4.053 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.553 us (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 6.315 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar missed at code 4 (limit at most 5)
+     - wake_500k_stretch = 4.815 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 4 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 4.053 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.553 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_release = 0.1695 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.1673 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k = 6.226 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.72 us (lubiq_gm extracted, other blocks schematic)
      - met at code 25 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m = 4.032 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.525 us (lubiq_gm extracted, other blocks schematic)
      - met at code 24 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k_stretch = 6.226 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar missed at code 25 (limit at most 5)
+     - wake_500k_stretch = 4.72 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 25 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m_stretch = 4.032 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.525 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 24 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_release = 0.04944 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.04967 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 25 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k = 6.207 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.703 us (lubiq_gm extracted, other blocks schematic)
      - met at code 27 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m = 3.997 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.493 us (lubiq_gm extracted, other blocks schematic)
      - met at code 27 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 6.207 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar missed at code 27 (limit at most 5)
-   * - banks and hold
-     - wake, 1000 kHz
-     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 3.997 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.703 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 27 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_release = 0.1307 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.493 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 27 (limit at most 5)
+   * - banks and hold
+     - wake, 500 kHz
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - wake_release = 0.134 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 27 (limit at most 5)
    * - whole circuit
      - function

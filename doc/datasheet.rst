@@ -3,14 +3,87 @@ Lubiq datasheet
 
 Lubiq is a fully differential gm-C lowpass biquad on SKY130 with a maximally
 flat response, a 500 kHz and a 1 MHz range, and a 5-bit code that trims the
-cutoff. It wakes from power-down and filters within 10 us.
+cutoff. Three identical transconductors (lubiq_gm) drive grounded MIM banks
+in a lowpass-bandpass loop, and a sequencer clocked at 10 MHz holds the banks
+at vcm through wake and range changes and raises ``ready`` when the filter
+may be used. It wakes from power-down and filters within 5 us.
 
-Every figure below comes from ``signoff run signoff/lubiq.toml`` on this
-revision, simulated in ngspice 45, unless its row names another run. In that
-run the transconductor lubiq_gm is the extracted layout (capacitance only) in
-all three filter positions, and the bias, the DAC and the banks are schematics
-with estimated wire loads. No figure is from the model, which is not built
-yet. Trimmed figures use the code that the bench finds at its own corner.
+The IP ships as transistor-level netlists, the sequencer RTL and a
+real-number SystemVerilog model (``rtl/lubiq_model.sv``) with parameter files
+for the typical, slow and fast corners.
+
+Sources of the figures
+----------------------
+
+Every figure names where it comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - transistors
+     - ngspice 45, lubiq_gm as its extracted layout (capacitance only) in all
+       three filter positions, the bias, the DAC and the banks as schematics
+       with estimated wire loads, and the sequencer through d_cosim. From
+       ``signoff run signoff/lubiq.toml`` on this revision; the bench is named
+       in the table.
+   * - extracted cell
+     - lubiq_gm alone, extracted, from ``signoff run signoff/lubiq_gm.toml``
+   * - model
+     - ``lubiq_model`` with the corner's parameter file, from the run named
+   * - RTL, routed
+     - the sequencer in Icarus and Verilator, and through the OpenROAD flow on
+       sky130_fd_sc_hd, from the ``logic`` and ``flow`` benches of the
+       sign-off run
+
+Trimmed figures use the code that each bench finds at its own corner by an AC
+search over all 32 codes, listed under Trim state. The rows marked untrimmed
+run at code 16.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``inp inn``
+     - in
+     - differential input, common mode at ``vcm``
+   * - ``outp outn``
+     - out
+     - lowpass output
+   * - ``bpp bpn``
+     - out
+     - bandpass node, for observation only
+   * - ``vcm``
+     - out
+     - common-mode reference for the driving stage
+   * - ``code[4:0]``
+     - in
+     - tuning code, 0 for the lowest cutoff; may change while ``ready`` is high
+   * - ``range_1m``
+     - in
+     - 1 selects the 1 MHz range; asynchronous, synchronised inside
+   * - ``en``
+     - in
+     - wake request, active high; asynchronous, synchronised inside
+   * - ``rst_n``
+     - in
+     - sequencer reset, active low; asserted asynchronously, released on the
+       second clock edge
+   * - ``clk``
+     - in
+     - 10 MHz clock
+   * - ``ready``
+     - out
+     - the filter is filtering on the selected range
+   * - ``vdd vss``
+     -
+     - supply, 1.62 to 1.98 V
 
 Operating conditions
 --------------------
@@ -42,6 +115,13 @@ Operating conditions
 The fast process at 85 C with a 1.62 V supply is held by own rows as well
 (function_low_supply and the two saturation rows).
 
+Every figure assumes the source and load of the benches. Each input is driven
+from 1 kOhm, with its common mode taken from ``vcm``. Each output carries
+0.2 pF and no resistive load. ``vcm`` carries up to 10 pF (the stability row
+covers 0 and 10 pF), and must not be loaded resistively, since the banks
+charge from it during hold. The logic inputs are full-swing CMOS, driven
+through 100 Ohm with 1 ns edges, and the clock is 10 MHz.
+
 Trim state
 ----------
 
@@ -72,6 +152,19 @@ there on purpose (design review, D1). The code is trimmed at the operating
 supply. The crossings table in the design notes gives the trimmed codes at
 1.62 V.
 
+.. figure:: response.png
+
+   Lowpass response at typical, trimmed (code 15 on both ranges), from the
+   transistors (bench trim). Made by ``make plots`` with
+   ``scripts/plot_response.py``.
+
+.. figure:: codes.png
+
+   -3 dB frequency against code at the three corners. Lines are the model
+   with each corner's parameter file, points the transistors' trim search at
+   the same corner. Made by ``make model-sweep`` and ``make plots``
+   (``scripts/plot_codes.py``).
+
 Performance
 -----------
 
@@ -84,120 +177,304 @@ Performance
      - Slow
      - Fast
      - Limit
+     - Source (bench)
    * - -3 dB frequency error, 500 kHz range
-     - trimmed at the corner (best of 32 codes)
+     - trimmed at the corner
      - +1.11 %
      - +1.23 %
      - -0.70 %
      - +-5 %
+     - transistors (trim)
    * - -3 dB frequency error, 1 MHz range
      - trimmed at the corner
      - -0.28 %
      - -1.31 %
      - +0.80 %
      - +-5 %
+     - transistors (trim)
    * - -3 dB frequency error, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -1.38 to +1.26 %
+     - -1.24 to +1.25 %
      -
      -
      - +-5 %
+     - transistors (trim)
    * - Codes to the nearer end of the range
      - trimmed, 500 kHz and 1 MHz
      - 15, 15
      - 12, 13
      - 11, 13
      - 2 or more
+     - transistors (trim)
    * - Passband peaking
      - trimmed, 500 kHz and 1 MHz
      - 0.00, 0.04 dB
      - 0.00, 0.01 dB
      - 0.00, 0.07 dB
      - 1.0 dB
+     - transistors (trim)
    * - THD, 100 kHz, 200 mVpp differential
      - 500 kHz range, trimmed
      - -58.9 dBc
      - -48.6 dBc
      - -62.4 dBc
      - -35 dBc (stretch -45 dBc)
+     - transistors (thd)
    * - THD, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -52.0 dBc at worst
+     - -51.4 dBc at worst
      -
      -
      - -35 dBc
+     - transistors (thd)
    * - Output noise, 1 kHz to 1 MHz
      - 500 kHz range, trimmed, from .noise
      - 140.3 uV
      - 103.2 uV
      - 181.6 uV
      - 200 uV
+     - transistors (noise)
    * - Gain at 100 kHz after ready
-     - whole circuit with the sequencer, code 16 (untrimmed)
+     - code 16 (untrimmed), 500 kHz range, with the sequencer
      - -0.31 dB
      - -0.31 dB
      - -0.25 dB
      - +-1 dB
+     - transistors (function)
    * - Gain at 100 kHz after ready, 1.62 V
      - as above, ff, 85 C, 1.62 V
      -
      -
      - -0.77 dB
      - +-1 dB
+     - transistors (function)
    * - Wake, 500 kHz range
-     - enable to 1 % of final, trimmed
-     - 6.23 us
-     - 6.25 us
-     - 6.26 us
+     - ``en`` to 1 % of final, trimmed
+     - 4.73 us
+     - 4.75 us
+     - 4.76 us
      - 10 us (stretch 5 us)
+     - transistors (wake)
    * - Wake, 1 MHz range
-     - enable to 1 % of final, trimmed
-     - 4.04 us
-     - 4.06 us
-     - 4.03 us
+     - ``en`` to 1 % of final, trimmed
+     - 3.54 us
+     - 3.56 us
+     - 3.53 us
      - 10 us (stretch 5 us)
+     - transistors (wake)
    * - Output at hold release
-     - 100 mV differential applied, both ranges
+     - 100 mV differential applied, both ranges, trimmed
      - 0.11 mV
-     - 0.51 mV
+     - 0.49 mV
      - 0.05 mV
      - 5 mV (own row)
+     - transistors (wake)
+   * - Range change while ready
+     - gain at 100 kHz after ``ready`` returns on 1 MHz, code 16
+     - -0.30 dB
+     -
+     -
+     - +-1 dB (own row)
+     - transistors (range_switch)
    * - Analog power
      - 1 MHz range, code 16, after ready
      - 744 uW
      -
      -
      - 1 mW
+     - transistors (power)
    * - Power-down current
-     - enable low
+     - ``en`` low, code 31
      -
      -
      - 0.17 uA
      - 2 uA
+     - transistors (powerdown)
    * - Reference start-up
-     - from enable, from a 1 us and a 100 us supply ramp
+     - from ``en``, and from 1 us and 100 us supply ramps
      - 0.74 us
      - 0.92 us
      - 0.70 us
      - 3 us
+     - transistors (startup)
+   * - Model against transistors, -3 dB frequency
+     - trimmed, 500 kHz and 1 MHz
+     - -0.20, -0.58 %
+     - -0.08, -0.44 %
+     - -0.13, -0.43 %
+     - +-3 %
+     - model and transistors (model)
 
 Noise at typical is 57 uV of flicker and 128 uV of thermal noise, and at
-fast 75 uV and 165 uV. The 500 kHz wake misses its 5 us stretch bar, because
-vcm must charge about 100 pF of banks before hold is released (3.5 us at
-slow).
+fast 75 uV and 165 uV. ngspice has no periodic noise analysis, so these are
+.noise results at the operating point after ready.
 
 Over the 20 mismatch samples of the THD row the differential output offset
-has a mean of +1.2 mV and a 3-sigma spread of 20.5 mV (-11.5 to +14.7 mV), and
-the output common mode lies between 1.068 and 1.159 V (mean 1.109 V).
+has a mean of +0.1 mV and a standard deviation of 8.2 mV (-20.1 to +13.5 mV),
+and the output common mode lies between 1.065 and 1.157 V (mean 1.110 V).
 
-.. figure:: response.png
+.. figure:: thd.png
 
-   LP response at typical, trimmed (code 15 on both ranges), lubiq_gm
-   extracted. Made by ``make response``, which runs the
-   trim bench at typical and plots with ``scripts/plot_response.py``.
+   Output harmonics at typical, code 15, 100 kHz and 200 mVpp, from the
+   transistors (bench thd, two periods after 10 us). Made by ``make plots``
+   with ``scripts/plot_datasheet.py``.
+
+.. figure:: noise.png
+
+   Differential output noise density at typical, code 15, 500 kHz range, from
+   the transistors (bench noise). Made by ``make plots``.
+
+Power-down
+----------
+
+With ``en`` low the sequencer holds ``bias_en`` low, every current source is
+cut, every gate is pulled to its off rail and ``vcm`` is discharged, so the
+banks sit at 0 V. The core draws 0.17 uA at the fast corner (ff, 85 C,
+1.98 V). The inputs should be at 0 V or left to the driving stage, which
+loses its common-mode reference with ``vcm``.
+
+Sequencer timing
+----------------
+
+The sequencer counts 10 MHz clocks. Times are from the rising edge of ``en``
+or ``range_1m`` with the benches' clock phase, so each can be up to one clock
+later in use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clocks
+     - Time
+   * - ``en`` through its synchroniser, then ``bias_en`` and ``hold`` high
+     - 3
+     - 0.25 us
+   * - hold on the 500 kHz range (N500), then ``hold`` low and ``ready`` high
+     - 24
+     - ``ready`` 2.65 us after ``en``
+   * - hold on the 1 MHz range (N1M)
+     - 22
+     - ``ready`` 2.45 us after ``en``
+   * - ``range_1m`` changed while ready: ``ready`` low and ``hold`` high
+     - 3
+     -
+   * - the banks switch (``wide``), one clock after ``ready`` falls
+     - 1
+     -
+   * - then the new range's count, and ``ready`` again
+     - 24 or 22
+     -
+   * - ``en`` low: ``bias_en`` and ``ready`` low, ``hold`` high
+     - 3
+     -
+   * - ``rst_n`` released: registers leave reset
+     - 2
+     -
+
+Each count covers the time at the slow corner for the reference to start and
+``vcm`` to bring the bank tops within 1 % of their held value (2.18 us on
+500 kHz and 1.98 us on 1 MHz), plus 10 %. While ``hold`` is high the vcm
+follower runs at three times its tail current to charge the banks. After
+``ready`` the output settles into 1 % within about 2.1 us on 500 kHz and
+1.1 us on 1 MHz.
+
+A code change takes effect at once and needs no sequencing: the cutoff moves
+with G while ``ready`` stays high. A range change while ``ready`` is high
+drops ``ready`` before the banks switch, so the filter is never ready with a
+bank changing.
+
+.. figure:: wake.png
+
+   Wake at typical with 100 mV held at the input, trimmed (code 15 on both
+   ranges), from the transistors (bench wake). The dotted lines mark
+   ``ready``. Made by ``make plots`` with ``scripts/plot_datasheet.py``.
+
+The sequencer's verification, from the sign-off run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Limit
+   * - Self-checking testbench around the model (wake on each range, ``en``
+       dropped mid-wake, range change while ready, reset mid-count, code
+       change while ready), Icarus and Verilator
+     - 0 of 96 checks failed (48 in each)
+     - 0
+   * - Reset test in Icarus, outputs unknown after reset (8 outputs)
+     - 0
+     - 0
+   * - Routing violations and unrouted nets after the stock flow
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast (10 MHz, 5 % derate)
+     - 3.86 ns, 4.60 ns
+     - 0 or more
+   * - Worst hold slack, slow and fast (5 % derate)
+     - 0.377 ns, 0.103 ns
+     - 0 or more
+
+The flow places and routes lubiq_seq on sky130_fd_sc_hd (63 cells from
+synthesis, 19 of them flip-flops) in a 53 x 53 um die. It repairs at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries together, and the
+bench times the routed block with each library alone, with the flow's own
+nominal extraction, and with recovery and removal checks on every register
+behind the reset synchroniser. The worst setup figure is the 5 ns bound on
+the asynchronous inputs; register paths keep about 97 ns. The worst hold
+figure is a removal check behind the reset synchroniser.
+
+The model
+---------
+
+``lubiq_model`` has the pins of the IP except ``bpp``, ``bpn``, ``vdd`` and
+``vss``. The inputs and outputs are ``real`` voltages, and ``vcm`` is a
+``real`` output. It contains ``lubiq_seq`` itself, so ``ready``, the hold and
+the bank switch follow the same clock edges as the IP. Its analog part
+integrates the two node equations with a fourth-order Runge-Kutta step of
+2 ns::
+
+   c_bp dvbp/dt = G1in(vin) - G1fb(vlp) - G3(vbp) - 2 g_out vbp
+   c_lp dvlp/dt = G2(vbp) - g_out vlp
+
+with each cell's current ``g v (1 + cubic v^2)``, G(code) and g_out from a
+table of 32 codes and the node capacitances of the range that the sequencer
+selects. While ``hold`` is high both nodes are held at zero, and with the bias
+off the outputs sit at 0 V.
+
+Its parameters come from the model bench, which simulates lubiq_gm
+(extracted) with the bias and DAC over all 32 codes and the banks with the
+cells' loads on both ranges at each corner. The files are
+``rtl/model/lubiq_typical.params``, ``lubiq_slow.params`` and
+``lubiq_fast.params``, written by ``make model-params``. The model meets the
+transistors' -3 dB frequency within 0.6 % at the trimmed codes and within
+0.73 % at every code of both ranges at every corner (``make model-sweep``,
+``doc/model_sweep.rst``). It has no noise, mismatch, offset, common-mode
+dynamics or even-order distortion, its third-order distortion comes from a
+fit of the cell alone (``doc/model_spectrum.rst``: THD -62.9 dBc at typical
+against the transistors' -58.9 dBc), and its lowpass gain is 0.04 to 0.36 dB
+under the transistors' at low frequency, the most at fast.
+
+To run it, compile it with the sequencer and give the parameter file of the
+corner::
+
+   iverilog -g2012 -o sim.vvp tb.sv rtl/lubiq_model.sv rtl/lubiq_seq.sv
+   vvp sim.vvp +lubiq_params=rtl/model/lubiq_typical.params
+
+   verilator --binary --timing --timescale 1ns/1ps --top-module tb \
+     tb.sv rtl/lubiq_model.sv rtl/lubiq_seq.sv
+   obj_dir/Vtb +lubiq_params=rtl/model/lubiq_typical.params
+
+The model stops with a message if the file is missing, incomplete or holds a
+conductance or capacitance that is not physical. In a receive-chain
+simulation the trimmed code of the corner (Trim state) gives the nominal
+cutoff.
 
 Internal margins
 ----------------
+
+These come from the transistors (benches saturation and stability), untrimmed
+at codes 0 and 31 or over all 32 codes as stated.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +517,9 @@ Internal margins
      - +1 or more
    * - vcm follower phase margin
      - banks held and released, pin load 0 and 10 pF
-     - 75.3 deg
-     - 77.0 deg
-     - 75.5 deg
+     - 75.7 deg
+     - 77.6 deg
+     - 75.7 deg
      - 45 deg
 
 The quad headroom at slow is short of the 25 mV that the design aims for on
@@ -274,32 +551,3 @@ an LVS match.
 
    lubiq_gm, made by ``scripts/plot_layout.py`` from the GDS that
    ``make layout`` writes.
-
-Sequencing
-----------
-
-The sequencer runs on a 10 MHz clock. After ``en`` rises and passes its
-two-stage synchroniser, the bias is enabled and ``hold`` ties every bank to
-``vcm`` for 39 cycles on the 500 kHz range or 27 on the 1 MHz range. Each
-count is the time for the reference to start and vcm to bring the bank tops
-within 1% at the slow corner, plus 10%. ``hold`` then falls and ``ready``
-rises, 4.15 us after ``en`` on 500 kHz and 2.95 us on 1 MHz. A change of
-``range_1m`` while running drops ``ready`` and raises ``hold`` on one edge,
-switches the banks on the next, and restarts the count, so the banks never
-switch while ``ready`` is high. The filter filters again on the new range
-(-0.30 dB at 100 kHz after the second ``ready`` at typical, bench
-``range_switch``).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pin
-     - Load or drive
-   * - ``inp inn``
-     - from up to 1 kOhm a side, common mode from ``vcm``
-   * - ``outp outn``
-     - up to 0.2 pF a side, high impedance
-   * - ``vcm``
-     - up to 10 pF
-   * - ``clk``, logic inputs
-     - full-swing CMOS levels

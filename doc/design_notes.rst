@@ -174,8 +174,9 @@ low R and C, and the passives are crossed against the transistors as ss,
 at 1.62 V. Every figure meets its limit. The trim keeps four codes at both
 ends (codes 4 and 6 with slow transistors and low R and C, 27 with fast
 transistors, high R and C and 1.62 V), the least quad headroom is 6.7 mV at
-the slow corner, and the only misses are the 500 kHz wake's 5 us stretch bar
-(6.15 to 6.32 us). The first run, with 2.3% DAC steps, ran out of code at the
+the slow corner, and both wake stretch bars are met (4.65 to 4.82 us on
+500 kHz, 3.49 to 3.56 us on 1 MHz, with the follower's hold boost). The first
+run, with 2.3% DAC steps, ran out of code at the
 two fast crossings with high R and C (see below). The function and saturation
 decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
 

@@ -71,8 +71,8 @@ and the other cells as schematics with wire estimates.
      - The banks start from ground at each wake, and vcm charging 32 pF from
        10 to 25 uA pushes the wake to 9.1 us.
      - medium
-     - vcm follower slewing 47 uA at ss, -40 C (C4). Hold counts of 39
-       cycles on 500 kHz and 27 on 1 MHz.
+     - vcm follower slewing 47 uA at ss, -40 C (C4), three times that while
+       hold is high. Hold counts of 24 clocks on 500 kHz and 22 on 1 MHz.
      - wake_500k, wake_1m and wake_release at every corner; startup
      - met at all three corners
    * - R8
@@ -192,14 +192,14 @@ the plan and the change alone, with decks written for that reading (D1).
        count 30 clocks.
      - medium
      - Follower tail of 10 uA and an output mirror of 8, for 47 uA at ss,
-       -40 C. Reference settling cut from 2.6 to under 1 us. Hold counts per
-       range, 39 and 27 clocks, from the charge time at slow plus 10%.
+       -40 C, and four more tail devices switched in while hold is high.
+       Reference settling cut from 2.6 to under 1 us. Hold counts per range,
+       24 and 22 clocks, from the charge time at slow plus 10%.
      - wake rows, which print vcm and the bank tops at release and the charge
        time
-     - fixed for the hold (vcm 1.4% short of its free value at slow, under
-       the held banks). The 500 kHz wake of 6.3 us still misses its 5 us
-       stretch bar, listed in signoff/pending; the 1 MHz one meets it
-       (4.1 us)
+     - fixed: vcm within 1% of its held value at release at every corner,
+       and both wake stretch bars met (4.73 to 4.76 us on 500 kHz, 3.53 to
+       3.56 us on 1 MHz)
    * - C5
      - The Va shunt sits below vdsat at slow and at the low-supply crossing,
        and no row looks at any device but the quads.
@@ -236,7 +236,7 @@ the plan and the change alone, with decks written for that reading (D1).
      - THD over 20 samples as an own row; offset and output common mode
        printed by the THD bench and given in the datasheet.
      - thd_mismatch (own row)
-     - fixed: -52.0 dBc at worst
+     - fixed: -51.4 dBc at worst
    * - C9
      - lubiq_bias was typed out by a script, and two generators carried
        writers of their own.
@@ -248,9 +248,11 @@ the plan and the change alone, with decks written for that reading (D1).
    * - C10
      - The sequencer's reset is released asynchronously.
      - low
-     - A reset synchroniser, checked by the logic bench and the flow.
-     - logic_reset, flow rows
-     - open, with the sequencer's verification
+     - A reset synchroniser (asynchronous assert, release on the second
+       clock edge). The flow's timing runs check recovery and removal on
+       every register behind it.
+     - logic_reset, logic_bench, flow_setup and flow_hold rows
+     - fixed: worst removal slack 0.103 ns at fast, recovery about 99 ns
    * - D1
      - The narrow string mirror makes the cutoff follow the supply at a fixed
        code. In the decks of that reading, on the DAC with 2.3% steps, code 13

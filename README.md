@@ -4,7 +4,8 @@ Lubiq is a tunable, fully differential gm-C lowpass biquad for the baseband of a
 duty-cycled low-IF receiver, on SKY130. It is a maximally flat second-order
 channel filter with a 500 kHz and a 1 MHz range, a 5-bit tuning code that
 trims the cutoff against process, and a sequencer that takes it from
-power-down to filtering in a few microseconds. Three identical
+power-down to filtering within 5 us. A real-number SystemVerilog model with
+the same pins and the same sequencer serves receive-chain simulations. Three identical
 transconductors, each a pair of cross-coupled NMOS quads (Mahmoud and
 Soliman, "New CMOS fully differential difference transconductors and
 application to fully differential filters suitable for VLSI", section 3.2),
@@ -46,19 +47,21 @@ function, power and range_change run at code 16, untrimmed. Corners: typical
 85 C, low R and C); the rows named low_supply run at ff, 85 C, 1.62 V. A dash
 is a corner where the row does not run. The own rows cm_loop_polarity,
 stability_vcm, range_change, wake_release, thd_mismatch and the saturation
-and low-supply rows come from the design review. The drawn cell has its own
+and low-supply rows come from the design review. model_f3db compares the
+model with the transistors at the trimmed code; the logic and flow rows run
+once, on the sequencer's RTL and its routed block. The drawn cell has its own
 configuration, `signoff/lubiq_gm.toml`, with one row on the cell alone (see
 the datasheet). Only `SIGNOFF PASS`, the last line of a run, is signed off.
-On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS` and
-`signoff/lubiq.toml` in `SIGNOFF OPEN`, with every open item in
-`signoff/pending`.
+On this revision both configurations end in `SIGNOFF PASS`. The one open
+design target of the project's own (quad headroom at slow, short of 25 mV)
+stands in `signoff/pending`.
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
 | f3db_500k | -5 to 5 % | 1.108 | 1.234 | -0.7022 | - | met |
 | f3db_1m | -5 to 5 % | -0.2817 | -1.309 | 0.8036 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.375 to 1.075 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.162 to 1.261 | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.204 to 1.253 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.243 to 1.22 | met |
 | trim_span_500k | >= 2 codes | 15 | 12 | 11 | - | met |
 | trim_span_1m | >= 2 codes | 15 | 13 | 13 | - | met |
 | peaking_500k | <= 1.0 dB | 0.0009183 | 0 | 0.002976 | - | met |
@@ -68,37 +71,37 @@ On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS` and
 | noise | <= 200 uV | 140.3 | 103.2 | 181.6 | - | met |
 | power | <= 1000 uW | 744 | - | - | - | met |
 | powerdown | <= 2 uA | - | - | 0.1745 | - | met |
-| wake_500k | <= 10 us | 6.23 | 6.252 | 6.263 | - | met |
-| wake_1m | <= 10 us | 4.037 | 4.063 | 4.03 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 6.23 | 6.252 | 6.263 | - | stretch, missed |
-| wake_1m_stretch (stretch) | <= 5 us | 4.037 | 4.063 | 4.03 | - | stretch, met |
+| wake_500k | <= 10 us | 4.73 | 4.749 | 4.762 | - | met |
+| wake_1m | <= 10 us | 3.536 | 3.559 | 3.527 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 4.73 | 4.749 | 4.762 | - | stretch, met |
+| wake_1m_stretch (stretch) | <= 5 us | 3.536 | 3.559 | 3.527 | - | stretch, met |
 | function_typical | -1 to 1 dB | -0.3075 | - | - | - | met |
 | function | -1 to 1 dB | -0.3075 | -0.3131 | -0.2525 | - | met |
 | quad_saturation | >= 0 mV | 64.19 | 6.712 | 124.7 | - | met |
 | stability_cmfb | >= 45 deg | 70.59 to 87.74 | 80.62 to 88.48 | 56.42 to 86.29 | - | met |
-| stability_fvf | >= 45 deg | 52.96 to 58.14 | 66.2 to 67.91 | 50.74 to 56.87 | - | met |
+| stability_fvf | >= 45 deg | 52.96 to 58.14 | 66.2 to 67.9 | 50.75 to 56.88 | - | met |
 | startup | <= 3 us | 0.7399 | 0.9189 | 0.6951 | - | met |
-| model_f3db | -3 to 3 % | - | - | - | - | open, pending |
-| logic_bench | <= 0 failures | - | - | - | - | open, pending |
-| logic_reset | <= 0 outputs | - | - | - | - | open, pending |
-| flow_violations | <= 0 violations | - | - | - | - | open, pending |
-| flow_setup_slow | >= 0 ns | - | - | - | - | open, pending |
-| flow_setup_fast | >= 0 ns | - | - | - | - | open, pending |
-| flow_hold_slow | >= 0 ns | - | - | - | - | open, pending |
-| flow_hold_fast | >= 0 ns | - | - | - | - | open, pending |
+| model_f3db | -3 to 3 % | -0.5757 to -0.2042 | -0.4352 to -0.08031 | -0.4323 to -0.133 | - | met |
+| logic_bench | <= 0 failures | 0 | - | - | - | met |
+| logic_reset | <= 0 outputs | 0 | - | - | - | met |
+| flow_violations | <= 0 violations | 0 | - | - | - | met |
+| flow_setup_slow | >= 0 ns | 3.855 | - | - | - | met |
+| flow_setup_fast | >= 0 ns | 4.605 | - | - | - | met |
+| flow_hold_slow | >= 0 ns | 0.3765 | - | - | - | met |
+| flow_hold_fast | >= 0 ns | 0.1031 | - | - | - | met |
 | cm_loop_polarity | >= 1 V/V | 8.93 to 8.93 | 4.998 to 4.998 | 11.52 to 11.53 | - | met |
-| stability_vcm | >= 45 deg | 75.32 to 76.06 | 77 to 77.55 | 75.46 to 76.35 | - | met |
+| stability_vcm | >= 45 deg | 75.72 to 76.46 | 77.55 to 78.07 | 75.69 to 76.57 | - | met |
 | range_change | -1 to 1 dB | -0.2982 | - | - | - | met |
-| wake_release | <= 5 mV | 0.1078 to 0.1078 | 0.486 to 0.5131 | 0.04376 to 0.04835 | - | met |
+| wake_release | <= 5 mV | 0.1086 to 0.1086 | 0.4602 to 0.4907 | 0.04472 to 0.04937 | - | met |
 | function_low_supply | -1 to 1 dB | - | - | -0.7728 | - | met |
 | quad_saturation_low_supply | >= 0 mV | - | - | 119.6 | - | met |
 | device_saturation | >= 0 mV | 46.06 | 27.06 | 64.42 | - | met |
 | device_saturation_low_supply | >= 0 mV | - | - | 32.04 | - | met |
-| thd_mismatch | <= -35 dBc | - | - | - | -63.97 to -52.01 | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -64.78 to -51.44 | met |
 
-![LP response at typical, trimmed, schematic](doc/response.png)
+![LP response at typical, trimmed, lubiq_gm extracted](doc/response.png)
 
-Rows marked open stand in `signoff/pending` with their reasons. The
+The
 datasheet figures, their sources and trim states are in
 [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -111,15 +114,22 @@ make response     # the filter's response at typical: prints the -3 dB frequency
 make check        # builds everything, runs signoff on every configuration in signoff/, then the project's tests
 ```
 
-`.ci/run` installs the Python packages and any missing system packages, then
-runs `make check`. A whole `make check` takes about 10 minutes on 8 cores.
+`.ci/run` installs the Python packages and any missing system packages, checks
+that the tools are present, then runs `make check`. A whole `make check` takes
+about 12 minutes on 8 cores.
 
-Two longer runs are make targets outside CI. `make layout` draws lubiq_gm in
-Magic and extracts it (`make all` builds the GDS too). `make -j 7 crossings`
-runs each block's shortest bench at the crossings of supply, temperature and
-passives in `benches/crossings.toml`, about 10 minutes on 8 cores, and writes
-`build/crossings/table.rst`; its last results are tabled in
-[doc/design_notes.rst](doc/design_notes.rst).
+Longer runs are make targets outside CI, with their results recorded in
+`doc/`:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make model-params` | the model bench at each corner and range; writes `rtl/model/lubiq_*.params` | `doc/model_sweep.rst` |
+| `make model-sweep` | the model's cutoff at every code on both ranges at each corner, against the transistors | `doc/model_sweep.rst` |
+| `make model-spectrum` | 10 ms spectra through the model: THD at 100 kHz and a two-tone test | `doc/model_spectrum.rst` |
+| `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast | `doc/datasheet.rst` |
+| `make -j 7 crossings` | each block's shortest bench at the crossings of supply, temperature and passives | `doc/crossings.rst` |
+| `make layout` | draws lubiq_gm in Magic and extracts it | `doc/datasheet.rst` |
+| `make plots` | the datasheet's plots from the last `make signoff` and `make model-sweep` | `doc/*.png` |
 
 ### Tools
 
@@ -129,8 +139,9 @@ passives in `benches/crossings.toml`, about 10 minutes on 8 cores, and writes
 | ngspice 45 | all circuit simulation, with d_cosim for the sequencer |
 | xschem | netlists of the leaf cells |
 | Magic and KLayout | the transconductor's layout and its picture; signoff runs their DRC, Magic's extraction and netgen's LVS |
-| Verilator (through `ngspice vlnggen`) | the sequencer inside transistor benches |
-| Icarus Verilog | the sequencer's self-checking testbench |
+| Verilator (through `ngspice vlnggen`) | the sequencer inside transistor benches, and the model |
+| Icarus Verilog | the sequencer's testbenches, the model's testbench and the reset test |
+| OpenROAD flow scripts at `$FLOW_HOME`, with Yosys and OpenROAD | the sequencer on sky130_fd_sc_hd |
 | SKY130A PDK at `$PDK_ROOT` | device models and the standard cells' transistor netlists |
 | Python 3 with NumPy, Matplotlib, pytest | measurements, plots and tests |
 
@@ -155,8 +166,10 @@ passives in `benches/crossings.toml`, about 10 minutes on 8 cores, and writes
 | `xschem/` | leaf cells: `lubiq_gm` and `lubiq_bias` (hand-written), `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`); both generators share one schematic writer |
 | `layout/` | the Magic script that draws `lubiq_gm` with the kit's device generators |
 | `spice/` | hand-written levels above: `lubiq_core`, the IP top `lubiq`, and the sequencer's d_cosim drive |
-| `rtl/` | the sequencer, its d_cosim wrapper and its Icarus testbench |
+| `rtl/` | the sequencer, its d_cosim wrapper, the model `lubiq_model.sv` with its parameter files in `rtl/model/`, and the testbenches in `rtl/tb/` |
+| `model/` | scripts that run the model for the model bench, the code sweep and the long spectra |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | `benches/` | ngspice decks and the command benches of every row (`saturation.sp` is written by `gen_saturation.py`); `benches/blocks/` holds the cells' own design decks |
-| `measure/` | cutoff, trim, THD, noise, settling and loop-gain measurements, tested in `tests/` |
+| `measure/` | cutoff, trim, THD, noise, settling, loop-gain, tone, cell-fit and flow-report measurements, tested in `tests/` |
 | `signoff/` | the configurations (`lubiq.toml` for the filter, `lubiq_gm.toml` for the drawn transconductor), their locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes (with the crossings table) and the plots |
