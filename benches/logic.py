@@ -58,7 +58,8 @@ def reset_summary(log, name="reset test"):
 def icarus(testbench, folder, plusargs):
     folder.mkdir(parents=True, exist_ok=True)
     sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", "tb.vvp", *sources], folder, "build")
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl" / "tb"), "-o", "tb.vvp", *sources],
+        folder, "build")
     return run(["vvp", "-n", "tb.vvp", *plusargs], folder, "run")
 
 
@@ -68,7 +69,7 @@ def verilator(testbench, folder, plusargs):
     sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
     # lubiq_seq has no timescale of its own, and Verilator stops on a mix
     run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--top-module", top,
-         "-Mdir", "obj", "-o", top, "-j", "2", *sources], folder, "build")
+         "-Mdir", "obj", "-o", top, "-j", "2", f"+incdir+{ROOT / 'rtl' / 'tb'}", *sources], folder, "build")
     return run([str(folder / "obj" / top), *plusargs], folder, "run")
 
 

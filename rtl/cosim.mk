@@ -23,9 +23,9 @@ build/cosim/lubiq_seq.so: $(COSIM_RTL) rtl/cosim.mk
 	  test -n "$$library" && mv "$$library" $@
 
 # Logic testbench
-$(LOGIC_DIR)/lubiq_seq_tb.vvp: rtl/tb/lubiq_seq_tb.sv rtl/lubiq_seq.sv
+$(LOGIC_DIR)/lubiq_seq_tb.vvp: rtl/tb/lubiq_seq_tb.sv rtl/lubiq_seq.sv rtl/tb/lubiq_seq_checks.svh
 	mkdir -p $(LOGIC_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I rtl/tb -o $@ $(filter %.sv,$^)
 
 logic-test: $(LOGIC_DIR)/lubiq_seq_tb.vvp
 	vvp -n $<
