@@ -116,7 +116,7 @@ make check        # builds everything, runs signoff on every configuration in si
 
 `.ci/run` installs the Python packages and any missing system packages, checks
 that the tools are present, then runs `make check`. A whole `make check` takes
-about 12 minutes on 8 cores.
+about 14 minutes on 8 cores.
 
 Longer runs are make targets outside CI, with their results recorded in
 `doc/`:
