@@ -15,7 +15,8 @@ vcode1 code[1] 0 {supply*(floor(code/2)-2*floor(code/4))}
 vcode0 code[0] 0 {supply*(code-2*floor(code/2))}
 
 xbias en enb ib1 ib2 ib3 ibd vdd 0 lubiq_bias
-xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vdd 0 lubiq_dac
+* vfb closes the follower on its own output; hold low, as after ready
+xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vcm 0 vdd 0 lubiq_dac
 
 * transconductor ib inputs
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -15,7 +15,8 @@ vcode1 code[1] 0 {supply*(floor(code/2)-2*floor(code/4))}
 vcode0 code[0] 0 {supply*(code-2*floor(code/2))}
 
 xbias en enb ib1 ib2 ib3 ibd vdd 0 lubiq_bias
-xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vdd 0 lubiq_dac
+* vfb closes the follower on its own output; hold low, as after ready
+xdac code[4] code[3] code[2] code[1] code[0] ibd en enb vra vrb vcm vcm 0 vdd 0 lubiq_dac
 
 * transconductor ib inputs
 xload1 ib1 ib1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,7 +61,7 @@ print span worst_step_low worst_step_high vcm_over_tap31
 
 * operating point at code 31
 print v(xdac.rep) v(vra) v(xdac.t31) v(xdac.top) v(ibd) v(xdac.tail) v(xdac.d1) v(xdac.n5)
-print @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xmt.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmop1.msky130_fd_pr__pfet_01v8_lvt[id]
+print @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdac.xmt1.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmop1.msky130_fd_pr__pfet_01v8_lvt[id]
 print @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdac.xmps1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .endc
 .end
