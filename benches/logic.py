@@ -3,11 +3,12 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/lubiq_model.sv", "rtl/lubiq_seq.sv"]
+sys.path.insert(0, str(ROOT / "model"))
+import simulate  # noqa: E402
+
 PARAMS = "tests/cases/lubiq_design.params"
 MINUTES = 10
 
@@ -22,14 +23,9 @@ class BenchError(RuntimeError):
 def run(command, folder, name):
     """Run one step in the folder and return its log. A non-zero exit or a time-out raises."""
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=MINUTES * 60)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: no end in {MINUTES} minutes") from error
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode:
-        raise BenchError(f"{name}: exit code {done.returncode} (see {folder / name}.log)")
-    return log
+        return simulate.call(command, folder, f"{name}.log", MINUTES)
+    except simulate.ModelError as error:
+        raise BenchError(f"{name}: {error}") from error
 
 
 def only_match(pattern, log, name):
@@ -55,22 +51,13 @@ def reset_summary(log, name="reset test"):
     return outputs, unknown
 
 
-def icarus(testbench, folder, plusargs):
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl" / "tb"), "-o", "tb.vvp", *sources],
-        folder, "build")
-    return run(["vvp", "-n", "tb.vvp", *plusargs], folder, "run")
-
-
-def verilator(testbench, folder, plusargs):
-    folder.mkdir(parents=True, exist_ok=True)
-    top = pathlib.Path(testbench).stem
-    sources = [str(ROOT / testbench)] + [str(ROOT / source) for source in SOURCES]
-    # lubiq_seq has no timescale of its own, and Verilator stops on a mix
-    run(["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "--top-module", top,
-         "-Mdir", "obj", "-o", top, "-j", "2", f"+incdir+{ROOT / 'rtl' / 'tb'}", *sources], folder, "build")
-    return run([str(folder / "obj" / top), *plusargs], folder, "run")
+def simulate_testbench(testbench, folder, simulator, plusargs):
+    """Build the model with one testbench afresh in folder, run it and return its log."""
+    try:
+        command = simulate.build(folder, simulator, ROOT / testbench)
+    except simulate.ModelError as error:
+        raise BenchError(f"{simulator} build of {testbench}: {error}") from error
+    return run([*command, *plusargs], folder.resolve(), "run")
 
 
 def main():
@@ -82,10 +69,12 @@ def main():
 
     try:
         checks_icarus, failed_icarus = testbench_summary(
-            icarus("rtl/tb/lubiq_model_tb.sv", folder / "icarus", plusargs), "Icarus testbench")
+            simulate_testbench("rtl/tb/lubiq_model_tb.sv", folder / "icarus", "icarus", plusargs), "Icarus testbench")
         checks_verilator, failed_verilator = testbench_summary(
-            verilator("rtl/tb/lubiq_model_tb.sv", folder / "verilator", plusargs), "Verilator testbench")
-        outputs, unknown = reset_summary(icarus("rtl/tb/lubiq_reset_tb.sv", folder / "reset", plusargs))
+            simulate_testbench("rtl/tb/lubiq_model_tb.sv", folder / "verilator", "verilator", plusargs),
+            "Verilator testbench")
+        outputs, unknown = reset_summary(
+            simulate_testbench("rtl/tb/lubiq_reset_tb.sv", folder / "reset", "icarus", plusargs))
     except BenchError as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1

@@ -44,19 +44,13 @@ def alter_code(code, vdd):
     return [f"alter vcode{4 - index} dc={vdd * bit}" for index, bit in enumerate(bits(code))]
 
 
-def deck(corner, title, control, code=16, inputs=None, body=()):
-    """A deck of the static testbench at the corner, with AC inputs unless others are given."""
-    bits(code)
-    inputs = inputs or ["vinp inp_s vcm dc 0 ac 0.5", "vinn inn_s vcm dc 0 ac 0.5 180"]
+def wrap(corner, title, circuit, control):
+    """A deck at the corner: the corner's models and cells, the circuit lines, and a control block that quits."""
     lines = [
         f"* {title}",
         f'.include "{corner.header}"',
         f'.include "{corner.netlist}"',
-        f'.include "{ROOT}/spice/lubiq_core.spice"',
-        f'.include "{ROOT}/benches/lubiq_static.inc"',
-        f".param code={code} bw_khz={corner.nominal_hz / 1e3:g} enable=1 hold_level=0",
-        *inputs,
-        *body,
+        *circuit,
         "",
         ".control",
         "set num_threads=1",
@@ -68,6 +62,20 @@ def deck(corner, title, control, code=16, inputs=None, body=()):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def deck(corner, title, control, code=16, inputs=None, body=()):
+    """A deck of the static testbench at the corner, with AC inputs unless others are given."""
+    bits(code)
+    inputs = inputs or ["vinp inp_s vcm dc 0 ac 0.5", "vinn inn_s vcm dc 0 ac 0.5 180"]
+    circuit = [
+        f'.include "{ROOT}/spice/lubiq_core.spice"',
+        f'.include "{ROOT}/benches/lubiq_static.inc"',
+        f".param code={code} bw_khz={corner.nominal_hz / 1e3:g} enable=1 hold_level=0",
+        *inputs,
+        *body,
+    ]
+    return wrap(corner, title, circuit, control)
 
 
 def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
@@ -76,10 +84,7 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
     # ngspice does not expand $ROOT, which signoff does for its own decks only.
     drive = (ROOT / "spice" / "lubiq_seq_drive.spice").read_text().replace("$ROOT", str(ROOT))
     (corner.folder / "lubiq_seq_drive.spice").write_text(drive)
-    lines = [
-        f"* {title}",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
+    circuit = [
         f'.include "{ROOT}/spice/lubiq_core.spice"',
         f'.include "{corner.folder}/lubiq_seq_drive.spice"',
         f'.include "{ROOT}/spice/lubiq.spice"',
@@ -88,18 +93,8 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
         "vdd vdd 0 dc {vdd}",
         *inputs,
         "xip inp inn outp outn bpp bpn vcm code[4] code[3] code[2] code[1] code[0] range_1m en rst_n clk ready vdd 0 lubiq",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 5n {stop:g} 0 10n",
-        *control,
-        "quit",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return wrap(corner, title, circuit, [f"tran 5n {stop:g} 0 10n", *control])
 
 
 def trim(corner, name="trim"):

@@ -29,23 +29,9 @@ RAMP_TOLERANCE = 0.01
 
 
 def block_deck(corner, control):
-    lines = [
-        "* Lubiq model parameters: lubiq_gm with its bias and DAC, and the banks",
-        f'.include "{corner.header}"',
-        f'.include "{corner.netlist}"',
-        f".param code={MID_CODE}",
-        f'.include "{lubiq_bench.ROOT}/benches/model/blocks.inc"',
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *control,
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    circuit = [f".param code={MID_CODE}", f'.include "{lubiq_bench.ROOT}/benches/model/blocks.inc"']
+    return lubiq_bench.wrap(corner, "Lubiq model parameters: lubiq_gm with its bias and DAC, and the banks",
+                            circuit, control)
 
 
 def ac_lines(name):

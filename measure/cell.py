@@ -1,4 +1,4 @@
-"""Transconductor figures from DC sweeps and AC admittances, and the filter's node capacitances."""
+"""Transconductor figures from slow ramps and AC admittances, and the filter's node capacitances."""
 
 import numpy as np
 
@@ -26,11 +26,6 @@ def transconductance(volts, amps, span=0.15):
     if terms[1] == 0:
         raise ValueError("the sweep shows no transconductance")
     return float(terms[1]), float(terms[3] / terms[1])
-
-
-def conductance(volts, amps, span=0.05):
-    """Slope at zero, from a third-order fit over +-span."""
-    return float(_fit(volts, amps, span, 3)[1])
 
 
 def capacitance(frequency, admittance):

@@ -78,11 +78,9 @@ def harmonics_dbc(time, value, fundamental, window, orders):
 
 def thd_dbc(time, value, fundamental, window, highest=7):
     """Total harmonic distortion from the 2nd to the highest harmonic, in dB below the fundamental."""
-    levels = np.abs(lines(time, value, [fundamental * order for order in range(1, highest + 1)], window))
-    if levels[0] == 0:
-        raise ValueError("the record has no fundamental")
-    power = float(np.sum(levels[1:] ** 2))
-    return -300.0 if power == 0 else float(10 * np.log10(power) - 20 * np.log10(levels[0]))
+    levels = harmonics_dbc(time, value, fundamental, window, range(2, highest + 1))
+    power = sum(10 ** (level / 10) for level in levels.values())
+    return -300.0 if power == 0 else float(10 * np.log10(power))
 
 
 def spur_dbc(time, value, fundamental, window, known):

@@ -1,4 +1,4 @@
-"""Building and running lubiq_model in its tone testbench, under Verilator or Icarus."""
+"""Building lubiq_model with a testbench under Verilator or Icarus, and running it in its tone testbench."""
 
 import dataclasses
 import pathlib
@@ -7,8 +7,9 @@ import subprocess
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "lubiq_seq.sv", ROOT / "rtl" / "lubiq_model.sv", ROOT / "rtl" / "tb" / "lubiq_model_ac_tb.sv"]
-TOP = "lubiq_model_ac_tb"
+MODEL_SOURCES = [ROOT / "rtl" / "lubiq_seq.sv", ROOT / "rtl" / "lubiq_model.sv"]
+TESTBENCHES = ROOT / "rtl" / "tb"
+TONE_TESTBENCH = TESTBENCHES / "lubiq_model_ac_tb.sv"
 
 REFERENCE_HZ = 10e3
 SAMPLE_NS = 10
@@ -58,7 +59,8 @@ def stimulus_text(plan, segments, range_1m, sample_ns=SAMPLE_NS):
     return "\n".join(lines) + "\n"
 
 
-def _call(command, folder, log_name, minutes):
+def call(command, folder, log_name, minutes):
+    """Run one step in folder and keep its log there. A non-zero exit, a time-out or a fatal message raises."""
     try:
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:
@@ -70,19 +72,24 @@ def _call(command, folder, log_name, minutes):
     return log
 
 
-def build(folder, simulator="verilator"):
-    """Compile the model and its testbench into folder, and return the command that runs them."""
+def build(folder, simulator="verilator", testbench=TONE_TESTBENCH):
+    """Compile the model and a testbench into folder, and return the command that runs them."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [str(path) for path in SOURCES]
+    testbench = pathlib.Path(testbench)
+    top = testbench.stem
+    sources = [str(path) for path in (*MODEL_SOURCES, testbench)]
     if simulator == "verilator":
+        # lubiq_seq has no timescale of its own, and Verilator stops on a mix
         work = folder / "verilated"
-        _call(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps", "-Wno-fatal",
-               "--top-module", TOP, "--Mdir", str(work), *sources], folder, "verilator.log", 10)
-        return [str(work / f"V{TOP}")]
+        call(["verilator", "--binary", "--timing", "-j", "1", "--timescale", "1ns/1ps",
+              "--top-module", top, "--Mdir", str(work), f"+incdir+{TESTBENCHES}", *sources],
+             folder, "verilator.log", 10)
+        return [str(work / f"V{top}")]
     if simulator == "icarus":
-        image = folder / f"{TOP}.vvp"
-        _call(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), *sources], folder, "iverilog.log", 5)
+        image = folder / f"{top}.vvp"
+        call(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(TESTBENCHES), "-o", str(image), *sources],
+             folder, "iverilog.log", 5)
         return ["vvp", "-n", str(image)]
     raise ValueError(f"unknown simulator {simulator}")
 
@@ -112,7 +119,7 @@ def run(folder, params, plan, codes, range_1m, simulator="verilator", command=No
     many = isinstance(codes, (list, tuple, range))
     segments = [(code, SETTLE_US, plan.window * 1e6) for code in (codes if many else [codes])]
     (folder / f"{name}.stimulus").write_text(stimulus_text(plan, segments, range_1m, sample_ns))
-    _call([*command, f"+lubiq_params={params}", f"+stimulus={name}.stimulus", f"+record={name}.record"],
+    call([*command, f"+lubiq_params={params}", f"+stimulus={name}.stimulus", f"+record={name}.record"],
           folder, f"{name}.log", minutes)
     record = read_record(folder / f"{name}.record")
     split = {}

@@ -20,11 +20,6 @@ def test_transconductance_keeps_its_sign():
     assert cubic == pytest.approx(1.2, rel=1e-4)
 
 
-def test_conductance():
-    volts = np.linspace(-0.05, 0.05, 21)
-    assert cell.conductance(volts, 2.4e-6 * volts + 1e-5 * volts ** 3) == pytest.approx(2.4e-6, rel=1e-6)
-
-
 def test_sweeps_that_fall_short_or_are_garbled_fail():
     amps = 50e-6 * VOLTS
     with pytest.raises(ValueError):

@@ -69,4 +69,4 @@ def test_exit_after_summary_fails(tmp_path):
 
 def test_build_failure_fails(tmp_path):
     with pytest.raises(logic.BenchError):
-        logic.icarus("rtl/tb/no_such_tb.sv", tmp_path, [])
+        logic.simulate_testbench("rtl/tb/no_such_tb.sv", tmp_path, "icarus", [])

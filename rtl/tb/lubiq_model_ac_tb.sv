@@ -170,6 +170,10 @@ module lubiq_model_ac_tb;
     #200 en = 1'b1;
     wait (ready === 1'b1);
 
+    // The segment times come from the stimulus file, whose reader has checked
+    // them (a settle of zero is allowed, a record must be longer), so the
+    // delays below are variable on purpose.
+    /* verilator lint_off ZERODLY */
     for (int k = 0; k < segments; k++) begin
       segment_now = k;
       code = segment_code[k][4:0];
@@ -180,6 +184,7 @@ module lubiq_model_ac_tb;
       recording = 1'b0;
       if (ready !== 1'b1) $fatal(1, "lubiq_model_ac_tb: ready fell during segment %0d", k);
     end
+    /* verilator lint_on ZERODLY */
 
     $fclose(record_file);
     $display("lubiq_model_ac_tb: %0d segments recorded", segments);
