@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Lubiq transconductor: two cross-coupled NMOS quads on shared Va and Vb followers, PMOS loads, a quad replica on the load gates and DDA common-mode feedback} -600 -1240 0 0 0.4 0.4 {}
+T {Lubiq transconductor: two cross-coupled lvt NMOS quads on shared Va and Vb followers, PMOS loads, a quad replica on the load gates and DDA common-mode feedback} -600 -1240 0 0 0.4 0.4 {}
 T {ports} -600 -1100 0 0 0.3 0.3 {}
 T {bias mirror and power-down} -40 -860 0 0 0.3 0.3 {}
 T {loads and CMFB diodes} 1160 -860 0 0 0.3 0.3 {}
@@ -210,101 +210,102 @@ balance, the replica's typical
 shortfall, which centres the
 outputs on vcm} 2480 -640 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=M1A
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -350 0 0 {name=M1A
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l45 lab=v1p}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l46 lab=outn}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l48 lab=va}
-T {19/12: 228 um2 gate
-for flicker. W sets G per
-code so that both ranges
-trim near code 16 at
-typical, with the banks
-at exactly 2:1} 1160 -290 0 0 0.15 0.15 {}
+T {lvt 17/12: 204 um2 gate
+for flicker. lvt under the
+standard-Vt followers puts
+the Vt difference into the
+Vb pair's overdrive. W sets
+G so that both ranges trim
+near code 15 at typical} 1160 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -350 0 0 {name=M2A
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -350 0 0 {name=M2A
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -350 0 0 {name=l49 lab=v1n}
 C {devices/lab_pin.sym} 1440 -380 0 1 {name=l50 lab=outp}
 C {devices/lab_pin.sym} 1440 -350 0 1 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1440 -320 0 1 {name=l52 lab=va}
 T {matched quad device} 1380 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -350 0 0 {name=M3A
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 -350 0 0 {name=M3A
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l53 lab=v1n}
 C {devices/lab_pin.sym} 1660 -380 0 1 {name=l54 lab=outn}
 C {devices/lab_pin.sym} 1660 -350 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1660 -320 0 1 {name=l56 lab=vb}
 T {matched quad device} 1600 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -350 0 0 {name=M4A
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -350 0 0 {name=M4A
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -350 0 0 {name=l57 lab=v1p}
 C {devices/lab_pin.sym} 1880 -380 0 1 {name=l58 lab=outp}
 C {devices/lab_pin.sym} 1880 -350 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1880 -320 0 1 {name=l60 lab=vb}
 T {matched quad device} 1820 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -350 0 0 {name=M1B
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -350 0 0 {name=M1B
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2060 -350 0 0 {name=l61 lab=v2p}
 C {devices/lab_pin.sym} 2100 -380 0 1 {name=l62 lab=outp}
 C {devices/lab_pin.sym} 2100 -350 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 2100 -320 0 1 {name=l64 lab=va}
 T {matched quad device} 2040 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -350 0 0 {name=M2B
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -350 0 0 {name=M2B
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -350 0 0 {name=l65 lab=v2n}
 C {devices/lab_pin.sym} 2320 -380 0 1 {name=l66 lab=outn}
 C {devices/lab_pin.sym} 2320 -350 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 2320 -320 0 1 {name=l68 lab=va}
 T {matched quad device} 2260 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2520 -350 0 0 {name=M3B
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2520 -350 0 0 {name=M3B
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -350 0 0 {name=l69 lab=v2n}
 C {devices/lab_pin.sym} 2540 -380 0 1 {name=l70 lab=outp}
 C {devices/lab_pin.sym} 2540 -350 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 2540 -320 0 1 {name=l72 lab=vb}
 T {matched quad device} 2480 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2740 -350 0 0 {name=M4B
-L=12 W=19 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2740 -350 0 0 {name=M4B
+L=12 W=17 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -350 0 0 {name=l73 lab=v2p}
 C {devices/lab_pin.sym} 2760 -380 0 1 {name=l74 lab=outn}
 C {devices/lab_pin.sym} 2760 -350 0 1 {name=l75 lab=vss}
@@ -374,53 +375,53 @@ the small rest of the coupling at G2 into damping.
 MD1 and the replica sit on cmi, behind the loop break, so cmo carries
 only the pairs' difference current.} 3840 -200 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3880 -350 0 0 {name=MR1
-L=12 W=4.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3880 -350 0 0 {name=MR1
+L=12 W=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3860 -350 0 0 {name=l159 lab=v2p}
 C {devices/lab_pin.sym} 3900 -380 0 1 {name=l160 lab=cmi}
 C {devices/lab_pin.sym} 3900 -350 0 1 {name=l161 lab=vss}
 C {devices/lab_pin.sym} 3900 -320 0 1 {name=l162 lab=va}
-T {4.6/12: a quarter of a quad
+T {4.1/12: a quarter of a quad
 device at its length, trimmed
 for the coverage noted at MD1.
 W is kept above 2 um, as
 narrower devices lose tracking
 over corners} 3840 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4100 -350 0 0 {name=MR2
-L=12 W=4.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4100 -350 0 0 {name=MR2
+L=12 W=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4080 -350 0 0 {name=l163 lab=v2p}
 C {devices/lab_pin.sym} 4120 -380 0 1 {name=l164 lab=cmi}
 C {devices/lab_pin.sym} 4120 -350 0 1 {name=l165 lab=vss}
 C {devices/lab_pin.sym} 4120 -320 0 1 {name=l166 lab=vb}
 T {matched to MR1} 4060 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4320 -350 0 0 {name=MR3
-L=12 W=4.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4320 -350 0 0 {name=MR3
+L=12 W=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4300 -350 0 0 {name=l167 lab=v2n}
 C {devices/lab_pin.sym} 4340 -380 0 1 {name=l168 lab=cmi}
 C {devices/lab_pin.sym} 4340 -350 0 1 {name=l169 lab=vss}
 C {devices/lab_pin.sym} 4340 -320 0 1 {name=l170 lab=va}
 T {matched to MR1} 4280 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 4540 -350 0 0 {name=MR4
-L=12 W=4.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4540 -350 0 0 {name=MR4
+L=12 W=4.1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4520 -350 0 0 {name=l171 lab=v2n}
 C {devices/lab_pin.sym} 4560 -380 0 1 {name=l172 lab=cmi}
 C {devices/lab_pin.sym} 4560 -350 0 1 {name=l173 lab=vss}
@@ -437,9 +438,9 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l93 lab=vra}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l94 lab=fay}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l96 lab=va}
-T {8/2 at 5 uA: the DAC
-replica density, so the
-body shifts cancel} -40 60 0 0 0.15 0.15 {}
+T {standard-Vt 8/2 at 5 uA:
+the DAC replica density,
+so the body shifts cancel} -40 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=MFB
 L=2 W=8 nf=1 mult=1
