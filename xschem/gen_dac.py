@@ -16,20 +16,24 @@ BODY_TNOM = 30.0
 # Steps of 3% span 2.5 times over 31 codes in Vb - Va. The crossings of fast
 # transistors with high R and C at 1.62 V and of slow transistors with low R
 # and C need about 1.8 times in cutoff, with four codes spare at each end.
-STRING_CURRENT = 10e-6
+STRING_CURRENT = 5e-6
 STEP_RATIO = 1.03
 BASE_STEP = 0.0967 / STRING_CURRENT
 OFFSET_RESISTANCE = 0.22 / STRING_CURRENT
-HEADROOM_RESISTANCE = 1000.0
 TAPS = 32
 SEGMENT_WIDTH = 5.73
 LONG_WIDTH = 0.69
 
+# vcm is buffered from this tap, so vcm - Vb is the standard-Vt follower's Vgs
+# less dR(VCM_TAP) times the string current. On the lvt quads that leaves the Vb
+# pair near 80 mV of overdrive at slow and 115 mV at fast.
+VCM_TAP = 10
+
 # string mirror
-# Narrow on purpose: at ff, 85 C, 1.62 V it leaves saturation, so the string
-# current and vcm fall there and the transconductors' loads keep their headroom.
-MIRROR_W = 1.8
-MIRROR_L = 4
+# W/L = 10 keeps it saturated at ff, 85 C, 1.62 V, where the top of the string
+# sits at 1.34 V. L=8 holds the string current within 2% from 1.62 to 1.98 V.
+MIRROR_W = 80
+MIRROR_L = 8
 
 # follower output mirror ratio
 OUTPUT_UNITS = 8
@@ -73,23 +77,22 @@ def build():
 
     # string current mirror
     sheet.text("String current mirror", 0, -200, size=0.4)
-    sheet.mos("pfet_01v8_lvt", "MPD", 0, 0, MIRROR_W, MIRROR_L, "ibd", "ibd", "vdd", "vdd",
-              "lvt at W/L=5 keeps ibd near 0.8 V at ss, 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS1", 500, 0, MIRROR_W, MIRROR_L, "top", "ibd", "vdd", "vdd",
-              "two diode copies give 10 uA, saturated at ff, 1.62 V")
-    sheet.mos("pfet_01v8_lvt", "MPS2", 1000, 0, MIRROR_W, MIRROR_L, "top", "ibd", "vdd", "vdd",
-              "two diode copies give 10 uA, saturated at ff, 1.62 V")
-    sheet.mos("pfet_01v8", "MPE", 1500, 0, 0.42, 0.5, "ibd", "en", "vdd", "vdd",
+    sheet.mos("pfet_01v8_lvt", "MPD", 0, 0, MIRROR_W, MIRROR_L, "ibd", "ibd", "vdds", "vdd",
+              "diode of the bias unit current, 5 uA at tt")
+    sheet.mos("pfet_01v8_lvt", "MPS", 500, 0, MIRROR_W, MIRROR_L, "vrb", "ibd", "vdds", "vdd",
+              "string source, 1:1")
+    sheet.mos("pfet_01v8", "MPW", 1000, 0, 10, 0.5, "vdds", "enb", "vdd", "vdd",
+              "cuts the mirror in power-down, 3 mV at 10 uA")
+    sheet.mos("nfet_01v8", "MNED", 1500, 0, 0.42, 0.5, "ibd", "enb", "vss", "vss",
               "off switch, minimum size")
+    sheet.text("ibd is held low in power-down, so at enable the diode charges its 11 pF of gate at\n"
+               "a large current. Released from vdd, the unit current alone took 2.7 us at slow.", 0, -150)
 
     # resistor string, top down
     sheet.text("Geometric tap string, res_high_po", 0, 200, size=0.4)
-    length = length_for(SEGMENT_WIDTH, HEADROOM_RESISTANCE)
-    sheet.res(SEGMENT_WIDTH, "RT", 0, 300, length, "top", "vrb", "vss",
-              "lifts vcm over vrb, which sets the Vb pair's overdrive")
     length = length_for(LONG_WIDTH, BASE_STEP)
     sheet.res(LONG_WIDTH, "RB0", 0, 400, length, "vrb", "t0", "vss",
-              "dR0 = 9.67 kohm, 97 mV at 10 uA")
+              "dR0 = 19.3 kohm, 97 mV at 5 uA")
     y = 500
     for k in range(1, TAPS):
         ohms = tap_resistance(k) - tap_resistance(k - 1)
@@ -99,17 +102,15 @@ def build():
         y += 100
     half = length_for(LONG_WIDTH, OFFSET_RESISTANCE / 2)
     sheet.res(LONG_WIDTH, "RA1", 0, y, half, f"t{TAPS - 1}", "vram", "vss",
-              "half of 22 kohm, tap 31 0.22 V over the replica")
+              "half of 44 kohm, tap 31 0.22 V over the replica")
     y += 100
     sheet.res(LONG_WIDTH, "RA2", 0, y, half, "vram", "rep", "vss",
-              "half of 22 kohm, tap 31 0.22 V over the replica")
+              "half of 44 kohm, tap 31 0.22 V over the replica")
     y += 200
 
     # replica of the follower device
     sheet.text("Follower replica", 0, y - 80, size=0.4)
     sheet.mos("nfet_01v8", "MR1", 0, y, 8, 2, "rep", "rep", "vss", "vss",
-              "copy of one follower device at 5 uA")
-    sheet.mos("nfet_01v8", "MR2", 500, y, 8, 2, "rep", "rep", "vss", "vss",
               "copy of one follower device at 5 uA")
     sheet.mos("nfet_01v8", "MRE", 1000, y, 0.42, 0.5, "rep", "enb", "vss", "vss",
               "off switch, minimum size")
@@ -150,7 +151,7 @@ def build():
     # vcm follower: current-mirror OTA in unity feedback
     x0 = 9000
     sheet.text("vcm follower, current-mirror OTA", x0, -200, size=0.4)
-    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 4, 1, "d1", "top", "tail", "vss",
+    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 4, 1, "d1", f"t{VCM_TAP}", "tail", "vss",
               "lvt keeps the tail saturated at ss, 1.62 V")
     sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 4, 1, "d2", "vfb", "tail", "vss",
               "lvt keeps the tail saturated at ss, 1.62 V")
@@ -195,7 +196,7 @@ def build():
 
     # wire estimates
     sheet.text("Wire estimates", x0, 1400, size=0.4)
-    wires = [("ibd", "5f"), ("top", "5f"), ("vra", "10f"), ("vrb", "5f"),
+    wires = [("ibd", "5f"), ("vdds", "5f"), ("vra", "10f"), ("vrb", "5f"),
              ("rep", "5f"), ("vcm", "10f"), ("d1", "3f"), ("n5", "3f"),
              ("code[4]", "5f"), ("codeb4", "5f")]
     for index, (net, value) in enumerate(wires):

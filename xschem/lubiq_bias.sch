@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {Lubiq bias: constant-gm beta multiplier (K = 4, R_B in res_high_po) with a start-up kick, and four sinks on a diode of their own} -600 -1240 0 0 0.4 0.4 {}
+T {Lubiq bias: constant-gm beta multiplier (K = 4, R_B in res_high_po, lvt like the quads) with cascodes on every mirror, a start-up kick, and four sinks on a diode of their own}  -600 -1240 0 0 0.4 0.4 {}
 T {ports} -600 -1100 0 0 0.3 0.3 {}
 T {beta multiplier} -40 -860 0 0 0.3 0.3 {}
 T {sink mirror} 1160 -860 0 0 0.3 0.3 {}
@@ -25,7 +25,7 @@ C {devices/iopin.sym} -560 -800 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -560 -760 0 0 {name=p8 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -700 0 0 {name=MP1
-L=4 W=8 nf=1 mult=1
+L=8 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -33,13 +33,13 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l1 lab=pg}
 C {devices/lab_pin.sym} 20 -730 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 20 -700 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 20 -670 0 1 {name=l4 lab=ng}
-T {lvt 8/4 for headroom at
-ss, 1.62 V, L=4 for
-matching} -40 -640 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -670 0 1 {name=l4 lab=y1}
+T {lvt 32/8 for 0.14 V of
+vdsat at slow. L=8 keeps
+pg near 6 pF for start-up} -40 -640 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -700 0 0 {name=MP2
-L=4 W=8 nf=1 mult=1
+L=8 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -47,69 +47,69 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 200 -700 0 0 {name=l5 lab=pg}
 C {devices/lab_pin.sym} 240 -730 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 240 -700 0 1 {name=l7 lab=vdd}
-C {devices/lab_pin.sym} 240 -670 0 1 {name=l8 lab=pg}
+C {devices/lab_pin.sym} 240 -670 0 1 {name=l8 lab=y2}
 T {diode, matched
 to MP1} 180 -640 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -350 0 0 {name=MN1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -350 0 0 {name=MN1
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l9 lab=ng}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l10 lab=ng}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l12 lab=vss}
-T {nfet_01v8 like the
-quad, L=13, 0.9 uA/um
-at 5 uA} -40 -290 0 0 0.15 0.15 {}
+T {nfet_01v8_lvt like the
+quad, L=13, 0.6 uA/um
+at 3.3 uA at slow} -40 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 220 -350 0 0 {name=MN2A
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 -350 0 0 {name=MN2A
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 200 -350 0 0 {name=l13 lab=ng}
-C {devices/lab_pin.sym} 240 -380 0 1 {name=l14 lab=pg}
+C {devices/lab_pin.sym} 240 -380 0 1 {name=l14 lab=pc}
 C {devices/lab_pin.sym} 240 -350 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 240 -320 0 1 {name=l16 lab=ns}
 T {one of four unit
 copies of MN1, K = 4} 180 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 440 -350 0 0 {name=MN2B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 -350 0 0 {name=MN2B
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -350 0 0 {name=l17 lab=ng}
-C {devices/lab_pin.sym} 460 -380 0 1 {name=l18 lab=pg}
+C {devices/lab_pin.sym} 460 -380 0 1 {name=l18 lab=pc}
 C {devices/lab_pin.sym} 460 -350 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 460 -320 0 1 {name=l20 lab=ns}
 T {unit copy, K = 4} 400 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 660 -350 0 0 {name=MN2C
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -350 0 0 {name=MN2C
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 -350 0 0 {name=l21 lab=ng}
-C {devices/lab_pin.sym} 680 -380 0 1 {name=l22 lab=pg}
+C {devices/lab_pin.sym} 680 -380 0 1 {name=l22 lab=pc}
 C {devices/lab_pin.sym} 680 -350 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 680 -320 0 1 {name=l24 lab=ns}
 T {unit copy, K = 4} 620 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 880 -350 0 0 {name=MN2D
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 -350 0 0 {name=MN2D
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -350 0 0 {name=l25 lab=ng}
-C {devices/lab_pin.sym} 900 -380 0 1 {name=l26 lab=pg}
+C {devices/lab_pin.sym} 900 -380 0 1 {name=l26 lab=pc}
 C {devices/lab_pin.sym} 900 -350 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 900 -320 0 1 {name=l28 lab=ns}
 T {unit copy, K = 4} 840 -290 0 0 0.15 0.15 {}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 200 60 0 0 {name=l34 lab=vss}
 T {other half of R_B} 260 50 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -700 0 0 {name=MP3
-L=4 W=8 nf=1 mult=1
+L=8 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -138,16 +138,16 @@ model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -700 0 0 {name=l35 lab=pg}
 C {devices/lab_pin.sym} 1220 -730 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 1220 -700 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1220 -670 0 1 {name=l38 lab=sink}
+C {devices/lab_pin.sym} 1220 -670 0 1 {name=l38 lab=y3}
 T {copy of MP1, its drain
 at a copy of ng} 1160 -640 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -350 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -350 0 0 {name=MN3
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l39 lab=sink}
 C {devices/lab_pin.sym} 1220 -380 0 1 {name=l40 lab=sink}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l41 lab=vss}
@@ -155,53 +155,53 @@ C {devices/lab_pin.sym} 1220 -320 0 1 {name=l42 lab=vss}
 T {copy of MN1, the
 sinks' diode} 1160 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -350 0 0 {name=MO1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 -350 0 0 {name=MO1
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1400 -350 0 0 {name=l43 lab=sink}
-C {devices/lab_pin.sym} 1440 -380 0 1 {name=l44 lab=ib1}
+C {devices/lab_pin.sym} 1440 -380 0 1 {name=l44 lab=cib1}
 C {devices/lab_pin.sym} 1440 -350 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1440 -320 0 1 {name=l46 lab=vss}
 T {unit copy of MN3,
 5 uA} 1380 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -350 0 0 {name=MO2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 -350 0 0 {name=MO2
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l47 lab=sink}
-C {devices/lab_pin.sym} 1660 -380 0 1 {name=l48 lab=ib2}
+C {devices/lab_pin.sym} 1660 -380 0 1 {name=l48 lab=cib2}
 C {devices/lab_pin.sym} 1660 -350 0 1 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 1660 -320 0 1 {name=l50 lab=vss}
 T {unit copy of MN3,
 5 uA} 1600 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1860 -350 0 0 {name=MO3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 -350 0 0 {name=MO3
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1840 -350 0 0 {name=l51 lab=sink}
-C {devices/lab_pin.sym} 1880 -380 0 1 {name=l52 lab=ib3}
+C {devices/lab_pin.sym} 1880 -380 0 1 {name=l52 lab=cib3}
 C {devices/lab_pin.sym} 1880 -350 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1880 -320 0 1 {name=l54 lab=vss}
 T {unit copy of MN3,
 5 uA} 1820 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -350 0 0 {name=MO4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -350 0 0 {name=MO4
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2060 -350 0 0 {name=l55 lab=sink}
-C {devices/lab_pin.sym} 2100 -380 0 1 {name=l56 lab=ibd}
+C {devices/lab_pin.sym} 2100 -380 0 1 {name=l56 lab=cibd}
 C {devices/lab_pin.sym} 2100 -350 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 2100 -320 0 1 {name=l58 lab=vss}
 T {unit copy of MN3,
@@ -234,12 +234,12 @@ T {weak pull-up, under 0.1 uA
 once running. L=20 fails
 the model check at ss} 2400 -290 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2440 0 0 0 {name=MSN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2440 0 0 0 {name=MSN
 L=13 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
+model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l67 lab=ng}
 C {devices/lab_pin.sym} 2460 -30 0 1 {name=l68 lab=st}
 C {devices/lab_pin.sym} 2460 0 0 1 {name=l69 lab=vss}
@@ -368,3 +368,168 @@ C {devices/lab_pin.sym} 4640 -30 0 1 {name=l103 lab=sink}
 C {devices/lab_pin.sym} 4640 30 0 1 {name=l104 lab=vss}
 T {sink: five gates
 in one row} 4660 50 0 0 0.15 0.15 {}
+
+T {cascodes} -40 500 0 0 0.3 0.3 {}
+
+T {Without cascodes the lvt devices' output conductance moved the reference 7% from 1.62 to 1.98 V
+at slow, and the cutoff with it. The native NMOS cascodes take their gates from the mirror's own
+gate, so each drain sits about 0.15 V under its diode's. The PMOS cascodes hang from pcas.} -40 540 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPC1
+L=2 W=32 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l105 lab=pcas}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l106 lab=y1}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l107 lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l108 lab=ng}
+T {cascode of MP1, 32/2} -40 860 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 800 0 0 {name=MPC2
+L=2 W=32 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 200 800 0 0 {name=l109 lab=pcas}
+C {devices/lab_pin.sym} 240 770 0 1 {name=l110 lab=y2}
+C {devices/lab_pin.sym} 240 800 0 1 {name=l111 lab=vdd}
+C {devices/lab_pin.sym} 240 830 0 1 {name=l112 lab=pg}
+T {cascode of MP2; pg is
+taken below it} 180 860 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 800 0 0 {name=MPC3
+L=2 W=32 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l113 lab=pcas}
+C {devices/lab_pin.sym} 460 770 0 1 {name=l114 lab=y3}
+C {devices/lab_pin.sym} 460 800 0 1 {name=l115 lab=vdd}
+C {devices/lab_pin.sym} 460 830 0 1 {name=l116 lab=sink}
+T {cascode of MP3} 400 860 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 800 0 0 {name=MPCB
+L=6 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 800 0 0 {name=l117 lab=pcas}
+C {devices/lab_pin.sym} 680 770 0 1 {name=l118 lab=vdd}
+C {devices/lab_pin.sym} 680 800 0 1 {name=l119 lab=vdd}
+C {devices/lab_pin.sym} 680 830 0 1 {name=l120 lab=pcas}
+T {pcas diode, a third of MP1's
+W/L, leaves MP1 to MP3
+60 to 85 mV over vdsat} 620 860 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1150 0 0 {name=MNC2
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l121 lab=ng}
+C {devices/lab_pin.sym} 20 1120 0 1 {name=l122 lab=pg}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 20 1180 0 1 {name=l124 lab=pc}
+T {native cascode of MN2A to
+MN2D, L=0.9 is its longest bin} -40 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 220 1150 0 0 {name=MOC1
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 200 1150 0 0 {name=l125 lab=sink}
+C {devices/lab_pin.sym} 240 1120 0 1 {name=l126 lab=ib1}
+C {devices/lab_pin.sym} 240 1150 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 240 1180 0 1 {name=l128 lab=cib1}
+T {native cascode of MO1} 180 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 1150 0 0 {name=MOC2
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1150 0 0 {name=l129 lab=sink}
+C {devices/lab_pin.sym} 460 1120 0 1 {name=l130 lab=ib2}
+C {devices/lab_pin.sym} 460 1150 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 460 1180 0 1 {name=l132 lab=cib2}
+T {native cascode of MO2} 400 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 660 1150 0 0 {name=MOC3
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 1150 0 0 {name=l133 lab=sink}
+C {devices/lab_pin.sym} 680 1120 0 1 {name=l134 lab=ib3}
+C {devices/lab_pin.sym} 680 1150 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 680 1180 0 1 {name=l136 lab=cib3}
+T {native cascode of MO3} 620 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 1150 0 0 {name=MOC4
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 1150 0 0 {name=l137 lab=sink}
+C {devices/lab_pin.sym} 900 1120 0 1 {name=l138 lab=ibd}
+C {devices/lab_pin.sym} 900 1150 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 900 1180 0 1 {name=l140 lab=cibd}
+T {native cascode of MO4} 840 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MO5
+L=13 W=5.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1150 0 0 {name=l141 lab=ng}
+C {devices/lab_pin.sym} 1120 1120 0 1 {name=l142 lab=cpcas}
+C {devices/lab_pin.sym} 1120 1150 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1120 1180 0 1 {name=l144 lab=vss}
+T {copy of MN1 on ng, so
+the kick also brings up
+pcas; on sink it never
+started} 1060 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 1150 0 0 {name=MOC5
+L=0.9 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1150 0 0 {name=l145 lab=ng}
+C {devices/lab_pin.sym} 1340 1120 0 1 {name=l146 lab=pcas}
+C {devices/lab_pin.sym} 1340 1150 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1340 1180 0 1 {name=l148 lab=cpcas}
+T {native cascode of MO5} 1280 1210 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1540 800 0 0 {name=MXPC
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l149 lab=en}
+C {devices/lab_pin.sym} 1560 770 0 1 {name=l150 lab=vdd}
+C {devices/lab_pin.sym} 1560 800 0 1 {name=l151 lab=vdd}
+C {devices/lab_pin.sym} 1560 830 0 1 {name=l152 lab=pcas}
+T {pcas to vdd, minimum size} 1500 860 0 0 0.15 0.15 {}
+
+C {devices/capa.sym} 4860 0 0 0 {name=CW8
+m=1
+value=5f}
+C {devices/lab_pin.sym} 4860 -30 0 1 {name=l153 lab=pcas}
+C {devices/lab_pin.sym} 4860 30 0 1 {name=l154 lab=vss}
+T {pcas: three PMOS
+gates} 4880 50 0 0 0.15 0.15 {}
