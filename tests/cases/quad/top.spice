@@ -1,0 +1,2 @@
+* Quad finder fixture: a netlist that includes the cells
+.include cells.spice
