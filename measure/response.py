@@ -50,3 +50,31 @@ def code_margin(code):
 
 def error_pct(value, nominal):
     return 100.0 * (value - nominal) / nominal
+
+
+def larger_deviation_pct(values, reference):
+    """Of the deviations of values from the reference, in percent of it, the one of the larger magnitude, signed.
+
+    The first is kept on a tie of magnitudes."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)):
+        raise ValueError("deviations need one or more finite values")
+    if not np.isfinite(reference) or reference <= 0:
+        raise ValueError(f"the reference {reference} must be a positive finite value")
+    deviations = [error_pct(value, reference) for value in values]
+    return max(deviations, key=abs)
+
+
+def ideal_lowpass_db(freq, cutoff):
+    """Gain of the ideal maximally flat second-order lowpass, relative to its passband."""
+    if not (np.isfinite(freq) and np.isfinite(cutoff)) or freq <= 0 or cutoff <= 0:
+        raise ValueError("the ideal lowpass needs positive finite frequencies")
+    return float(20 * np.log10(1 / np.sqrt(1 + (freq / cutoff) ** 4)))
+
+
+def stopband_error_db(gain_stop_db, gain_low_db, freq, cutoff):
+    """How far the gain at freq, relative to the low-frequency gain, lies above the ideal second-order lowpass
+    with the measured cutoff."""
+    if not (np.isfinite(gain_stop_db) and np.isfinite(gain_low_db)):
+        raise ValueError("the stopband error needs finite gains")
+    return float(gain_stop_db - gain_low_db - ideal_lowpass_db(freq, cutoff))

@@ -71,3 +71,56 @@ def test_bad_responses_fail():
         response.f3db(FREQ, np.where(FREQ > 1e6, np.nan, 0.0))
     with pytest.raises(ValueError):
         response.best_code(np.ones(31), 1.0)
+
+
+def test_larger_deviation_keeps_its_sign_in_both_orders():
+    assert response.larger_deviation_pct([97.0, 102.0], 100.0) == pytest.approx(-3.0)
+    assert response.larger_deviation_pct([102.0, 97.0], 100.0) == pytest.approx(-3.0)
+    assert response.larger_deviation_pct([98.0, 103.0], 100.0) == pytest.approx(3.0)
+    assert response.larger_deviation_pct([103.0, 98.0], 100.0) == pytest.approx(3.0)
+    assert response.larger_deviation_pct([520e3, 510e3], 500e3) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("values, reference", [([], 1.0), ([np.nan, 1.0], 1.0), ([1.0, 2.0], 0.0),
+                                               ([1.0, 2.0], np.nan)])
+def test_larger_deviation_of_bad_input_fails(values, reference):
+    with pytest.raises(ValueError):
+        response.larger_deviation_pct(values, reference)
+
+
+def test_ideal_lowpass():
+    assert response.ideal_lowpass_db(500e3, 500e3) == pytest.approx(-3.0103, abs=1e-4)
+    assert response.ideal_lowpass_db(10e6, 500e3) == pytest.approx(-52.0412, abs=1e-3)
+
+
+def test_stopband_error_of_butterworth_responses():
+    for cutoff in (500e3, 1e6):
+        stop = 20 * cutoff
+        low, exact = -0.3, butterworth(stop, cutoff) - 0.3
+        assert response.stopband_error_db(exact, low, stop, cutoff) == pytest.approx(0.0, abs=1e-9)
+        # Feedthrough that lifts the stopband by 6 dB reads +6; a stopband 6 dB lower reads -6.
+        assert response.stopband_error_db(exact + 6, low, stop, cutoff) == pytest.approx(6.0, abs=1e-9)
+        assert response.stopband_error_db(exact - 6, low, stop, cutoff) == pytest.approx(-6.0, abs=1e-9)
+
+
+def test_stopband_error_with_the_measured_cutoff():
+    # The cutoff is read 3.0 dB down, where x**4 = 10**0.3 - 1, a little below the 3.01 dB corner: 0.0206 dB.
+    freq = np.logspace(4, np.log10(20e6), 3001)
+    gain = butterworth(freq, 500e3) - 0.3
+    offset = -10 * np.log10(10 ** 0.3 - 1)
+    assert response.stopband_error_db(butterworth(10e6, 500e3) - 0.3, gain[0], 10e6, response.f3db(freq, gain)) == \
+        pytest.approx(offset, abs=1e-3)
+
+
+def test_stopband_error_catches_a_cutoff_off_by_two():
+    # A cutoff taken twice too high moves the ideal by 40 log10(2) = 12 dB at 20 times the cutoff.
+    stop = 10e6
+    exact = butterworth(np.array([stop]), 500e3)[0]
+    assert response.stopband_error_db(exact, 0.0, stop, 1e6) == pytest.approx(-12.04, abs=0.05)
+
+
+@pytest.mark.parametrize("args", [(np.nan, 0.0, 10e6, 500e3), (-50.0, np.nan, 10e6, 500e3), (-50.0, 0.0, 10e6, 0.0),
+                                  (-50.0, 0.0, -1.0, 500e3)])
+def test_stopband_error_of_bad_input_fails(args):
+    with pytest.raises(ValueError):
+        response.stopband_error_db(*args)
