@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -11,6 +12,9 @@ sys.path.insert(0, str(ROOT))
 from measure import ngspice, response  # noqa: E402
 
 CODES = range(response.TOP_CODE + 1)
+AC_SWEEP = "ac dec 40 10k 20meg"
+# The static testbench drives wide high below 750 kHz, on the 500 kHz range.
+WIDE_BELOW_HZ = 750e3
 
 
 @dataclasses.dataclass
@@ -42,6 +46,35 @@ def bits(code):
 
 def alter_code(code, vdd):
     return [f"alter vcode{4 - index} dc={vdd * bit}" for index, bit in enumerate(bits(code))]
+
+
+STATIC = ROOT / "benches" / "lubiq_static.inc"
+
+
+def static_sources(path=STATIC):
+    """The independent voltage sources of the static testbench and the files it includes, as {name: value text}."""
+    found = {}
+    for line in path.read_text().splitlines():
+        included = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)", line)
+        if included:
+            found.update(static_sources(path.parent / included[1]))
+        elif re.match(r"(?i)^v\S*\s", line):
+            name, _plus, _minus, *value = line.split()
+            found[name.lower()] = " ".join(value)
+    return found
+
+
+def alter_supply(vdd, code, wide, enable=1, hold_level=0, testbench=STATIC):
+    """Alter lines that move the supply and every logic-level source of the static testbench to vdd, as the deck's
+    params would set them at that supply. Every source whose value names the param vdd must be among them."""
+    lines = {"vdd": f"alter vdd dc={vdd:g}", "ven": f"alter ven dc={enable * vdd:g}",
+             "vwide": f"alter vwide dc={vdd if wide else 0:g}", "vhold": f"alter vhold dc={hold_level * vdd:g}"}
+    lines.update({line.split()[1]: line for line in alter_code(code, vdd)})
+    carrying = {name for name, value in static_sources(testbench).items() if re.search(r"\bvdd\b", value, re.I)}
+    if carrying != set(lines):
+        raise SystemExit(f"the static testbench's sources on vdd, {sorted(carrying)}, are not the ones altered, "
+                         f"{sorted(lines)}")
+    return [lines[name] for name in sorted(lines)]
 
 
 def wrap(corner, title, circuit, control):
@@ -102,7 +135,7 @@ def trim(corner, name="trim"):
     control = []
     for code in CODES:
         control += alter_code(code, corner.vdd)
-        control += ["ac dec 40 10k 20meg", "let gain = db(v(outp) - v(outn))", f"wrdata {name}_{code:02d}.txt gain", "destroy all"]
+        control += [AC_SWEEP, "let gain = db(v(outp) - v(outn))", f"wrdata {name}_{code:02d}.txt gain", "destroy all"]
     ngspice.run(deck(corner, f"Lubiq trim search at {corner.nominal_hz / 1e3:g} kHz", control), corner.folder, name)
     cutoffs, peakings = [], []
     for code in CODES:
