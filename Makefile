@@ -105,3 +105,66 @@ plots:
 	$(PYTHON) scripts/plot_response.py build/signoff/lubiq doc/response.png
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/lubiq doc
 	$(PYTHON) scripts/plot_codes.py build/model/sweep/sweep.csv doc/codes.png
+
+# Datasheet sweeps, recorded outside CI in doc/sweeps.rst: THD against level,
+# cutoff against supply at a fixed code, and the figure of merit. Each signoff
+# sim runs at most SWEEP_JOBS simulations at once, so run make without -j. The
+# tables and plots are written into doc/.
+SWEEPS         := build/sweeps
+SWEEP_JOBS     ?= 2
+THD_LEVELS     := 0.2,0.4,0.6,0.8,1.0
+SWEEP_SUPPLIES := 1.62,1.71,1.80,1.89,1.98
+SWEEP_CORNERS  := typical slow fast
+SWEEP_RANGES   := 500 1000
+THD_SIM        := signoff sim benches/sweeps.toml thd_level --corner typical --at bw_khz=500 --at vpp=$(THD_LEVELS) \
+                  --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)/thd
+TRIM_SIM        = signoff sim signoff/lubiq.toml trim --corner $(1) --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)/supply/trim_$(1)
+CUTOFF_SIM      = signoff sim benches/sweeps.toml supply_cutoff --corner $(1) --at bw_khz=$(2) --at trim_code=$(3) \
+                  --at vdd=$(SWEEP_SUPPLIES) --samples 0 -j $(SWEEP_JOBS) --out $(SWEEPS)/supply/cutoff_$(1)_$(2)
+FOM_SIM         = signoff sim signoff/lubiq.toml $(1) --corner typical --samples 0 -j 1 --out $(SWEEPS)/$(1)
+
+.PHONY: sweeps sweep-thd sweep-supply sweep-fom
+
+sweeps: sweep-supply sweep-fom
+
+# The thd bench at each level, typical, 500 kHz range, each run trimmed
+sweep-thd: all
+	mkdir -p $(SWEEPS)
+	start=$$(date +%s); \
+	  $(THD_SIM) > $(SWEEPS)/thd.log 2>&1 || { echo "signoff sim thd_level exited $$?, see $(SWEEPS)/thd.log"; exit 1; }; \
+	  echo "sweep-thd runs: $$(( $$(date +%s) - start )) s"
+	$(PYTHON) scripts/sweep_tables.py thd $(SWEEPS)/thd --levels $(THD_LEVELS) --command "$(THD_SIM)" \
+	  --csv $(SWEEPS)/thd.csv --rst doc/sweep_thd.rst
+	$(PYTHON) scripts/plot_sweeps.py thd $(SWEEPS)/thd.csv doc/sweep_thd.png
+
+# At each corner the trim bench at the corner's own supply, then on each range
+# the cutoff at its trimmed code at every supply
+sweep-supply: all
+	mkdir -p $(SWEEPS)/supply
+	start=$$(date +%s); \
+	for corner in $(SWEEP_CORNERS); do \
+	  $(call TRIM_SIM,$${corner}) > $(SWEEPS)/supply/trim_$$corner.log 2>&1 \
+	    || { echo "signoff sim trim at $$corner exited $$?, see $(SWEEPS)/supply/trim_$$corner.log"; exit 1; }; \
+	  for khz in $(SWEEP_RANGES); do \
+	    code=$$($(PYTHON) scripts/sweep_tables.py code $(SWEEPS)/supply/trim_$$corner $$corner $$khz) || exit 1; \
+	    $(call CUTOFF_SIM,$${corner},$${khz},$${code}) > $(SWEEPS)/supply/cutoff_$${corner}_$$khz.log 2>&1 \
+	      || { echo "signoff sim supply_cutoff at $$corner, $$khz kHz exited $$?, see $(SWEEPS)/supply/cutoff_$${corner}_$$khz.log"; exit 1; }; \
+	  done; \
+	done; \
+	echo "sweep-supply runs: $$(( $$(date +%s) - start )) s"
+	$(PYTHON) scripts/sweep_tables.py supply $(SWEEPS)/supply --corners "$(SWEEP_CORNERS)" --ranges "$(SWEEP_RANGES)" --supplies $(SWEEP_SUPPLIES) \
+	  --trim-command "$(call TRIM_SIM,CORNER)" --cutoff-command "$(call CUTOFF_SIM,CORNER,RANGE,CODE)" \
+	  --csv $(SWEEPS)/supply.csv --rst doc/sweep_supply.rst
+	$(PYTHON) scripts/plot_sweeps.py supply $(SWEEPS)/supply.csv doc/sweep_supply.png
+
+# Power (1 MHz range, code 16) and noise (500 kHz range, trimmed) at typical,
+# with the top of the range from the THD sweep
+sweep-fom: sweep-thd
+	start=$$(date +%s); \
+	for bench in power noise; do \
+	  $(call FOM_SIM,$$bench) > $(SWEEPS)/$$bench.log 2>&1 \
+	    || { echo "signoff sim $$bench exited $$?, see $(SWEEPS)/$$bench.log"; exit 1; }; \
+	done; \
+	echo "sweep-fom runs: $$(( $$(date +%s) - start )) s"
+	$(PYTHON) scripts/sweep_tables.py fom --thd $(SWEEPS)/thd.csv --power $(SWEEPS)/power --noise $(SWEEPS)/noise \
+	  --power-command "$(call FOM_SIM,power)" --noise-command "$(call FOM_SIM,noise)" --rst doc/sweep_fom.rst

@@ -45,5 +45,18 @@ def thd_dbc(time, value, frequency, periods, harmonics=7):
     return float(10 * np.log10(power) - 20 * np.log10(fundamental))
 
 
+def harmonic_dbc(time, value, frequency, periods, order):
+    """Level of one harmonic in dB below the fundamental, over the same last whole periods."""
+    if order < 2:
+        raise ValueError("a harmonic is of order 2 or more")
+    fundamental = tone(time, value, frequency, periods)
+    if fundamental <= 0:
+        raise ValueError("the waveform has no fundamental")
+    amplitude = tone(time, value, frequency, periods, order)
+    if amplitude == 0:
+        return -300.0
+    return float(20 * np.log10(amplitude / fundamental))
+
+
 def gain_db(time, source, response, frequency, periods):
     return float(20 * np.log10(tone(time, response, frequency, periods) / tone(time, source, frequency, periods)))

@@ -54,3 +54,22 @@ def test_short_or_garbled_waveforms_fail():
         spectrum.mean(TIME[:100], np.ones(100), F0, 2)
     with pytest.raises(ValueError):
         spectrum.mean(TIME, np.where(TIME > 45e-6, np.nan, 1.0), F0, 2)
+
+
+def test_each_harmonic_against_the_fundamental():
+    # 1% second and 0.5% third: -40.00 and -46.02 dBc, each at its own order
+    wave = 0.2 * np.sin(2 * np.pi * F0 * TIME) + 0.002 * np.sin(4 * np.pi * F0 * TIME) + 0.001 * np.cos(6 * np.pi * F0 * TIME)
+    assert spectrum.harmonic_dbc(TIME, wave, F0, 2, 2) == pytest.approx(-40.0, abs=0.02)
+    assert spectrum.harmonic_dbc(TIME, wave, F0, 2, 3) == pytest.approx(-46.02, abs=0.02)
+    assert spectrum.harmonic_dbc(TIME, -wave, F0, 2, 3) == pytest.approx(-46.02, abs=0.02)
+    assert spectrum.harmonic_dbc(TIME, 0.2 * np.sin(2 * np.pi * F0 * TIME), F0, 2, 2) < -150
+
+
+def test_harmonic_needs_an_order_and_a_fundamental():
+    wave = np.sin(2 * np.pi * F0 * TIME)
+    with pytest.raises(ValueError):
+        spectrum.harmonic_dbc(TIME, wave, F0, 2, 1)
+    with pytest.raises(ValueError):
+        spectrum.harmonic_dbc(TIME, np.zeros_like(TIME), F0, 2, 2)
+    with pytest.raises(ValueError):
+        spectrum.harmonic_dbc(TIME[:100], wave[:100], F0, 2, 2)
