@@ -28,3 +28,11 @@ def test_measures_from_log():
 def test_failed_run_raises(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.run("* broken deck\nr1 a 0 1k\nxbad a 0 no_such_cell\n.op\n.end\n", tmp_path, "broken", minutes=1)
+
+
+def test_alter_of_a_missing_source_raises(tmp_path):
+    # ngspice exits 0 here and reports the missing device on stderr only
+    deck = ("* supply source named otherwise\nvsupply a 0 dc 1.8\nr1 a 0 1k\n.control\nalter vdd dc=1.62\nop\n"
+            "print v(a)\nquit\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, "no_vdd", minutes=1)

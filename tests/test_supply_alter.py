@@ -29,6 +29,12 @@ def test_source_on_vdd_left_unaltered_fails():
         lubiq_bench.alter_supply(1.62, 19, wide=True, testbench=CASES / "static_extra.inc")
 
 
+def test_testbench_without_supply_source_fails():
+    carrying = r"on vdd, \['vcode0', 'vcode1', 'vcode2', 'vcode3', 'vcode4', 'ven', 'vhold', 'vwide'\],"
+    with pytest.raises(SystemExit, match=carrying):
+        lubiq_bench.alter_supply(1.62, 19, wide=True, testbench=CASES / "static_no_vdd.inc")
+
+
 def test_missing_testbench_fails():
     with pytest.raises(OSError):
         lubiq_bench.alter_supply(1.62, 19, wide=True, testbench=CASES / "no_such.inc")
