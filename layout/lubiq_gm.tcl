@@ -5,8 +5,8 @@
 # MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
 # off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2 and CCB.
 set sizes {
-    quad             nfet_01v8      19    12
-    replica          nfet_01v8      4.6   12
+    quad             nfet_01v8_lvt  17    12
+    replica          nfet_01v8_lvt  4.1   12
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
     MSA              nfet_01v8      56    1
