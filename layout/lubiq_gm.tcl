@@ -30,28 +30,33 @@ set sizes {
 # schematic device takes, nets of the diffusion columns from the left, nets
 # of the gates. A multi-finger instance can hold several schematic devices.
 #
-# The quad rows hold one finger of each quad device each, in mirrored order
-# (M1A M3A M4A M2A M1B M3B M4B M2B, then the reverse), so that all eight share
-# the array's centroid and each has one finger of either source side. The
-# CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
+# The quad rows hold one finger of each quad device each: M1A M3A M4A M2A
+# M2B M4B M3B M1B in the lower row and the reverse in the upper, which is the
+# lower row turned about the array's centre. So all eight share the array's
+# centroid, each has one finger of either source side, and the outp devices
+# sit where the outn devices are mirrored, left for right and row for row.
+# The CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
+# MFA and MFB take two fingers each, A BB A, each pair with one finger of
+# either source side.
 set nmos_rows {
     quad_lower {
         {dummy_ql   quad      2 {vss vss} {vss}}
-        {quad_lower quad      2 {va outn vb outp va outp vb outn va} {v1p v1n v1p v1n v2p v2n v2p v2n}}
+        {quad_lower quad      2 {va outn vb outp va outn vb outp va} {v1p v1n v1p v1n v2n v2p v2n v2p}}
         {dummy_qr   quad      2 {vss vss} {vss}}
         {replica_p  replica   1 {va cmi vb} {v2p v2p}}
     }
     quad_upper {
         {dummy_ul   quad      2 {vss vss} {vss}}
-        {quad_upper quad      2 {va outn vb outp va outp vb outn va} {v2n v2p v2n v2p v1n v1p v1n v1p}}
+        {quad_upper quad      2 {va outp vb outn va outp vb outn va} {v2p v2n v2p v2n v1n v1p v1n v1p}}
         {dummy_ur   quad      2 {vss vss} {vss}}
         {replica_n  replica   1 {vb cmi va} {v2n v2n}}
     }
     follower_cmfb {
-        {mfa        MFA       1 {fay va} {vra}}
         {msa        MSA       4 {va vss va vss va} {fag fag fag fag}}
+        {mfa_l      MFA       2 {fay va} {vra}}
+        {mfb        MFB       2 {vb fby vb} {vrb vrb}}
+        {mfa_r      MFA       2 {va fay} {vra}}
         {msb        MSB       1 {vss vb} {fbg}}
-        {mfb        MFB       1 {vb fby} {vrb}}
         {dummy_cl   cmfb_pair 2 {vss vss} {vss}}
         {cmfb       cmfb_pair 2 {sense tailp cmo tailp sense tailn cmo tailn sense} {outp vcm vcm outp outn vcm vcm outn}}
         {dummy_cr   cmfb_pair 2 {vss vss} {vss}}
@@ -82,13 +87,34 @@ set pmos_rows {
     }
 }
 
-# Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates
-set trunks {vss fay fby outp va vb outn v1p v2n v1n v2p cmi cmo sense nbias fag fbg ib vdd}
+# Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates.
+# Each later vss is a shield, a metal3 line tied to every vss track it
+# crosses, which keeps the inputs and outputs of the pairs apart.
+set trunks {vss fay fby vss outp va vss v1p vss v2p vss v2n vss v1n vss vb outn vss cmi cmo sense nbias fag fbg ib vdd}
 
 # Order of the tracks in every channel. The two sides of a node never run
 # side by side, since their coupling counts twice in the differential mode.
 # G2 and G3 join v1p with v2n and v1n with v2p, so those may.
 set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fag fbg vra vrb vcm tailp tailn en enb}
+
+# Channels with an order of their own: row, side, tracks from the bottom. A
+# vss with no pins is a shield. In G1 v1 is the filter input and v2 the
+# lowpass output, so no v1 track runs beside a v2 track, nor one side of a
+# pair beside the other, and a shield runs next to the row, over the gate
+# contacts of all the fingers. The upper row takes the order of the lower
+# turned over, so that each net sees both ends of a channel once.
+set channel_order {
+    quad_lower under {outp va vss cmi vb outn}
+    quad_lower over  {vss v1p vss v2p vss v2n vss v1n}
+    quad_upper under {outn vb cmi vss va outp}
+    quad_upper over  {vss v1n vss v2n vss v2p vss v1p}
+    follower_cmfb over {vss outp vss outn vss nbias fag fbg vra vrb vcm enb}
+    pmos under {fay fby ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
+}
+
+# The two sides of each pair start at the same x, and run equally far in
+# every channel that holds both
+set pairs {v1p v1n v2p v2n outp outn}
 
 # Ports in the order of the schematic's subcircuit line; va and vb are named too
 set ports {v1p v1n v2p v2n outp outn vra vrb vcm cmo cmi fay fag fby fbg ib en enb vdd vss}
@@ -203,8 +229,8 @@ foreach {key model width length} $sizes {
 }
 
 # Tracks of one row: diffusion nets under it, gate nets over it
-proc row_tracks {devices} {
-    global track_order
+proc row_tracks {row devices} {
+    global track_order channel_order
     set under {}
     set over {}
     foreach device $devices {
@@ -213,13 +239,26 @@ proc row_tracks {devices} {
         foreach net $gates {if {$net ni $over} {lappend over $net}}
     }
     set tracks {}
-    foreach nets [list $under $over] {
+    foreach side {under over} nets [list $under $over] {
         set ordered {}
-        foreach net $track_order {
-            if {$net in $nets} {lappend ordered $net}
-        }
-        if {[llength $ordered] != [llength $nets]} {
-            error "a net of [list $nets] is missing from the track order"
+        set own [lsearch -all -inline -exact -index 0 [lmap {r s o} $channel_order {list $r $s $o}] $row]
+        set own [lsearch -inline -exact -index 1 $own $side]
+        if {$own ne ""} {
+            set ordered [lindex $own 2]
+            set named [lsort -unique $ordered]
+            foreach net $nets {
+                if {$net ni $named} {error "$row $side: net $net is missing from its channel order"}
+            }
+            foreach net $named {
+                if {$net ni $nets && $net ne "vss"} {error "$row $side: net $net of its channel order has no pin"}
+            }
+        } else {
+            foreach net $track_order {
+                if {$net in $nets} {lappend ordered $net}
+            }
+            if {[llength $ordered] != [llength $nets]} {
+                error "a net of [list $nets] is missing from the track order"
+            }
         }
         lappend tracks $ordered
     }
@@ -240,7 +279,7 @@ proc stack_region {rows y} {
             lappend bars $bar
             set y [expr {$bar + $ring_width / 2.0 + 0.6}]
         }
-        lassign [row_tracks $devices] under over
+        lassign [row_tracks $row $devices] under over
         foreach net $under {
             lappend slots [list $net $y under $row]
             set y [expr {$y + $track_pitch}]
@@ -273,10 +312,17 @@ set band_left [expr {2.0 * $mim_half_width + 1.5}]
 # The MIM bottom plates join the vss trunk on metal3. Other metal3 must keep
 # 1.34 um from the MIM and 0.4 um from that wide plate, hence the gap after vss.
 set trunk_x {}
+set shield_x {}
 set x $band_left
 foreach net $trunks {
-    dict set trunk_x $net $x
-    set x [expr {$x + ($net eq "vss" ? 2.0 * $trunk_pitch : $trunk_pitch)}]
+    if {[dict exists $trunk_x $net]} {
+        if {$net ne "vss"} {error "trunk $net is listed twice"}
+        lappend shield_x $x
+        set x [expr {$x + $trunk_pitch}]
+    } else {
+        dict set trunk_x $net $x
+        set x [expr {$x + ($net eq "vss" ? 2.0 * $trunk_pitch : $trunk_pitch)}]
+    }
 }
 set ring_left [expr {$x + 1.0}]
 set rows_left [expr {$ring_left + $ring_width / 2.0 + $device_gap}]
@@ -336,6 +382,35 @@ foreach pin $pins {
     }
 }
 
+foreach {first second} $pairs {
+    foreach slot [lsearch -all -inline -index 0 $slots $first] {
+        lassign $slot net y side row
+        set other [lsearch -inline -index 0 [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] $second]
+        if {$other eq ""} continue
+        set keys [list "$first $y" "$second [lindex $other 1]"]
+        lassign [dict get $track_span [lindex $keys 0]] a1 b1
+        lassign [dict get $track_span [lindex $keys 1]] a2 b2
+        foreach key $keys {dict set track_span $key [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]}
+    }
+}
+
+# Shield tracks have no pins: each spans the widest track of its channel
+foreach slot $slots {
+    lassign $slot net y side row
+    if {[dict exists $track_span "$net $y"]} continue
+    if {$net ne "vss"} {error "track $net of $row $side has no pin"}
+    set low {}
+    set high {}
+    foreach other [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] {
+        set key "[lindex $other 0] [lindex $other 1]"
+        if {![dict exists $track_span $key]} continue
+        lassign [dict get $track_span $key] a b
+        set low [expr {$low eq "" ? $a : min($low, $a)}]
+        set high [expr {$high eq "" ? $b : max($high, $b)}]
+    }
+    dict set track_span "$net $y" [list $low $high]
+}
+
 # Jogs of different nets must keep metal1 spacing
 set count [llength $jogs]
 for {set i 0} {$i < $count} {incr i} {
@@ -355,6 +430,12 @@ dict for {key span} $track_span {
     if {[dict exists $trunk_x $net]} {
         set low [dict get $trunk_x $net]
         via2 $low $y
+        # Both sides of a pair start at the trunk further left
+        set at [lsearch -exact $pairs $net]
+        if {$at >= 0} {
+            set other [lindex $pairs [expr {$at ^ 1}]]
+            set low [expr {min($low, [dict get $trunk_x $other])}]
+        }
         if {[dict exists $trunk_span $net]} {
             lassign [dict get $trunk_span $net] bottom top
             dict set trunk_span $net [list [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
@@ -399,6 +480,41 @@ dict for {net span} $trunk_span {
     set x [dict get $trunk_x $net]
     set half [expr {$trunk_width / 2.0}]
     rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+}
+
+# Shield trunks span their two neighbours and join every vss track they cross
+set vss_tracks {}
+foreach key [dict keys $track_span "vss *"] {lappend vss_tracks [lindex $key 1]}
+set vss_tracks [lsort -real $vss_tracks]
+set index 0
+set shield_spans {}
+foreach net $trunks {
+    if {$net eq "vss" && $index > 0} {
+        set bottom {}
+        set top {}
+        foreach neighbour [list [lindex $trunks [expr {$index - 1}]] [lindex $trunks [expr {$index + 1}]]] {
+            if {$neighbour eq "vss" || ![dict exists $trunk_span $neighbour]} continue
+            lassign [dict get $trunk_span $neighbour] a b
+            set bottom [expr {$bottom eq "" ? $a : min($bottom, $a)}]
+            set top [expr {$top eq "" ? $b : max($top, $b)}]
+        }
+        if {$bottom eq ""} {error "shield trunk $index has no neighbour"}
+        set x [lindex $shield_x [llength $shield_spans]]
+        set joined [lmap y $vss_tracks {expr {$y >= $bottom && $y <= $top ? $y : [continue]}}]
+        if {$joined eq ""} {
+            # None crosses the span: reach the nearest vss track
+            set nearest [lindex [lsort -real -command [list apply {{c a b} {
+                expr {abs($a - $c) < abs($b - $c) ? -1 : 1}}} [expr {($bottom + $top) / 2.0}]] $vss_tracks] 0]
+            set joined [list $nearest]
+            set bottom [expr {min($bottom, $nearest)}]
+            set top [expr {max($top, $nearest)}]
+        }
+        foreach y $joined {via2 $x $y}
+        set half [expr {$trunk_width / 2.0}]
+        rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+        lappend shield_spans [list $x $bottom $top]
+    }
+    incr index
 }
 
 # Guard rings and the PMOS well
