@@ -9,8 +9,8 @@ set sizes {
     replica          nfet_01v8_lvt  4.1   12
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
-    MSA              nfet_01v8      56    1
-    MSB              nfet_01v8      5     1
+    MSA              nfet_01v8      36    1
+    MSB              nfet_01v8      2     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2
     MNB              nfet_01v8      2     2
