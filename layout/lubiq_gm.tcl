@@ -4,9 +4,11 @@
 # alike share a line: quad is M1A to M4B, replica MR1 to MR4, cmfb_pair MC1 to
 # MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
 # off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2 and CCB.
+# dummy_quad has no schematic device: a quad finger's width at a short length.
 set sizes {
     quad             nfet_01v8_lvt  17    12
     replica          nfet_01v8_lvt  4.1   12
+    dummy_quad       nfet_01v8_lvt  8.5   0.5
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
     MSA              nfet_01v8      36    1
@@ -28,27 +30,31 @@ set sizes {
 
 # Rows from the bottom. Each device: instance, size line, fingers that one
 # schematic device takes, nets of the diffusion columns from the left, nets
-# of the gates. A multi-finger instance can hold several schematic devices.
+# of the gates, and abut where it shares its first column with the last of
+# the device before. A multi-finger instance can hold several schematic
+# devices.
 #
 # The quad rows hold one finger of each quad device each: M1A M3A M4A M2A
 # M2B M4B M3B M1B in the lower row and the reverse in the upper, which is the
 # lower row turned about the array's centre. So all eight share the array's
 # centroid, each has one finger of either source side, and the outp devices
 # sit where the outn devices are mirrored, left for right and row for row.
+# A dummy continues the diffusion past each end of both rows, on the end va
+# column. Its gate is on va as well, so it stays off and LVS drops it.
 # The CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
 # MFA and MFB take two fingers each, A BB A, each pair with one finger of
 # either source side.
 set nmos_rows {
     quad_lower {
-        {dummy_ql   quad      2 {vss vss} {vss}}
-        {quad_lower quad      2 {va outn vb outp va outn vb outp va} {v1p v1n v1p v1n v2n v2p v2n v2p}}
-        {dummy_qr   quad      2 {vss vss} {vss}}
+        {dummy_ql   dummy_quad 1 {va va} {va}}
+        {quad_lower quad      2 {va outn vb outp va outn vb outp va} {v1p v1n v1p v1n v2n v2p v2n v2p} abut}
+        {dummy_qr   dummy_quad 1 {va va} {va} abut}
         {replica_p  replica   1 {va cmi vb} {v2p v2p}}
     }
     quad_upper {
-        {dummy_ul   quad      2 {vss vss} {vss}}
-        {quad_upper quad      2 {va outp vb outn va outp vb outn va} {v2p v2n v2p v2n v1n v1p v1n v1p}}
-        {dummy_ur   quad      2 {vss vss} {vss}}
+        {dummy_ul   dummy_quad 1 {va va} {va}}
+        {quad_upper quad      2 {va outp vb outn va outp vb outn va} {v2p v2n v2p v2n v1n v1p v1n v1p} abut}
+        {dummy_ur   dummy_quad 1 {va va} {va} abut}
         {replica_n  replica   1 {vb cmi va} {v2n v2n}}
     }
     follower_cmfb {
@@ -104,10 +110,10 @@ set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cm
 # contacts of all the fingers. The upper row takes the order of the lower
 # turned over, so that each net sees both ends of a channel once.
 set channel_order {
-    quad_lower under {outp va vss cmi vb outn}
-    quad_lower over  {vss v1p vss v2p vss v2n vss v1n}
-    quad_upper under {outn vb cmi vss va outp}
-    quad_upper over  {vss v1n vss v2n vss v2p vss v1p}
+    quad_lower under {outp va cmi vb outn}
+    quad_lower over  {vss v1p vss v2p vss v2n vss v1n vss va}
+    quad_upper under {outn vb cmi va outp}
+    quad_upper over  {vss v1n vss v2n vss v2p vss v1p vss va}
     follower_cmfb over {vss outp vss outn vss nbias fag fbg vra vrb vcm enb}
     pmos under {fay fby ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
 }
@@ -338,13 +344,25 @@ set right_edge $rows_left
 foreach {row devices} [concat $nmos_rows $pmos_rows] {
     set x $rows_left
     set row_y $placed($row)
+    set last {}
     foreach device $devices {
-        lassign $device name key per columns gates
+        lassign $device name key per columns gates abut
         lassign [finger $key $per] model width length gate_contact shift
         set fingers [llength $gates]
         if {[llength $columns] != $fingers + 1} {
             error "$name: [llength $columns] columns for $fingers gates"
         }
+        if {$abut eq "abut"} {
+            # Shares its first diffusion column with the last of the device before
+            lassign $last net before_model before_width
+            if {$net ne [lindex $columns 0] || $before_width != $width || $before_model ne $model} {
+                error "$name cannot share a diffusion with the device before it"
+            }
+            set x [expr {$x - $device_gap - 0.29}]
+        } elseif {$abut ne ""} {
+            error "$name: unknown placement $abut"
+        }
+        set last [list [lindex $columns end] $model $width]
         set pitch [expr {$length + 0.29}]
         set extent [expr {$fingers * $pitch + 0.29}]
         set center [expr {$x + $extent / 2.0}]
