@@ -95,8 +95,12 @@ set pmos_rows {
 
 # Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates.
 # Each later vss is a shield, a metal3 line tied to every vss track it
-# crosses, which keeps the inputs and outputs of the pairs apart.
-set trunks {vss fay fby vss outp va vss v1p vss v2p vss v2n vss v1n vss vb outn vss cmi cmo sense nbias fag fbg ib vdd}
+# crosses, which keeps the inputs and outputs of the pairs apart. A track runs
+# right from its trunk and passes under every trunk further right that spans
+# its height. With the v1 trunks left of the v2 trunks and the quad channel
+# orders below, no v1 track passes under a v2 trunk and no v2 track under a
+# v1 trunk. The outputs pass under the v1 and v2 trunks once each.
+set trunks {vss fay vss fby vss va vss outp vss outn vss v1p vss v1n vss v2p vss v2n vss vb cmi cmo sense nbias vss fag vss fbg vss ib vdd}
 
 # Order of the tracks in every channel. The two sides of a node never run
 # side by side, since their coupling counts twice in the differential mode.
@@ -104,23 +108,31 @@ set trunks {vss fay fby vss outp va vss v1p vss v2p vss v2n vss v1n vss vb outn 
 set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fag fbg vra vrb vcm tailp tailn en enb}
 
 # Channels with an order of their own: row, side, tracks from the bottom. A
-# vss with no pins is a shield. In G1 v1 is the filter input and v2 the
-# lowpass output, so no v1 track runs beside a v2 track, nor one side of a
-# pair beside the other, and a shield runs next to the row, over the gate
-# contacts of all the fingers. The upper row takes the order of the lower
-# turned over, so that each net sees both ends of a channel once.
+# vss with no pins is a shield; vss pins go to the first vss listed. In G1 v1
+# is the filter input and v2 the lowpass output, so no v1 track runs beside a
+# v2 track, nor one side of a pair beside the other. A shield is the track
+# next to each quad row on both sides, because the gate ends of every finger
+# couple to the nearest track, and without it the v1 gates see an output
+# there. The upper row takes the order of the lower turned over, so that each
+# net sees both ends of a channel once. The v1 tracks are nearest the lower
+# row, whose v1 fingers are on the left where the v2 tracks pass on their way
+# to the replica, so the v1 jogs of that row cross no v2 track.
+#
+# fay, fby, fag, fbg, vra and vrb run between shields, which keeps the A and
+# B loops apart, and the two tails run together between a pair of shields.
 set channel_order {
-    quad_lower under {outp va cmi vb outn}
-    quad_lower over  {vss v1p vss v2p vss v2n vss v1n vss va}
-    quad_upper under {outn vb cmi va outp}
-    quad_upper over  {vss v1n vss v2n vss v2p vss v1p vss va}
-    follower_cmfb over {vss outp vss outn vss nbias fag fbg vra vrb vcm enb}
-    pmos under {fay fby ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
+    quad_lower under {outp va cmi vb outn vss}
+    quad_lower over  {vss v1p vss v1n vss v2p vss v2n vss va}
+    quad_upper under {outn vb cmi va outp vss}
+    quad_upper over  {vss v2n vss v2p vss v1n vss v1p vss va}
+    follower_cmfb under {vss fay vss fby vss va vb nbias cmo sense vss fag vss fbg vss tailp tailn vss}
+    follower_cmfb over {vss outp vss outn vss nbias vss fag vss fbg vss vra vss vrb vss vcm enb}
+    pmos under {vss fay vss fby vss ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
 }
 
 # The two sides of each pair start at the same x, and run equally far in
-# every channel that holds both
-set pairs {v1p v1n v2p v2n outp outn}
+# every channel that holds both. Their trunks span the same height.
+set pairs {v1p v1n v2p v2n outp outn tailp tailn vra vrb fay fby}
 
 # Ports in the order of the schematic's subcircuit line; va and vb are named too
 set ports {v1p v1n v2p v2n outp outn vra vrb vcm cmo cmi fay fag fby fbg ib en enb vdd vss}
@@ -491,6 +503,14 @@ foreach {name net} {cca1 fay cca2 fay ccb fby} {
     lassign [dict get $trunk_span vss] bottom top
     dict set trunk_span vss [list [expr {min($bottom, $mim_y - $mim_half_length + 1.0)}] [expr {max($top, $mim_y + $mim_half_length - 1.0)}]]
     set mim_y [expr {$mim_y + 2.0 * $mim_half_length + 2.0}]
+}
+
+# Both trunks of a pair span the same height
+foreach {first second} $pairs {
+    if {![dict exists $trunk_span $first] || ![dict exists $trunk_span $second]} continue
+    lassign [dict get $trunk_span $first] a1 b1
+    lassign [dict get $trunk_span $second] a2 b2
+    foreach net [list $first $second] {dict set trunk_span $net [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]}
 }
 
 dict for {net span} $trunk_span {
