@@ -72,14 +72,14 @@ es3b s3b 0 xdut.vb 0 1
 ed4b d4b 0 outn 0 1
 eg4b g4b 0 v2p 0 1
 es4b s4b 0 xdut.vb 0 1
-xr1a d1a g1a s1a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr2a d2a g2a s2a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr3a d3a g3a s3a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr4a d4a g4a s4a 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr1b d1b g1b s1b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr2b d2b g2b s2b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr3b d3b g3b s3b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
-xr4b d4b g4b s4b 0 sky130_fd_pr__nfet_01v8 L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr1a d1a g1a s1a 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr2a d2a g2a s2a 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr3a d3a g3a s3a 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr4a d4a g4a s4a 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr1b d1b g1b s1b 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr2b d2b g2b s2b 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr3b d3b g3b s3b 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
+xr4b d4b g4b s4b 0 sky130_fd_pr__nfet_01v8_lvt L={l_quad} W={w_quad} nf={nf_quad} ad={w_quad/nf_quad*0.29} as={2*w_quad/nf_quad*0.29} pd={2*(w_quad/nf_quad+0.29)} ps={4*(w_quad/nf_quad+0.29)}
 
 .control
 set num_threads=1
@@ -91,8 +91,8 @@ foreach code 0 31
     reset
     op
     foreach device 1a 2a 3a 4a 1b 2b 3b 4b
-      let gate = v(g{$device}) - v(s{$device}) - @m.xr{$device}.msky130_fd_pr__nfet_01v8[vth]
-      let drain = v(d{$device}) - v(s{$device}) - @m.xr{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+      let gate = v(g{$device}) - v(s{$device}) - @m.xr{$device}.msky130_fd_pr__nfet_01v8_lvt[vth]
+      let drain = v(d{$device}) - v(s{$device}) - @m.xr{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
       echo "code $code vin $vin m$device overdrive $&gate drain margin $&drain"
       if gate < const.worst
         let const.worst = gate
