@@ -74,6 +74,27 @@ build/layout/lubiq_gm.gds: layout/lubiq_gm.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lubiq_gm.tcl < /dev/null > build/layout/lubiq_gm.log 2>&1
 	test -s $@
 
+# Each MIM size of the cell drawn alone and extracted, so that the capacitance
+# report can take a MIM's own plate fringe off its net
+build/layout/mim_plates/list: layout/mim_plate.tcl build/xschem/lubiq_gm.spice
+	rm -rf build/layout/mim_plates
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_plate.tcl < /dev/null > build/layout/mim_plate.log 2>&1
+	ls build/layout/mim_plates/mim_plate_*.spice > $@
+
+# Net capacitances and pair balance of the extracted lubiq_gm for the
+# datasheet, from the netlist of the last signoff run of signoff/lubiq_gm.toml
+CAPS_RUN     := build/signoff/lubiq_gm
+CAPS_PAIRS   := outp:outn v1p:v1n v2p:v2n tailp:tailn vra:vrb fay:fby
+CAPS_COUPLES := v1p:outn v1n:outp v1p:outp v1n:outn v1p:v2n v1n:v2p v1p:v2p v1n:v2n v1p:v1n v2p:v2n outp:outn
+
+.PHONY: caps
+
+caps: build/layout/mim_plates/list
+	$(PYTHON) -m measure.wirecap $(CAPS_RUN)/netlists/lubiq_gm.spice --report $(CAPS_RUN)/report.json \
+	  $(CAPS_PAIRS:%=--pair %) $(CAPS_COUPLES:%=--couple %) $$(sed 's/^/--plate /' $<) \
+	  --command "make caps" --rst doc/lubiq_gm_caps.rst
+
 # Crossings of supply, temperature and passives, recorded outside CI. Each
 # bench takes its crossings in turn, so make -j 2 runs at most two simulations
 # at once. The supply is given again with --at because rows held at 1.62 V

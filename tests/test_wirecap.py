@@ -92,3 +92,88 @@ def test_report_fails_on_a_net_that_is_not_there(capsys):
     assert wirecap.main([str(CASES / "small.spice"), "--pair", "a:outp"]) == 1
     with pytest.raises(SystemExit):
         wirecap.main([str(CASES / "small.spice"), "--couple", "a"])
+
+
+PLATE = ("sky130_fd_pr__cap_mim_m3_1", 30.0, 30.0)
+
+
+def test_devices_keep_their_model_nets_and_size(small):
+    mim, = small.mims("a")
+    assert mim.name == "X2" and mim.nets == ["a", "vss"] and mim.size() == PLATE
+    assert small.mims("b") == []
+    assert [device.model for device in small.devices if not device.mim] == ["sky130_fd_pr__nfet_01v8"] * 2
+
+
+def test_a_lone_mim_gives_its_top_plate_only():
+    # 2 fF to the bottom plate and 0.5 fF to the substrate; the bottom plate's 7 fF is not the top's
+    size, farads = wirecap.read_plate(CASES / "plate_30x30.spice")
+    assert size == PLATE
+    assert farads == pytest.approx(2.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["plate_two_devices", "plate_no_size", "small", "garbled"])
+def test_a_plate_must_be_one_mim_with_its_size(case):
+    with pytest.raises(wirecap.NetlistError):
+        wirecap.read_plate(CASES / f"{case}.spice")
+
+
+def test_plates_come_off_the_top_plate_net(small):
+    plates = wirecap.plates_of(small, [CASES / "plate_30x30.spice"])
+    assert small.less_plates("a", plates) == pytest.approx(13.0e-15, rel=1e-9)
+    assert small.less_plates("b", plates) == pytest.approx(13.5e-15, rel=1e-9)
+    # (13.0 - 13.5) / 13.25
+    assert small.mismatch_less_plates("a", "b", plates) == pytest.approx(-3.773585, rel=1e-6)
+    assert small.mismatch_less_plates("b", "a", plates) == pytest.approx(3.773585, rel=1e-6)
+
+
+def test_a_mim_without_its_plate_or_a_plate_without_its_mim_fails(small):
+    with pytest.raises(wirecap.NetlistError):
+        small.less_plates("a", {})
+    with pytest.raises(wirecap.NetlistError):
+        wirecap.plates_of(small, [CASES / "plate_20x20.spice"])
+    with pytest.raises(wirecap.NetlistError):
+        wirecap.plates_of(small, [CASES / "plate_30x30.spice", CASES / "plate_30x30.spice"])
+
+
+def test_report_adds_the_pair_less_plates(capsys):
+    argv = [str(CASES / "small.spice"), "--pair", "a:b", "--pair", "b:c", "--plate", str(CASES / "plate_30x30.spice")]
+    assert wirecap.main(argv) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "pair a b 15.50 13.50 fF mismatch +13.79 %" in lines
+    assert "pair a b less MIM plates 13.00 13.50 fF mismatch -3.77 %" in lines
+    assert not any(line.startswith("pair b c less") for line in lines)
+
+
+def test_rst_names_its_command_and_run(tmp_path):
+    table = tmp_path / "caps.rst"
+    argv = [str(CASES / "small.spice"), "--pair", "a:b", "--couple", "a:c", "--plate", str(CASES / "plate_30x30.spice"),
+            "--report", str(CASES / "report.json"), "--command", "make caps", "--rst", str(table)]
+    assert wirecap.main(argv) == 0
+    lines = table.read_text().splitlines()
+    assert lines[0].startswith(".. Written by make caps from ")
+    assert "signoff run small wrote with verdict PASS" in lines[0]
+    assert any(line.startswith(":Run: ``make caps``, which runs ``python3 -m measure.wirecap ") for line in lines)
+    assert any(line.startswith(":Source: ") and line.endswith("``build/layout/small.gds`` sha256 0123456789ab")
+               for line in lines)
+    assert ":MIM plate: 2.50 fF for each 30 x 30 um sky130_fd_pr__cap_mim_m3_1" in lines
+    pair = lines.index("   * - a / b")
+    assert lines[pair + 1:pair + 6] == ["     - 15.50", "     - 13.50", "     - +13.79", "     - 13.00 / 13.50",
+                                        "     - -3.77"]
+    coupling = lines.index("   * - a / c")
+    assert lines[coupling + 1] == "     - 3.000"
+    total = lines.index("   * - vss")
+    assert lines[total + 1] == "     - 24.00"
+
+
+@pytest.mark.parametrize("report", ["report_no_verdict.json", "report_no_layout.json", "missing.json", "small.spice"])
+def test_rst_fails_on_a_run_it_cannot_name(tmp_path, capsys, report):
+    table = tmp_path / "caps.rst"
+    argv = [str(CASES / "small.spice"), "--report", str(CASES / report), "--rst", str(table)]
+    assert wirecap.main(argv) == 1
+    assert capsys.readouterr().err.startswith("wirecap: ")
+    assert not table.exists()
+
+
+def test_rst_needs_a_run():
+    with pytest.raises(SystemExit):
+        wirecap.main([str(CASES / "small.spice"), "--rst", "caps.rst"])

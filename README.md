@@ -129,6 +129,7 @@ Longer runs are make targets outside CI, with their results recorded in
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast | `doc/datasheet.rst` |
 | `make -j 7 crossings` | each block's shortest bench at the crossings of supply, temperature and passives | `doc/crossings.rst` |
 | `make layout` | draws lubiq_gm in Magic and extracts it | `doc/datasheet.rst` |
+| `make caps` | net capacitances, couplings and pair balance of lubiq_gm from the netlist of the last `signoff run signoff/lubiq_gm.toml` | `doc/lubiq_gm_caps.rst` |
 | `make plots` | the datasheet's plots from the last `make signoff` and `make model-sweep` | `doc/*.png` |
 
 ### Tools
@@ -164,7 +165,7 @@ Longer runs are make targets outside CI, with their results recorded in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `lubiq_gm` and `lubiq_bias` (hand-written), `lubiq_dac` (written by `gen_dac.py`), `lubiq_cap_bp` and `lubiq_cap_lp` (written by `gen_cap.py`); both generators share one schematic writer |
-| `layout/` | the Magic script that draws `lubiq_gm` with the kit's device generators |
+| `layout/` | the Magic script that draws `lubiq_gm` with the kit's device generators, and one that extracts each of its MIM sizes alone |
 | `spice/` | hand-written levels above: `lubiq_core`, the IP top `lubiq`, and the sequencer's d_cosim drive |
 | `rtl/` | the sequencer, its d_cosim wrapper, the model `lubiq_model.sv` with its parameter files in `rtl/model/`, and the testbenches in `rtl/tb/` |
 | `model/` | scripts that run the model for the model bench, the code sweep and the long spectra |
