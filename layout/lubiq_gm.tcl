@@ -4,13 +4,15 @@
 # alike share a line: quad is M1A to M4B, replica MR1 to MR4, cmfb_pair MC1 to
 # MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
 # off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2 and CCB.
+# dummy_quad has no schematic device: a quad finger's width at a short length.
 set sizes {
-    quad             nfet_01v8      19    12
-    replica          nfet_01v8      4.6   12
+    quad             nfet_01v8_lvt  17    12
+    replica          nfet_01v8_lvt  4.1   12
+    dummy_quad       nfet_01v8_lvt  8.5   0.5
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
-    MSA              nfet_01v8      56    1
-    MSB              nfet_01v8      5     1
+    MSA              nfet_01v8      36    1
+    MSB              nfet_01v8      2     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2
     MNB              nfet_01v8      2     2
@@ -28,30 +30,39 @@ set sizes {
 
 # Rows from the bottom. Each device: instance, size line, fingers that one
 # schematic device takes, nets of the diffusion columns from the left, nets
-# of the gates. A multi-finger instance can hold several schematic devices.
+# of the gates, and abut where it shares its first column with the last of
+# the device before. A multi-finger instance can hold several schematic
+# devices.
 #
-# The quad rows hold one finger of each quad device each, in mirrored order
-# (M1A M3A M4A M2A M1B M3B M4B M2B, then the reverse), so that all eight share
-# the array's centroid and each has one finger of either source side. The
-# CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
+# The quad rows hold one finger of each quad device each: M1A M3A M4A M2A
+# M2B M4B M3B M1B in the lower row and the reverse in the upper, which is the
+# lower row turned about the array's centre. So all eight share the array's
+# centroid, each has one finger of either source side, and the outp devices
+# sit where the outn devices are mirrored, left for right and row for row.
+# A dummy continues the diffusion past each end of both rows, on the end va
+# column. Its gate is on va as well, so it stays off and LVS drops it.
+# The CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
+# MFA and MFB take two fingers each, A BB A, each pair with one finger of
+# either source side.
 set nmos_rows {
     quad_lower {
-        {dummy_ql   quad      2 {vss vss} {vss}}
-        {quad_lower quad      2 {va outn vb outp va outp vb outn va} {v1p v1n v1p v1n v2p v2n v2p v2n}}
-        {dummy_qr   quad      2 {vss vss} {vss}}
+        {dummy_ql   dummy_quad 1 {va va} {va}}
+        {quad_lower quad      2 {va outn vb outp va outn vb outp va} {v1p v1n v1p v1n v2n v2p v2n v2p} abut}
+        {dummy_qr   dummy_quad 1 {va va} {va} abut}
         {replica_p  replica   1 {va cmi vb} {v2p v2p}}
     }
     quad_upper {
-        {dummy_ul   quad      2 {vss vss} {vss}}
-        {quad_upper quad      2 {va outn vb outp va outp vb outn va} {v2n v2p v2n v2p v1n v1p v1n v1p}}
-        {dummy_ur   quad      2 {vss vss} {vss}}
+        {dummy_ul   dummy_quad 1 {va va} {va}}
+        {quad_upper quad      2 {va outp vb outn va outp vb outn va} {v2p v2n v2p v2n v1n v1p v1n v1p} abut}
+        {dummy_ur   dummy_quad 1 {va va} {va} abut}
         {replica_n  replica   1 {vb cmi va} {v2n v2n}}
     }
     follower_cmfb {
-        {mfa        MFA       1 {fay va} {vra}}
         {msa        MSA       4 {va vss va vss va} {fag fag fag fag}}
+        {mfa_l      MFA       2 {fay va} {vra}}
+        {mfb        MFB       2 {vb fby vb} {vrb vrb}}
+        {mfa_r      MFA       2 {va fay} {vra}}
         {msb        MSB       1 {vss vb} {fbg}}
-        {mfb        MFB       1 {vb fby} {vrb}}
         {dummy_cl   cmfb_pair 2 {vss vss} {vss}}
         {cmfb       cmfb_pair 2 {sense tailp cmo tailp sense tailn cmo tailn sense} {outp vcm vcm outp outn vcm vcm outn}}
         {dummy_cr   cmfb_pair 2 {vss vss} {vss}}
@@ -82,13 +93,46 @@ set pmos_rows {
     }
 }
 
-# Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates
-set trunks {vss fay fby outp va vb outn v1p v2n v1n v2p cmi cmo sense nbias fag fbg ib vdd}
+# Vertical metal3 trunks, from the left; vss is next to the MIM bottom plates.
+# Each later vss is a shield, a metal3 line tied to every vss track it
+# crosses, which keeps the inputs and outputs of the pairs apart. A track runs
+# right from its trunk and passes under every trunk further right that spans
+# its height. With the v1 trunks left of the v2 trunks and the quad channel
+# orders below, no v1 track passes under a v2 trunk and no v2 track under a
+# v1 trunk. The outputs pass under the v1 and v2 trunks once each.
+set trunks {vss fay vss fby vss va vss outp vss outn vss v1p vss v1n vss v2p vss v2n vss vb cmi cmo sense nbias vss fag vss fbg vss ib vdd}
 
 # Order of the tracks in every channel. The two sides of a node never run
 # side by side, since their coupling counts twice in the differential mode.
 # G2 and G3 join v1p with v2n and v1n with v2p, so those may.
 set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fag fbg vra vrb vcm tailp tailn en enb}
+
+# Channels with an order of their own: row, side, tracks from the bottom. A
+# vss with no pins is a shield; vss pins go to the first vss listed. In G1 v1
+# is the filter input and v2 the lowpass output, so no v1 track runs beside a
+# v2 track, nor one side of a pair beside the other. A shield is the track
+# next to each quad row on both sides, because the gate ends of every finger
+# couple to the nearest track, and without it the v1 gates see an output
+# there. The upper row takes the order of the lower turned over, so that each
+# net sees both ends of a channel once. The v1 tracks are nearest the lower
+# row, whose v1 fingers are on the left where the v2 tracks pass on their way
+# to the replica, so the v1 jogs of that row cross no v2 track.
+#
+# fay, fby, fag, fbg, vra and vrb run between shields, which keeps the A and
+# B loops apart, and the two tails run together between a pair of shields.
+set channel_order {
+    quad_lower under {outp va cmi vb outn vss}
+    quad_lower over  {vss v1p vss v1n vss v2p vss v2n vss va}
+    quad_upper under {outn vb cmi va outp vss}
+    quad_upper over  {vss v2n vss v2p vss v1n vss v1p vss va}
+    follower_cmfb under {vss fay vss fby vss va vb nbias cmo sense vss fag vss fbg vss tailp tailn vss}
+    follower_cmfb over {vss outp vss outn vss nbias vss fag vss fbg vss vra vss vrb vss vcm enb}
+    pmos under {vss fay vss fby vss ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
+}
+
+# The two sides of each pair start at the same x, and run equally far in
+# every channel that holds both. Their trunks span the same height.
+set pairs {v1p v1n v2p v2n outp outn tailp tailn vra vrb fay fby}
 
 # Ports in the order of the schematic's subcircuit line; va and vb are named too
 set ports {v1p v1n v2p v2n outp outn vra vrb vcm cmo cmi fay fag fby fbg ib en enb vdd vss}
@@ -203,8 +247,8 @@ foreach {key model width length} $sizes {
 }
 
 # Tracks of one row: diffusion nets under it, gate nets over it
-proc row_tracks {devices} {
-    global track_order
+proc row_tracks {row devices} {
+    global track_order channel_order
     set under {}
     set over {}
     foreach device $devices {
@@ -213,13 +257,26 @@ proc row_tracks {devices} {
         foreach net $gates {if {$net ni $over} {lappend over $net}}
     }
     set tracks {}
-    foreach nets [list $under $over] {
+    foreach side {under over} nets [list $under $over] {
         set ordered {}
-        foreach net $track_order {
-            if {$net in $nets} {lappend ordered $net}
-        }
-        if {[llength $ordered] != [llength $nets]} {
-            error "a net of [list $nets] is missing from the track order"
+        set own [lsearch -all -inline -exact -index 0 [lmap {r s o} $channel_order {list $r $s $o}] $row]
+        set own [lsearch -inline -exact -index 1 $own $side]
+        if {$own ne ""} {
+            set ordered [lindex $own 2]
+            set named [lsort -unique $ordered]
+            foreach net $nets {
+                if {$net ni $named} {error "$row $side: net $net is missing from its channel order"}
+            }
+            foreach net $named {
+                if {$net ni $nets && $net ne "vss"} {error "$row $side: net $net of its channel order has no pin"}
+            }
+        } else {
+            foreach net $track_order {
+                if {$net in $nets} {lappend ordered $net}
+            }
+            if {[llength $ordered] != [llength $nets]} {
+                error "a net of [list $nets] is missing from the track order"
+            }
         }
         lappend tracks $ordered
     }
@@ -240,7 +297,7 @@ proc stack_region {rows y} {
             lappend bars $bar
             set y [expr {$bar + $ring_width / 2.0 + 0.6}]
         }
-        lassign [row_tracks $devices] under over
+        lassign [row_tracks $row $devices] under over
         foreach net $under {
             lappend slots [list $net $y under $row]
             set y [expr {$y + $track_pitch}]
@@ -273,10 +330,17 @@ set band_left [expr {2.0 * $mim_half_width + 1.5}]
 # The MIM bottom plates join the vss trunk on metal3. Other metal3 must keep
 # 1.34 um from the MIM and 0.4 um from that wide plate, hence the gap after vss.
 set trunk_x {}
+set shield_x {}
 set x $band_left
 foreach net $trunks {
-    dict set trunk_x $net $x
-    set x [expr {$x + ($net eq "vss" ? 2.0 * $trunk_pitch : $trunk_pitch)}]
+    if {[dict exists $trunk_x $net]} {
+        if {$net ne "vss"} {error "trunk $net is listed twice"}
+        lappend shield_x $x
+        set x [expr {$x + $trunk_pitch}]
+    } else {
+        dict set trunk_x $net $x
+        set x [expr {$x + ($net eq "vss" ? 2.0 * $trunk_pitch : $trunk_pitch)}]
+    }
 }
 set ring_left [expr {$x + 1.0}]
 set rows_left [expr {$ring_left + $ring_width / 2.0 + $device_gap}]
@@ -292,13 +356,25 @@ set right_edge $rows_left
 foreach {row devices} [concat $nmos_rows $pmos_rows] {
     set x $rows_left
     set row_y $placed($row)
+    set last {}
     foreach device $devices {
-        lassign $device name key per columns gates
+        lassign $device name key per columns gates abut
         lassign [finger $key $per] model width length gate_contact shift
         set fingers [llength $gates]
         if {[llength $columns] != $fingers + 1} {
             error "$name: [llength $columns] columns for $fingers gates"
         }
+        if {$abut eq "abut"} {
+            # Shares its first diffusion column with the last of the device before
+            lassign $last net before_model before_width
+            if {$net ne [lindex $columns 0] || $before_width != $width || $before_model ne $model} {
+                error "$name cannot share a diffusion with the device before it"
+            }
+            set x [expr {$x - $device_gap - 0.29}]
+        } elseif {$abut ne ""} {
+            error "$name: unknown placement $abut"
+        }
+        set last [list [lindex $columns end] $model $width]
         set pitch [expr {$length + 0.29}]
         set extent [expr {$fingers * $pitch + 0.29}]
         set center [expr {$x + $extent / 2.0}]
@@ -336,6 +412,35 @@ foreach pin $pins {
     }
 }
 
+foreach {first second} $pairs {
+    foreach slot [lsearch -all -inline -index 0 $slots $first] {
+        lassign $slot net y side row
+        set other [lsearch -inline -index 0 [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] $second]
+        if {$other eq ""} continue
+        set keys [list "$first $y" "$second [lindex $other 1]"]
+        lassign [dict get $track_span [lindex $keys 0]] a1 b1
+        lassign [dict get $track_span [lindex $keys 1]] a2 b2
+        foreach key $keys {dict set track_span $key [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]}
+    }
+}
+
+# Shield tracks have no pins: each spans the widest track of its channel
+foreach slot $slots {
+    lassign $slot net y side row
+    if {[dict exists $track_span "$net $y"]} continue
+    if {$net ne "vss"} {error "track $net of $row $side has no pin"}
+    set low {}
+    set high {}
+    foreach other [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] {
+        set key "[lindex $other 0] [lindex $other 1]"
+        if {![dict exists $track_span $key]} continue
+        lassign [dict get $track_span $key] a b
+        set low [expr {$low eq "" ? $a : min($low, $a)}]
+        set high [expr {$high eq "" ? $b : max($high, $b)}]
+    }
+    dict set track_span "$net $y" [list $low $high]
+}
+
 # Jogs of different nets must keep metal1 spacing
 set count [llength $jogs]
 for {set i 0} {$i < $count} {incr i} {
@@ -355,6 +460,12 @@ dict for {key span} $track_span {
     if {[dict exists $trunk_x $net]} {
         set low [dict get $trunk_x $net]
         via2 $low $y
+        # Both sides of a pair start at the trunk further left
+        set at [lsearch -exact $pairs $net]
+        if {$at >= 0} {
+            set other [lindex $pairs [expr {$at ^ 1}]]
+            set low [expr {min($low, [dict get $trunk_x $other])}]
+        }
         if {[dict exists $trunk_span $net]} {
             lassign [dict get $trunk_span $net] bottom top
             dict set trunk_span $net [list [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
@@ -394,11 +505,54 @@ foreach {name net} {cca1 fay cca2 fay ccb fby} {
     set mim_y [expr {$mim_y + 2.0 * $mim_half_length + 2.0}]
 }
 
+# Both trunks of a pair span the same height
+foreach {first second} $pairs {
+    if {![dict exists $trunk_span $first] || ![dict exists $trunk_span $second]} continue
+    lassign [dict get $trunk_span $first] a1 b1
+    lassign [dict get $trunk_span $second] a2 b2
+    foreach net [list $first $second] {dict set trunk_span $net [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]}
+}
+
 dict for {net span} $trunk_span {
     lassign $span bottom top
     set x [dict get $trunk_x $net]
     set half [expr {$trunk_width / 2.0}]
     rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+}
+
+# Shield trunks span their two neighbours and join every vss track they cross
+set vss_tracks {}
+foreach key [dict keys $track_span "vss *"] {lappend vss_tracks [lindex $key 1]}
+set vss_tracks [lsort -real $vss_tracks]
+set index 0
+set shield_spans {}
+foreach net $trunks {
+    if {$net eq "vss" && $index > 0} {
+        set bottom {}
+        set top {}
+        foreach neighbour [list [lindex $trunks [expr {$index - 1}]] [lindex $trunks [expr {$index + 1}]]] {
+            if {$neighbour eq "vss" || ![dict exists $trunk_span $neighbour]} continue
+            lassign [dict get $trunk_span $neighbour] a b
+            set bottom [expr {$bottom eq "" ? $a : min($bottom, $a)}]
+            set top [expr {$top eq "" ? $b : max($top, $b)}]
+        }
+        if {$bottom eq ""} {error "shield trunk $index has no neighbour"}
+        set x [lindex $shield_x [llength $shield_spans]]
+        set joined [lmap y $vss_tracks {expr {$y >= $bottom && $y <= $top ? $y : [continue]}}]
+        if {$joined eq ""} {
+            # None crosses the span: reach the nearest vss track
+            set nearest [lindex [lsort -real -command [list apply {{c a b} {
+                expr {abs($a - $c) < abs($b - $c) ? -1 : 1}}} [expr {($bottom + $top) / 2.0}]] $vss_tracks] 0]
+            set joined [list $nearest]
+            set bottom [expr {min($bottom, $nearest)}]
+            set top [expr {max($top, $nearest)}]
+        }
+        foreach y $joined {via2 $x $y}
+        set half [expr {$trunk_width / 2.0}]
+        rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+        lappend shield_spans [list $x $bottom $top]
+    }
+    incr index
 }
 
 # Guard rings and the PMOS well
