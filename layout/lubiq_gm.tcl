@@ -11,7 +11,7 @@ set sizes {
     dummy_quad       nfet_01v8_lvt  8.5   0.5
     MFA              nfet_01v8      8     2
     MFB              nfet_01v8      8     2
-    MSA              nfet_01v8      36    1
+    MSA              nfet_01v8      44    1
     MSB              nfet_01v8      2     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2

@@ -25,14 +25,17 @@ SEGMENT_WIDTH = 5.73
 LONG_WIDTH = 0.69
 
 # vcm is buffered from this tap, so vcm - Vb is the standard-Vt follower's Vgs
-# less dR(VCM_TAP) times the string current. On the lvt quads that leaves the Vb
-# pair near 80 mV of overdrive at slow and 115 mV at fast.
-VCM_TAP = 10
+# less dR(VCM_TAP) times the string current. A tap nearer vrb gives the Vb pair
+# more overdrive and less HD3 (THD at fast -55 dBc at tap 10, -65 at tap 0), but
+# lifts vcm and the loads' standing current, so at ff, 1.62 V the cutoff falls
+# further (-2.6% at tap 0). Tap 3 gives -62 dBc and -2.3%.
+VCM_TAP = 3
 
 # string mirror
-# W/L = 10 keeps it saturated at ff, 85 C, 1.62 V, where the top of the string
-# sits at 1.34 V. L=8 holds the string current within 2% from 1.62 to 1.98 V.
-MIRROR_W = 80
+# At ff, 85 C, 1.62 V the top of the string sits at 1.34 V, 0.26 V under the
+# source. At W/L = 10 that was 50 mV over vdsat, and the string current fell 2.3%
+# from 1.98 to 1.62 V. W/L = 15 and the wider supply switch bring it to 1.4%.
+MIRROR_W = 120
 MIRROR_L = 8
 
 # follower output mirror ratio
@@ -81,8 +84,8 @@ def build():
               "diode of the bias unit current, 5 uA at tt")
     sheet.mos("pfet_01v8_lvt", "MPS", 500, 0, MIRROR_W, MIRROR_L, "vrb", "ibd", "vdds", "vdd",
               "string source, 1:1")
-    sheet.mos("pfet_01v8", "MPW", 1000, 0, 10, 0.5, "vdds", "enb", "vdd", "vdd",
-              "cuts the mirror in power-down, 3 mV at 10 uA")
+    sheet.mos("pfet_01v8", "MPW", 1000, 0, 40, 0.5, "vdds", "enb", "vdd", "vdd",
+              "cuts the mirror in power-down, 5 mV at 17 uA (ff, 85 C)")
     sheet.mos("nfet_01v8", "MNED", 1500, 0, 0.42, 0.5, "ibd", "enb", "vss", "vss",
               "off switch, minimum size")
     sheet.text("ibd is held low in power-down, so at enable the diode charges its 11 pF of gate at\n"

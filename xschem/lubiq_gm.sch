@@ -455,7 +455,7 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
 T {same as MFA} 180 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
-L=1 W=36 nf=1 mult=1
+L=1 W=44 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -464,12 +464,11 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
-T {36/1: its Vgs is fay, so it
+T {44/1: its Vgs is fay, so it
 must be high enough for MFA at
-ff, code 0 (Va 0.46 V) and its
+ff, code 0 (Va 0.46 V), and its
 vdsat low enough for Va 0.12 V
-at ss, code 31. 10 and 14 mV
-left at the two ends} 400 60 0 0 0.15 0.15 {}
+at ss, code 31} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
 L=1 W=2 nf=1 mult=1
