@@ -1,8 +1,8 @@
 .. Written by make caps from build/signoff/lubiq_gm/netlists/lubiq_gm.spice, which signoff run lubiq_gm wrote with verdict PASS; generated, not edited by hand.
 
 :Run: ``make caps``, which runs ``python3 -m measure.wirecap build/signoff/lubiq_gm/netlists/lubiq_gm.spice --report build/signoff/lubiq_gm/report.json --pair outp:outn --pair v1p:v1n --pair v2p:v2n --pair tailp:tailn --pair vra:vrb --pair fay:fby --couple v1p:outn --couple v1n:outp --couple v1p:outp --couple v1n:outn --couple v1p:v2n --couple v1n:v2p --couple v1p:v2p --couple v1n:v2n --couple v1p:v1n --couple v2p:v2n --couple outp:outn --plate build/layout/mim_plates/mim_plate_30x30.spice --command 'make caps' --rst doc/lubiq_gm_caps.rst``
-:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 97358fc076db
-:Wiring: 1923.89 fF in all over 26 nets
+:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 b9ef26c67fde
+:Wiring: 1930.56 fF in all over 26 nets
 :MIM plate: 82.11 fF for each 30 x 30 um sky130_fd_pr__cap_mim_m3_1
 :Plates from: ``build/layout/mim_plates/mim_plate_30x30.spice``
 
@@ -16,9 +16,9 @@
      - Less MIM plates (fF)
      - Mismatch less plates (%)
    * - outp / outn
-     - 122.28
-     - 120.79
-     - +1.23
+     - 123.01
+     - 121.52
+     - +1.22
      -
      -
    * - v1p / v1n
@@ -40,17 +40,17 @@
      -
      -
    * - vra / vrb
-     - 7.62
-     - 7.32
-     - +3.93
+     - 7.95
+     - 7.58
+     - +4.82
      -
      -
    * - fay / fby
-     - 218.39
-     - 136.15
-     - +46.39
-     - 54.16 / 54.04
-     - +0.23
+     - 218.37
+     - 136.18
+     - +46.37
+     - 54.14 / 54.06
+     - +0.15
 
 .. list-table:: Couplings of lubiq_gm
    :header-rows: 1
@@ -78,7 +78,7 @@
    * - v2p / v2n
      - 0.934
    * - outp / outn
-     - 0.839
+     - 0.860
 
 .. list-table:: Net totals of lubiq_gm
    :header-rows: 1
@@ -86,31 +86,31 @@
    * - Net
      - Total (fF)
    * - cmi
-     - 165.34
+     - 165.61
    * - cmo
-     - 47.22
+     - 47.61
    * - en
      - 4.60
    * - enb
-     - 5.44
+     - 5.77
    * - fag
-     - 33.59
+     - 34.88
    * - fay
-     - 218.39
+     - 218.37
    * - fbg
-     - 30.46
+     - 31.02
    * - fby
-     - 136.15
+     - 136.18
    * - ib
      - 55.93
    * - nbias
-     - 66.88
+     - 67.66
    * - outn
-     - 120.79
+     - 121.52
    * - outp
-     - 122.28
+     - 123.01
    * - sense
-     - 70.52
+     - 70.91
    * - tailn
      - 10.55
    * - tailp
@@ -124,16 +124,16 @@
    * - v2p
      - 97.79
    * - va
-     - 145.12
+     - 146.38
    * - vb
      - 82.06
    * - vcm
-     - 17.05
+     - 17.66
    * - vdd
      - 601.06
    * - vra
-     - 7.62
+     - 7.95
    * - vrb
-     - 7.32
+     - 7.58
    * - vss
-     - 1557.18
+     - 1562.58
