@@ -133,28 +133,27 @@ Trim state
      - Slow
      - Fast
    * - 500 kHz
-     - code 15
-     - code 19
-     - code 11
+     - code 16
+     - code 21
+     - code 9
    * - 1 MHz
-     - code 15
-     - code 18
-     - code 13
+     - code 16
+     - code 20
+     - code 10
 
 Both ranges trim at nearly the same code, because each bank's switched half
 equals the node's whole capacitance on the 1 MHz range. Every corner keeps at
-least 11 codes to either end of the DAC, and every crossing of the design notes
-at least 4.
+least 9 codes to either end of the DAC, and every crossing of the design notes
+at least 5.
 
-The cutoff at a fixed code follows the supply at the fast corner, because the
-string's PMOS mirror leaves saturation as the supply falls and lowers vcm
-there on purpose (design review, D1). The code is trimmed at the operating
-supply. The crossings table in the design notes gives the trimmed codes at
-1.62 V.
+The code is trimmed at the operating supply. At that code the cutoff stays
+within 2.5% from 1.62 to 1.98 V at every corner (row f3db_supply, below), and
+the sweep in doc/sweeps.rst gives it at five supplies. The crossings table in
+the design notes gives the trimmed codes at 1.62 V.
 
 .. figure:: response.png
 
-   Lowpass response at typical, trimmed (code 15 on both ranges), from the
+   Lowpass response at typical, trimmed (code 16 on both ranges), from the
    transistors (bench trim). Made by ``make plots`` with
    ``scripts/plot_response.py``.
 
@@ -180,21 +179,21 @@ Performance
      - Source (bench)
    * - -3 dB frequency error, 500 kHz range
      - trimmed at the corner
-     - +1.11 %
-     - +1.23 %
-     - -0.70 %
+     - +0.18 %
+     - +1.05 %
+     - +0.19 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, 1 MHz range
      - trimmed at the corner
-     - -0.28 %
-     - -1.31 %
-     - +0.80 %
+     - +0.15 %
+     - -0.53 %
+     - +1.08 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -1.24 to +1.25 %
+     - -1.36 to +1.38 %
      -
      -
      - +-5 %
@@ -202,83 +201,99 @@ Performance
    * - Codes to the nearer end of the range
      - trimmed, 500 kHz and 1 MHz
      - 15, 15
-     - 12, 13
-     - 11, 13
+     - 10, 11
+     - 9, 10
      - 2 or more
      - transistors (trim)
    * - Passband peaking
      - trimmed, 500 kHz and 1 MHz
-     - 0.00, 0.04 dB
-     - 0.00, 0.01 dB
-     - 0.00, 0.07 dB
+     - 0.00, 0.00 dB
+     - 0.00, 0.00 dB
+     - 0.00, 0.03 dB
      - 1.0 dB
+     - transistors (trim)
+   * - -3 dB frequency over supply
+     - at the code trimmed at the corner, vdd 1.62 and 1.98 V, larger change
+       from the corner's own supply, both ranges
+     - -0.63 %
+     - +1.61 %
+     - -2.39 %
+     - +-2.5 % (own row)
+     - transistors (trim)
+   * - Stopband, 20 times the nominal cutoff
+     - trimmed, against an ideal second-order lowpass at the measured
+       cutoff, worse range
+     - -0.56 dB
+     - +0.50 dB
+     - -0.96 dB
+     - +-3 dB (own row)
      - transistors (trim)
    * - THD, 100 kHz, 200 mVpp differential
      - 500 kHz range, trimmed
-     - -58.9 dBc
-     - -48.6 dBc
-     - -62.4 dBc
+     - -65.9 dBc
+     - -68.8 dBc
+     - -63.4 dBc
      - -35 dBc (stretch -45 dBc)
      - transistors (thd)
    * - THD, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -51.4 dBc at worst
+     - -60.2 dBc at worst
      -
      -
      - -35 dBc
      - transistors (thd)
    * - Output noise, 1 kHz to 1 MHz
      - 500 kHz range, trimmed, from .noise
-     - 140.3 uV
+     - 124.7 uV
      - 103.2 uV
-     - 181.6 uV
+     - 145.2 uV
      - 200 uV
      - transistors (noise)
    * - Gain at 100 kHz after ready
      - code 16 (untrimmed), 500 kHz range, with the sequencer
-     - -0.31 dB
-     - -0.31 dB
-     - -0.25 dB
+     - -0.47 dB
+     - -0.56 dB
+     - -0.34 dB
      - +-1 dB
      - transistors (function)
    * - Gain at 100 kHz after ready, 1.62 V
      - as above, ff, 85 C, 1.62 V
      -
      -
-     - -0.77 dB
+     - -0.80 dB
      - +-1 dB
      - transistors (function)
    * - Wake, 500 kHz range
      - ``en`` to 1 % of final, trimmed
-     - 4.73 us
-     - 4.75 us
-     - 4.76 us
+     - 4.70 us
+     - 4.64 us
+     - 4.74 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Wake, 1 MHz range
      - ``en`` to 1 % of final, trimmed
-     - 3.54 us
-     - 3.56 us
-     - 3.53 us
+     - 3.51 us
+     - 3.48 us
+     - 3.52 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Output at hold release
      - 100 mV differential applied, both ranges, trimmed
-     - 0.11 mV
-     - 0.49 mV
-     - 0.05 mV
+     - 0.10 mV
+     - 0.93 mV
+     - 0.04 mV
      - 5 mV (own row)
      - transistors (wake)
    * - Range change while ready
      - gain at 100 kHz after ``ready`` returns on 1 MHz, code 16
-     - -0.30 dB
+     - -0.45 dB
      -
      -
      - +-1 dB (own row)
      - transistors (range_switch)
    * - Analog power
      - 1 MHz range, code 16, after ready
-     - 744 uW
+     - 776 uW
      -
      -
      - 1 mW
@@ -292,37 +307,62 @@ Performance
      - transistors (powerdown)
    * - Reference start-up
      - from ``en``, and from 1 us and 100 us supply ramps
-     - 0.74 us
-     - 0.92 us
-     - 0.70 us
+     - 1.67 us
+     - 2.25 us
+     - 1.80 us
      - 3 us
      - transistors (startup)
    * - Model against transistors, -3 dB frequency
      - trimmed, 500 kHz and 1 MHz
-     - -0.20, -0.58 %
-     - -0.08, -0.44 %
-     - -0.13, -0.43 %
+     - -0.14, -0.47 %
+     - +0.12, -0.15 %
+     - -0.31, -0.64 %
      - +-3 %
      - model and transistors (model)
 
-Noise at typical is 57 uV of flicker and 128 uV of thermal noise, and at
-fast 75 uV and 165 uV. ngspice has no periodic noise analysis, so these are
+Noise at typical is 32 uV of flicker and 121 uV of thermal noise, and at
+fast 34 uV and 141 uV. ngspice has no periodic noise analysis, so these are
 .noise results at the operating point after ready.
 
 Over the 20 mismatch samples of the THD row the differential output offset
-has a mean of +0.1 mV and a standard deviation of 8.2 mV (-20.1 to +13.5 mV),
-and the output common mode lies between 1.065 and 1.157 V (mean 1.110 V).
+has a mean of -2.0 mV and a standard deviation of 5.5 mV (-11.4 to +8.2 mV),
+and the output common mode lies between 1.011 and 1.069 V (mean 1.034 V).
 
 .. figure:: thd.png
 
-   Output harmonics at typical, code 15, 100 kHz and 200 mVpp, from the
+   Output harmonics at typical, code 16, 100 kHz and 200 mVpp, from the
    transistors (bench thd, two periods after 10 us). Made by ``make plots``
    with ``scripts/plot_datasheet.py``.
 
 .. figure:: noise.png
 
-   Differential output noise density at typical, code 15, 500 kHz range, from
+   Differential output noise density at typical, code 16, 500 kHz range, from
    the transistors (bench noise). Made by ``make plots``.
+
+Level, supply and figure of merit
+---------------------------------
+
+These come from ``make sweeps`` on this revision (transistors, lubiq_gm
+extracted), whose tables, runs and method are in doc/sweeps.rst.
+
+.. figure:: sweep_thd.png
+
+   THD, HD3 and HD2 against the differential input level at typical, 500 kHz
+   range, 100 kHz, trimmed (code 16). THD is -65.9 dBc at 0.2 Vpp, -51.4 dBc
+   at 0.4 Vpp and -30.6 dBc at 1.0 Vpp, all of it HD3. Made by
+   ``make sweep-thd``.
+
+.. figure:: sweep_supply.png
+
+   -3 dB frequency at the code trimmed at each corner's own supply, against
+   supply from 1.62 to 1.98 V, as a change from its value at that supply
+   (-2.4 to +1.6% over every corner and range). Made by ``make sweep-supply``.
+
+The figure of merit P/(N fc DR) at typical is 0.251 fJ, with P = 775.8 uW
+(row power, 1 MHz range, code 16), N = 2, fc = 500.9 kHz (500 kHz range,
+code 16, trimmed) and DR = 64.9 dB, the input level at which THD reaches
+-40 dBc (0.652 Vpp differential) over the input-referred noise of the row
+noise (131.3 uV rms). Made by ``make sweep-fom``.
 
 Power-down
 ----------
@@ -385,7 +425,7 @@ bank changing.
 
 .. figure:: wake.png
 
-   Wake at typical with 100 mV held at the input, trimmed (code 15 on both
+   Wake at typical with 100 mV held at the input, trimmed (code 16 on both
    ranges), from the transistors (bench wake). The dotted lines mark
    ``ready``. Made by ``make plots`` with ``scripts/plot_datasheet.py``.
 
@@ -447,12 +487,12 @@ Its parameters come from the model bench, which simulates lubiq_gm
 cells' loads on both ranges at each corner. The files are
 ``rtl/model/lubiq_typical.params``, ``lubiq_slow.params`` and
 ``lubiq_fast.params``, written by ``make model-params``. The model meets the
-transistors' -3 dB frequency within 0.6 % at the trimmed codes and within
-0.73 % at every code of both ranges at every corner (``make model-sweep``,
+transistors' -3 dB frequency within 0.7 % at the trimmed codes and within
+0.85 % at every code of both ranges at every corner (``make model-sweep``,
 ``doc/model_sweep.rst``). It has no noise, mismatch, offset, common-mode
 dynamics or even-order distortion, its third-order distortion comes from a
-fit of the cell alone (``doc/model_spectrum.rst``: THD -62.9 dBc at typical
-against the transistors' -58.9 dBc), and its lowpass gain is 0.04 to 0.36 dB
+fit of the cell alone (``doc/model_spectrum.rst``: THD -70.7 dBc at typical
+against the transistors' -65.9 dBc, and -96.1 against -63.4 dBc at fast), and its lowpass gain is 0.01 to 0.13 dB
 under the transistors' at low frequency, the most at fast.
 
 To run it, compile it with the sequencer and give the parameter file of the
@@ -487,53 +527,60 @@ at codes 0 and 31 or over all 32 codes as stated.
      - Limit
    * - Quad headroom, least of vgs - vth and vds - vdsat
      - all 32 codes, +-50 mV at each input
-     - 64.2 mV
-     - 6.7 mV
-     - 124.7 mV (119.6 mV at 1.62 V)
+     - 67.2 mV
+     - 51.3 mV
+     - 70.4 mV (68.3 mV at 1.62 V)
      - 0 mV or more
    * - Drain margin of every conducting device in lubiq_gm
      - all 32 codes, +-50 mV at each input
-     - 46.1 mV
-     - 27.1 mV
-     - 64.4 mV (32.0 mV at 1.62 V)
+     - 42.9 mV
+     - 9.4 mV
+     - 11.7 mV (18.3 mV at 1.62 V)
      - 0 mV or more
    * - CMFB phase margin
      - whole filter, codes 0 and 31, both ranges
-     - 70.6 deg
-     - 80.6 deg
-     - 56.4 deg
+     - 69.7 deg
+     - 89.3 deg
+     - 53.5 deg
      - 45 deg
    * - Follower phase margin, Va and Vb
      - whole filter, codes 0 and 31, both ranges
-     - 53.0 deg
-     - 66.2 deg
-     - 50.7 deg
+     - 54.7 deg
+     - 66.5 deg
+     - 53.7 deg
      - 45 deg
    * - Common-mode DC loop gain
      - worse of the two integrators
-     - +8.9
-     - +5.0
-     - +11.5
+     - +10.6
+     - +4.4
+     - +17.9
      - +1 or more
    * - vcm follower phase margin
      - banks held and released, pin load 0 and 10 pF
-     - 75.7 deg
-     - 77.6 deg
-     - 75.7 deg
+     - 76.7 deg
+     - 77.8 deg
+     - 74.8 deg
      - 45 deg
 
-The quad headroom at slow is short of the 25 mV that the design aims for on
-the extracted cell. The design notes give the attempts.
+Over the 20 mismatch samples at slow, each trimmed, the quads' own devices in
+the extracted cells keep at least 33.6 mV (row quad_saturation_mismatch, at the
+trimmed code and code 31, both input peaks). The least device margin is the Va
+shunt's, 9.4 mV at slow and 11.7 mV at fast, because one shunt size serves Va
+from 0.12 to 0.46 V (design notes, fourth cut).
 
 Transconductor layout
 ---------------------
 
 lubiq_gm is drawn by ``layout/lubiq_gm.tcl`` with the kit's device generators.
-Both quads share one common-centroid array of two rows with dummies, the
-replica sits at its end, the loads are interdigitated PNNP and the CMFB pairs
-are ABBA. The figures below are from ``signoff run signoff/lubiq_gm.toml``,
-which also shows zero DRC errors in the KLayout deck and Magic's full rules and
-an LVS match.
+Both quads share one common-centroid array of two rows of lvt devices, with a
+dummy abutted in the same diffusion at each end of each row. The outp and outn
+fingers take mirrored positions, the replica sits at the end of the rows, the
+loads are interdigitated PNNP, the CMFB pairs ABBA and the followers MFA and
+MFB A BB A. Vss tracks run beside each quad row and between the v1 and v2
+tracks, so that in G1 the filter input is shielded from the opposite output.
+The figures below are from ``signoff run signoff/lubiq_gm.toml``, which also
+shows zero DRC errors in the KLayout deck and Magic's full rules and an LVS
+match, and the capacitances from ``make caps`` on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -541,13 +588,26 @@ an LVS match.
    * - Figure
      - Value
    * - Area
-     - 19,375 um^2
+     - 18,967 um^2
    * - Extracted wiring capacitance
-     - 1,577 fF in all, of which 484 fF is between vdd and vss
+     - 1,931 fF in all
    * - Quad headroom of the lone cell (gm_quad_saturation)
-     - 63.9 mV typical, 13.7 mV slow, 124.7 mV fast (codes 0 and 31)
+     - 67.1 mV typical, 62.8 mV slow, 70.5 mV fast (codes 0 and 31)
 
 .. figure:: lubiq_gm_layout.png
 
    lubiq_gm, made by ``scripts/plot_layout.py`` from the GDS that
    ``make layout`` writes.
+
+Extracted capacitances
+~~~~~~~~~~~~~~~~~~~~~~
+
+The signal pairs (outp and outn, v1, v2 and the CMFB tails) are balanced within
+1.3% of their totals, and the follower gates vra and vrb within 4.9%. fay and
+fby are not a differential pair in the circuit: fay carries two 30 x 30 um
+compensation MIMs and fby one, and with each MIM's own top-plate capacitance
+taken off their wiring agrees within 0.3%. The input of G1 (v1p, v1n) couples
+about 1.6 fF to each output, of which 1.5 fF sits inside the quad devices
+between adjacent diffusion columns, so it is the same to either sign.
+
+.. include:: lubiq_gm_caps.rst

@@ -171,13 +171,14 @@ the verdict that signoff printed on each row. The slow and cold crossing
 is the slow corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with
 low R and C, and the passives are crossed against the transistors as ss,
 -40 C, 1.62 V with low R and C and as ff, 85 C with high R and C at 1.98 V and
-at 1.62 V. Every figure meets its limit. The trim keeps four codes at both
-ends (codes 4 and 6 with slow transistors and low R and C, 27 with fast
-transistors, high R and C and 1.62 V), the least quad headroom is 6.7 mV at
-the slow corner, and both wake stretch bars are met (4.65 to 4.82 us on
-500 kHz, 3.49 to 3.56 us on 1 MHz, with the follower's hold boost). The first
-run, with 2.3% DAC steps, ran out of code at the
-two fast crossings with high R and C (see below). The function and saturation
+at 1.62 V. Every figure meets its limit. The trim keeps at least five codes
+at both ends (code 6 with slow transistors and low R and C, 26 with fast
+transistors and high R and C), the least quad headroom is 51.3 mV at the slow
+corner, the least device margin 9.4 mV (the Va shunt at slow), the cutoff at
+the trimmed code stays within 2.4% over the supply (+2.3% at ff, 85 C with low
+R and C), and both wake stretch bars are met (4.64 to 4.70 us on 500 kHz,
+3.48 to 3.51 us on 1 MHz). An earlier run, with 2.3% DAC steps, ran out of
+code at the two fast crossings with high R and C (see below). The function and saturation
 decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
 
 .. include:: crossings.rst
@@ -263,8 +264,9 @@ Quad headroom at slow short of its 25 mV target
    half and trim ran out of code. The design keeps RT at 1 kOhm. The best
    figure is 6.7 mV at slow in the filter with lubiq_gm extracted and the 3%
    DAC steps (13.7 mV on the lone cell, gm_quad_saturation), against the
-   row's 0 mV and the 25 mV target, which stays listed in signoff/pending. A non-scaling part in b, for
-   example a threshold difference, is the remaining lever.
+   row's 0 mV and the 25 mV target. A non-scaling part in b, for example a
+   threshold difference, is the remaining lever. The fourth cut takes it
+   (below) and reaches 51.3 mV at slow.
 
 Lone-cell replicas kept the old quad size
    benches/gm_saturation.sp copied the quads' voltages onto replicas typed in
@@ -415,3 +417,77 @@ Logic: reset without an edge in Verilator
    negedge at time zero and the sequencer's outputs read 0 until the first
    clock. The model testbench checks reset values after one edge, and the X
    start is checked by the Icarus reset test.
+
+Fourth cut
+----------
+
+The Vb pair's overdrive set by a threshold difference
+   In the third cut vcm - Vb came from the string and the follower's Vgs, so
+   the Vb pair's overdrive b scaled with the bias, from about 6 mV at slow to
+   125 mV at fast, and mismatch took the quads out of strong inversion at
+   slow. The quads are now nfet_01v8_lvt and the followers stay standard-Vt.
+   vcm is buffered from a tap dR(k) under vrb, so b is the standard-Vt
+   follower's Vgs less the lvt quad's Vgs less dR(k) times the string
+   current. The threshold difference does not scale with the bias, and b is
+   86 to 99 mV at typical and 71 to 83 mV at slow at tap 10 (schematic,
+   every code). The beta multiplier's devices are lvt at L=13 as well, so
+   K_quad/K_B keeps the matching rule of R4.
+
+Tap of vcm, THD against the cutoff's supply sensitivity
+   At tap 10 THD at 200 mVpp was -57.0, -57.2 and -55.3 dBc at typical, slow
+   and fast, all of it HD3 (trim benches on the schematic). A tap nearer vrb
+   gives more b, but it also lifts vcm and the loads' standing current, so at
+   ff, 85 C, 1.62 V the loads lose headroom and the cutoff falls further.
+   Attempts, THD at fast and f3db_supply at fast, both on the schematic:
+
+   1. Tap 10: -55.3 dBc, -2.0%.
+   2. Tap 0: -65.4 dBc, -2.6% (-67.0 and -67.2 dBc at typical and slow),
+      which misses the f3db_supply row.
+   3. Taps 5, 3 and 2: -59.9, -62.0 and -63.4 dBc with -2.2, -2.3 and -2.4%.
+
+   The design uses tap 3.
+
+The bias followed the supply
+   Without cascodes the lvt beta multiplier's output conductance moved the
+   reference 7% from 1.62 to 1.98 V, and a longer L did not help, because
+   the NMOS devices' conductance near 5%/V held at every L that the kit's
+   lvt bins allow. PMOS cascodes (lvt 32/2 on a pcas diode) and native
+   cascodes (nfet_03v3_nvt 10/0.9, the longest L of its bin) on the NMOS
+   side hold the reference within 0.5% over the supply at ff, 85 C.
+
+Start-up deadlock with the pcas feed on the sinks' diode
+   The pcas diode was first fed by a copy of the sinks (on sink), which is
+   off until the core runs, and the core's PMOS cascodes need pcas to run.
+   The feed MO5 now hangs on ng, which the kick lifts.
+
+Larger PMOS gates slowed the reference
+   The 32/8 lvt mirrors and the 80/8 string mirror put about 6 pF on pg and
+   11 pF on ibd. Released from vdd, ibd took 2.7 us at slow to come down on
+   the unit current alone. ibd is pulled to vss in power-down (MNED), so the
+   diode charges its gate at a large current at enable. Start-up is 1.67 to
+   2.25 us against the 3 us row.
+
+Followers in triode at fast
+   With lvt quads Va and Vb sit 0.1 to 0.2 V higher, closer to the followers'
+   drains, whose level is the shunts' Vgs. The Vb follower went into triode
+   at fast with a 5/1 shunt, and the Vb pair carries only 6 to 18 uA, so the
+   shunt is 2/1. The Va follower was 18 mV into triode at ff, code 0 with the
+   56/1 shunt, but a narrow shunt fails at ss, code 31, where Va is 0.12 V.
+   At 24/1 the shunt was 7 mV into triode at slow, and 36/1 left 10 and 14
+   mV. With tap 3 the Va pair carries more current and 44/1 balances the two
+   ends. A wider follower (with the DAC replica at the same density) or a
+   level shift at the shunt's gate would give both ends room.
+
+String mirror near the edge at ff, 1.62 V
+   At ff, 85 C, 1.62 V the top of the string sits 0.26 V under the mirror's
+   source, 50 mV over its vdsat at 80/8, and the string current fell 2.3%
+   from 1.98 to 1.62 V. The 10/0.5 supply switch dropped another 21 mV. The
+   mirror is 120/8 and the switch 40/0.5, for -1.4% in a lone mirror deck,
+   and f3db_supply at fast went from -2.8 to -2.0% (tap 10, schematic).
+   Wider mirrors gain little more and add gate capacitance on ibd.
+
+Larger loads for headroom at ff, 1.62 V
+   Loads of 160/3 raise their ratio to the common-mode diode MD1 from 4.2 to
+   5.6 times. In the trim bench at fast the filter then sat at 1.6 MHz at
+   code 0, far off the curve, and the cause was not followed further. The
+   loads stay 120/3.

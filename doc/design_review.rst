@@ -48,8 +48,8 @@ and the other cells as schematics with wire estimates.
      - An lvt quad with a standard-Vt reference moves K_quad/K_B 1.5 times
        over temperature, beyond the trim span.
      - medium
-     - The reference devices are nfet_01v8 at L=13, at the quad's current
-       density.
+     - The reference devices are of the quads' own flavour at L=13, at the
+       quad's current density (nfet_01v8_lvt since E1, nfet_01v8 before).
      - trim_span_500k, trim_span_1m at slow and fast
      - met at all three corners
    * - R5
@@ -262,5 +262,204 @@ the plan and the change alone, with decks written for that reading (D1).
      - None in the circuit. Trim is per corner, and the cutoff's supply
        sensitivity at a fixed code is given in the datasheet. The tracking
        loop that comes later removes it.
-     - none (the decks of that reading)
-     - open, recorded
+     - none (the decks of that reading); since E2, the own row f3db_supply
+     - fixed with E2
+
+Review of the specification build
+---------------------------------
+
+With every locked row met, the build was read and run outside its benches
+(the drawn cell from its GDS and extraction, mismatch on the quads' own
+devices, the cutoff against supply at a fixed code, THD against level). Four
+findings concern the circuit and the layout and are fixed here. E5 (the logic
+bench and the routed netlist) and E6 (the model's large-signal range) concern
+the logic and the model, and are not yet taken up. The "old design" figures
+below come from the same benches run on the third cut, with its own
+extracted cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - The Vb pair ran at about 6 mV of overdrive at slow and 125 mV at fast,
+       because vcm - Vb came from the string and the follower's Vgs. Under
+       mismatch at slow G1's quads left strong inversion at code 31.
+     - high
+     - Quads and the beta multiplier's devices are lvt, the followers
+       standard-Vt, so the threshold difference sets most of vcm - Vb and
+       does not scale with the bias. vcm is buffered from tap 3, near the top
+       of the string.
+     - quad_saturation_mismatch (own row, 20 samples at slow, the extracted
+       cells' own quad devices, trimmed code and code 31); quad_saturation
+     - old design: -16.6 mV, 7 of 20 samples below 0. Now 33.6 mV at worst
+       over the 20 samples (target 25 mV), and quad_saturation 51.3 mV at
+       slow
+   * - E2
+     - The cutoff at a fixed code followed the supply, -15.0% at fast from
+       1.98 to 1.62 V, because the string mirror was starved on purpose at
+       low supply (C2).
+     - high
+     - A cascoded lvt beta multiplier with native NMOS cascodes, a string
+       mirror 120/8 that stays saturated at ff, 1.62 V, and a 40/0.5 supply
+       switch. The load headroom at ff, 1.62 V comes from the lower Vb-pair
+       current of the lvt quads.
+     - f3db_supply (own row, every corner and range)
+     - old design: -3.8% typical, +6.6% slow, -15.0% fast. Now -0.6%,
+       +1.6% and -2.4% (extracted cell)
+   * - E3
+     - THD was HD3 from the Vb pair in moderate inversion: -58.9 dBc at
+       typical, -48.6 dBc at slow.
+     - medium
+     - The fix of E1, with the vcm tap chosen for THD against the cutoff's
+       supply sensitivity (design notes, fourth cut).
+     - thd and thd_mismatch rows; THD against level in doc/sweep_thd.rst
+     - -65.9, -68.8 and -63.4 dBc at typical, slow and fast, and -60.2 dBc
+       at worst over 20 mismatch samples, against the -60 and -50 dBc
+       targets
+   * - E4
+     - In G1 the track order put the filter input beside the opposite
+       output (20.7 and 15.2 fF), the outn fingers took every edge of the
+       quad rows with no dummies, MFA and MFB were single fingers 11 um
+       apart, and v1p/v1n and v2p/v2n differed by 17 and 21%.
+     - medium
+     - Vss shields by each quad row and between the v1 and v2 tracks, dummies
+       abutted at both ends of each quad row, outp and outn fingers in
+       mirrored positions, MFA and MFB as A BB A, pair tracks of equal length.
+     - stopband (own row, every corner and range); the extracted net
+       capacitances in doc/lubiq_gm_caps.rst (make caps)
+     - v1p-outn 1.59 fF, v1n-outp 1.57 fF; pairs within 1.3%. stopband on
+       the old design was met (worst 2.85 dB against 3 dB), so that row does
+       not catch E4; now within 1 dB
+
+Review of the changed architecture
+----------------------------------
+
+The change for E1 to E3 was read before the cell was redrawn, on the
+schematic netlists with vcm from tap 10 and a 36/1 Va shunt, by reading the
+schematics, the kit's corner and model files, and own operating-point decks
+(20 mismatch seeds at slow, forced start-up sweeps, both model sets). The
+findings, and what was done with each before sign-off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - F1
+     - With vcm from tap 10 the Vb pair keeps 70 to 98 mV at DC but only
+       29.4 mV at the 50 mV input peak at slow, 15.0 mV worst over 20 seeds,
+       and typical and fast lost most of theirs (34.9 and 29.1 mV).
+     - high
+     - vcm from tap 3 (about 20 mV more b at every corner).
+     - quad_saturation, quad_saturation_mismatch
+     - quad_saturation 51.3 mV at slow, 33.6 mV at worst over the 20
+       mismatch samples
+   * - F2
+     - b is the difference of an svt/lvt threshold difference, the
+       follower's overdrive and a string drop. The kit's corners move both
+       flavours together (4 mV apart), so no corner shows a wafer with svt
+       fast and lvt slow, which could take up to about 34 mV from b.
+     - medium
+     - Followers and DAC replica in lvt with vcm above vrb by an I*R drop,
+       or a skewed-threshold run.
+     - none yet; the proposed run is saturation at slow with delvto of +20
+       mV on nfet_01v8_lvt only and -20 mV on nfet_01v8 only
+     - open
+   * - F3
+     - f3db_supply missed at fast (-2.81%) because the string mirror sits
+       in its knee at ff, 85 C, 1.62 V.
+     - high
+     - Mirror 120/8 and a 40/0.5 supply switch.
+     - f3db_supply
+     - met, -2.39% at fast on the extracted cell, a thin margin; an
+       amplifier holding the diode's drain at vrb would remove it
+   * - F4
+     - THD -55 to -57 dBc at the three corners with tap 10.
+     - high
+     - Tap 3.
+     - thd, thd_mismatch, make sweep-thd
+     - -63.4 to -68.8 dBc on the extracted cell
+   * - F5
+     - The Va follower and its shunt keep 10 to 14 mV, because Va spans
+       0.12 to 0.46 V and the shunt's Vgs is the follower's drain.
+     - medium
+     - Shunt 44/1 with tap 3. A level shift at the shunt's gate or a wider
+       follower with its DAC replica would give both ends room.
+     - device_saturation, device_saturation_low_supply
+     - met, 9.4 mV at slow and 11.7 mV at fast (extracted); the C7 aim of
+       25 mV is not reached
+   * - F6
+     - At ff, 85 C, 1.62 V the native cascodes of the sinks sit at 33 mV of
+       vds against 177 mV of vdsat, and MOC5 at 56 against 140 mV. The
+       effect is small (ib1 moves 0.5% over the supply, since MO1 has
+       L=13). No row reads the bias or DAC devices.
+     - medium
+     - A separate, lower gate bias for the natives; the saturation deck
+       extended to lubiq_bias and lubiq_dac.
+     - none yet
+     - open
+   * - F7
+     - nfet_03v3_nvt at W=10, L=0.9 has no bin in the kit's binned model
+       set (libs.tech/ngspice), only in the continuous set, so the
+       second-model-set cross-check can't run on lubiq_bias.
+     - medium
+     - Natives at L=0.5, a characterised bin, or lvt cascodes with their
+       own gate bias.
+     - none yet
+     - open
+   * - F8
+     - The mismatch sigma of b is about 6 mV, its largest term the vcm
+       follower's offset (-12 to +5 mV over 20 seeds).
+     - medium
+     - A larger follower input pair and mirror, MFB and MR1 at four times
+       their area.
+     - quad_saturation_mismatch
+     - open; the row is met, 33.6 mV at worst
+   * - F9
+     - The integrators' common modes sit 10 to 33 mV off vcm by corner, and
+       the BP offset comes straight off b of G2 and G3.
+     - low
+     - An exact quarter replica or more CMFB gain.
+     - out_cm_mv printed by the thd bench
+     - open
+   * - F10
+     - Start-up: one non-zero operating point at five conditions with the
+       kick held off; 2.25 us at slow and at ff, 1.62 V.
+     - remark
+     - none
+     - startup
+     - clear
+   * - F11
+     - Power-down 0.14 uA at ff, 85 C, 1.98 V.
+     - remark
+     - none
+     - powerdown
+     - clear
+   * - F12
+     - Noise and wake met, but vcm is 1.0% (now 1.3%) short at release on
+       500 kHz at slow, so the hold counts of 24 and 22 clocks want
+       re-deriving.
+     - low
+     - Hold counts from the new DAC's charge time.
+     - wake rows
+     - open; the counts are in the sequencer, whose next change takes it
+       up with E5
+   * - F13
+     - The layout script still drew the old devices, and the quads now need
+       the lvt implant with spacing to the standard-Vt followers.
+     - medium
+     - Redraw with lvt quads, dummies and replica.
+     - LVS and DRC of lubiq_gm
+     - fixed, signoff/lubiq_gm.toml passes

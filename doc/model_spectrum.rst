@@ -15,7 +15,7 @@ Records
 parameter files ``rtl/model/lubiq_*.params`` under Verilator. At each corner
 the model first trims itself on the 500 kHz range: it takes the code whose
 cutoff, from the multi-tone sweep of *Model sweep*, lies nearest
-500 kHz. These are the codes that the transistors trim to (15, 19 and 11 at
+500 kHz. These are the codes that the transistors trim to (16, 21 and 9 at
 typical, slow and fast). Two records follow at that code, each 10 ms long
 after 20 us of settling and sampled every 20 ns.
 
@@ -37,32 +37,34 @@ From ``make model-spectrum`` on this revision, with the parameter files of
 ``make model-params`` (lubiq_gm extracted, the other blocks schematic). The
 transistor columns come from ``signoff sim signoff/lubiq.toml thd --corner
 typical,slow,fast --samples 0`` on the same revision, at the codes that its
-own trim search found (15, 19 and 11).
+own trim search found (16, 21 and 9), from the sign-off run of this revision.
 
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
 Corner     Code  Model       Model gain  Transistor   Model     Model     Transistor   Model
                  cutoff      100 kHz     gain         HD3       THD       THD          IM3
                  (kHz)       (dB)        (dB)         (dBc)     (dBc)     (dBc)        (dBc)
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
-typical    15    504.5       -0.393      -0.322       -62.9     -62.9     -58.9        -66.8
-slow       19    505.8       -0.341      -0.297       -47.7     -47.7     -48.6        -51.7
-fast       11    495.8       -0.537      -0.251       -62.2     -62.2     -62.4        -65.9
+typical    16    500.2       -0.487      -0.474       -70.7     -70.7     -65.9        -74.5
+slow       21    505.9       -0.513      -0.494       -62.5     -62.5     -68.8        -66.3
+fast       9     499.4       -0.481      -0.375       -96.1     -96.1     -63.4        -99.8
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
 
-The fifth harmonic is at -118, -88 and -117 dBc, and the second sits at the
-record's numerical floor (-270 dBc). The largest line other than the
-harmonics up to the seventh is -209 dBc at typical and fast and -171 dBc at
-slow. In the two-tone record the largest line above third order, a
-fifth-order product of the cubic terms in cascade, is -124, -94 and -123 dBc.
-The script takes about 75 s for the three corners.
+The fifth harmonic is at -134, -117 and -184 dBc, and the second sits at the
+record's numerical floor (-267 dBc). The largest line other than the
+harmonics up to the seventh is -209 dBc at every corner. In the two-tone
+record the largest line above third order, a fifth-order product of the
+cubic terms in cascade, is -140, -123 and -190 dBc.
 
 Misses
 ------
 
-The model's THD is within 1 dB of the transistors' at slow and fast, but
-4.0 dB better at typical (-62.9 against -58.9 dBc). At typical the fitted cubic
-term of the lone cell accounts for less of the filter's third harmonic than
-at the other corners. We have not traced the rest, which may come from the
-common-mode loops or the quads' body effect at the nodes' swing, neither of
-which the model carries. Its gain at 100 kHz is 0.04 to 0.29 dB under the
-transistors', the most at fast, for the reason given in *Model sweep*.
+With the lvt quads the model's THD no longer follows the transistors': it is
+4.8 dB better at typical, 6.3 dB worse at slow and 32.7 dB better at fast
+(-96.1 against -63.4 dBc). The cubic term is fitted to the lone cell over
++-0.15 V, and with the Vb pair now in strong inversion the cell alone is far
+more linear at fast than the filter. We have not traced the filter's third
+harmonic further; the common-mode loops, the quads' body effect at the
+nodes' swing and the loads are not in the model. A transfer fitted over the full input
+range is part of the next change to the model (review case E6). Its gain at
+100 kHz is 0.01 to 0.11 dB under the transistors', the most at fast, for the
+reason given in *Model sweep*.

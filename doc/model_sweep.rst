@@ -64,20 +64,20 @@ frequency against the transistors'.
 =========  =====  ====  ===============  ==========  ========
 Corner     Range  Code  Transistors kHz  Model kHz   Error %
 =========  =====  ====  ===============  ==========  ========
-typical    500k   15    505.54           504.51      -0.20
-typical    1M     15    997.18           991.44      -0.58
-slow       500k   19    506.17           505.76      -0.08
-slow       1M     18    986.91           982.61      -0.44
-fast       500k   11    496.49           495.83      -0.13
-fast       1M     13    1008.0           1003.7      -0.43
+typical    500k   16    500.88           500.16      -0.14
+typical    1M     16    1001.5           996.87      -0.47
+slow       500k   21    505.25           505.87      +0.12
+slow       1M     20    994.73           993.27      -0.15
+fast       500k   9     500.94           499.40      -0.31
+fast       1M     10    1010.8           1004.3      -0.64
 =========  =====  ====  ===============  ==========  ========
 
 These come from ``make model-params``, which runs ``signoff sim
 signoff/lubiq.toml model --corner CORNER --samples 0 -j 2`` at each corner,
 with lubiq_gm extracted and the other blocks as schematics. The row
-model_f3db (+-3%) is met at every corner and both ranges. One bench run takes
-80 to 110 s on one core: about 50 s of block decks, 25 s of trim search, 12 s
-to build the model under Verilator and 1 s to run it.
+model_f3db (+-3%) is met at every corner and both ranges. On this revision
+``make model-params`` took 369, 448 and 310 s for the three corners, two
+runs at a time on a machine shared with other simulations.
 
 What the model leaves out
 -------------------------
@@ -117,38 +117,38 @@ the other blocks schematic).
 ====  =============  =========  ==========  =========  ==========  =========
 Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
-0     337.0          -0.31      287.8       -0.15      375.2       -0.29
-1     346.4          -0.26      296.7       -0.19      384.7       -0.19
-2     356.0          -0.31      305.8       -0.13      394.5       -0.22
-3     365.8          -0.25      315.2       -0.19      404.6       -0.18
-4     375.8          -0.31      324.8       -0.12      414.9       -0.18
-5     386.1          -0.23      334.7       -0.20      425.6       -0.19
-6     396.7          -0.30      344.9       -0.11      436.5       -0.15
-7     407.5          -0.22      355.4       -0.18      447.7       -0.20
-8     418.6          -0.26      366.1       -0.10      459.2       -0.13
-9     430.0          -0.21      377.2       -0.16      471.1       -0.18
-10    441.6          -0.23      388.6       -0.09      483.3       -0.12
-11    453.6          -0.21      400.2       -0.14      495.8       -0.13
-12    465.9          -0.20      412.3       -0.09      508.7       -0.11
-13    478.4          -0.20      424.6       -0.12      521.9       -0.10
-14    491.3          -0.18      437.2       -0.08      535.5       -0.12
-15    504.5          -0.20      450.2       -0.11      549.5       -0.07
-16    518.0          -0.15      463.6       -0.07      563.9       -0.13
-17    531.9          -0.21      477.3       -0.09      578.6       -0.06
-18    546.1          -0.13      491.3       -0.05      593.8       -0.11
-19    560.7          -0.20      505.8       -0.08      609.4       -0.04
-20    575.7          -0.12      520.6       -0.04      625.5       -0.07
-21    591.0          -0.16      535.8       -0.07      642.0       -0.04
-22    606.7          -0.11      551.4       -0.03      658.9       -0.03
-23    622.9          -0.12      567.3       -0.06      676.4       -0.04
-24    639.4          -0.11      583.7       -0.02      694.3       -0.00
-25    656.5          -0.09      600.6       -0.05      712.8       -0.04
-26    673.9          -0.11      617.8       -0.00      731.8       +0.02
-27    691.8          -0.06      635.5       -0.04      751.3       -0.05
-28    710.2          -0.12      653.7       +0.02      771.4       +0.04
-29    729.1          -0.04      672.3       -0.03      792.0       -0.01
-30    748.5          -0.11      691.4       +0.03      813.3       +0.05
-31    768.4          -0.03      711.0       -0.03      835.1       +0.03
+0     317.2          -0.25      273.2       +0.09      396.3       -0.51
+1     326.4          -0.19      281.4       +0.02      406.2       -0.40
+2     335.9          -0.24      289.9       +0.10      416.5       -0.41
+3     345.6          -0.17      298.6       +0.02      427.2       -0.36
+4     355.6          -0.23      307.5       +0.10      438.2       -0.34
+5     365.9          -0.16      316.7       +0.02      449.7       -0.34
+6     376.5          -0.22      326.2       +0.11      461.5       -0.28
+7     387.3          -0.14      335.9       +0.04      473.7       -0.33
+8     398.5          -0.21      345.9       +0.11      486.4       -0.25
+9     410.0          -0.12      356.3       +0.05      499.4       -0.31
+10    421.8          -0.19      366.9       +0.12      512.8       -0.22
+11    434.0          -0.11      377.8       +0.06      526.7       -0.25
+12    446.5          -0.18      389.0       +0.13      541.0       -0.20
+13    459.4          -0.10      400.6       +0.07      555.7       -0.21
+14    472.6          -0.16      412.5       +0.13      570.9       -0.19
+15    486.2          -0.08      424.7       +0.08      586.5       -0.18
+16    500.2          -0.14      437.3       +0.14      602.6       -0.17
+17    514.5          -0.06      450.2       +0.10      619.1       -0.15
+18    529.3          -0.12      463.6       +0.15      636.2       -0.17
+19    544.5          -0.05      477.3       +0.11      653.7       -0.11
+20    560.2          -0.10      491.4       +0.16      671.7       -0.16
+21    576.3          -0.03      505.9       +0.12      690.3       -0.09
+22    592.8          -0.07      520.8       +0.17      709.4       -0.15
+23    609.9          -0.01      536.1       +0.14      729.1       -0.07
+24    627.4          -0.05      551.9       +0.18      749.3       -0.13
+25    645.3          +0.00      568.2       +0.15      770.1       -0.04
+26    663.8          -0.03      584.9       +0.19      791.4       -0.09
+27    682.9          +0.02      602.0       +0.16      813.4       -0.02
+28    702.5          -0.00      619.7       +0.21      836.0       -0.05
+29    722.6          +0.04      637.9       +0.17      859.3       -0.00
+30    743.3          +0.02      656.6       +0.22      883.1       -0.01
+31    764.6          +0.05      675.8       +0.19      907.7       +0.02
 ====  =============  =========  ==========  =========  ==========  =========
 
 1 MHz range
@@ -156,57 +156,57 @@ Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
 Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
-0     662.5          -0.73      575.7       -0.50      721.7       -0.53
-1     680.9          -0.65      593.5       -0.57      740.0       -0.56
-2     699.7          -0.69      611.7       -0.49      758.8       -0.53
-3     719.0          -0.64      630.4       -0.55      778.2       -0.51
-4     738.7          -0.66      649.7       -0.48      798.1       -0.52
-5     758.9          -0.63      669.5       -0.53      818.5       -0.47
-6     779.7          -0.62      689.9       -0.48      839.5       -0.53
-7     801.0          -0.62      710.8       -0.51      861.1       -0.45
-8     822.8          -0.59      732.3       -0.47      883.2       -0.49
-9     845.1          -0.61      754.5       -0.49      906.0       -0.44
-10    868.0          -0.57      777.2       -0.47      929.4       -0.44
-11    891.5          -0.61      800.5       -0.48      953.5       -0.43
-12    915.6          -0.54      824.5       -0.46      978.3       -0.40
-13    940.2          -0.61      849.2       -0.47      1003.7      -0.43
-14    965.5          -0.53      874.5       -0.45      1029.8      -0.37
-15    991.5          -0.57      900.5       -0.45      1056.7      -0.44
-16    1018.0         -0.51      927.1       -0.44      1084.2      -0.36
-17    1045.2         -0.54      954.5       -0.44      1112.6      -0.39
-18    1073.2         -0.50      982.6       -0.44      1141.8      -0.34
-19    1101.8         -0.50      1011.5      -0.43      1171.8      -0.35
-20    1131.2         -0.50      1041.1      -0.42      1202.6      -0.34
-21    1161.3         -0.47      1071.5      -0.42      1234.3      -0.31
-22    1192.2         -0.50      1102.6      -0.41      1266.9      -0.33
-23    1224.0         -0.44      1134.6      -0.41      1300.5      -0.28
-24    1256.5         -0.50      1167.3      -0.40      1335.0      -0.33
-25    1289.9         -0.42      1201.0      -0.41      1370.5      -0.26
-26    1324.2         -0.47      1235.5      -0.39      1407.0      -0.32
-27    1359.4         -0.41      1270.9      -0.40      1444.5      -0.24
-28    1395.5         -0.43      1307.2      -0.37      1483.1      -0.27
-29    1432.6         -0.40      1344.4      -0.39      1522.8      -0.23
-30    1470.7         -0.39      1382.5      -0.36      1563.7      -0.23
-31    1509.8         -0.39      1421.7      -0.39      1605.7      -0.22
+0     632.5          -0.58      552.4       -0.17      776.3       -0.85
+1     650.8          -0.52      569.0       -0.18      795.7       -0.84
+2     669.6          -0.56      586.1       -0.17      815.8       -0.77
+3     689.0          -0.51      603.6       -0.17      836.7       -0.82
+4     708.9          -0.55      621.7       -0.17      858.3       -0.72
+5     729.4          -0.49      640.3       -0.16      880.7       -0.75
+6     750.5          -0.53      659.4       -0.17      903.9       -0.69
+7     772.1          -0.47      679.1       -0.15      927.8       -0.69
+8     794.4          -0.52      699.4       -0.16      952.5       -0.66
+9     817.3          -0.45      720.2       -0.14      978.0       -0.63
+10    840.8          -0.51      741.7       -0.16      1004.3      -0.64
+11    865.1          -0.43      763.8       -0.14      1031.5      -0.59
+12    890.0          -0.49      786.5       -0.16      1059.4      -0.63
+13    915.6          -0.41      809.8       -0.13      1088.2      -0.56
+14    941.9          -0.48      833.8       -0.16      1117.9      -0.61
+15    969.0          -0.39      858.6       -0.12      1148.5      -0.52
+16    996.9          -0.47      884.0       -0.16      1179.9      -0.57
+17    1025.5         -0.37      910.2       -0.11      1212.3      -0.50
+18    1055.0         -0.44      937.1       -0.15      1245.7      -0.52
+19    1085.3         -0.35      964.8       -0.11      1280.0      -0.47
+20    1116.5         -0.41      993.3       -0.15      1315.3      -0.48
+21    1148.5         -0.33      1022.6      -0.10      1351.6      -0.45
+22    1181.5         -0.39      1052.7      -0.14      1389.0      -0.44
+23    1215.4         -0.32      1083.7      -0.09      1427.5      -0.42
+24    1250.2         -0.36      1115.6      -0.13      1467.0      -0.40
+25    1286.1         -0.30      1148.4      -0.08      1507.7      -0.40
+26    1323.0         -0.33      1182.2      -0.13      1549.6      -0.35
+27    1360.9         -0.27      1216.9      -0.07      1592.6      -0.38
+28    1399.9         -0.30      1252.6      -0.12      1636.8      -0.32
+29    1440.0         -0.26      1289.3      -0.06      1682.3      -0.36
+30    1481.2         -0.28      1327.1      -0.11      1729.1      -0.29
+31    1523.6         -0.24      1366.0      -0.05      1777.1      -0.34
 ====  =============  =========  ==========  =========  ==========  =========
 
 Misses
 ------
 
 No code on either range is beyond 3% of the transistors at any corner. The
-worst is -0.73% (typical, 1 MHz, code 0). The model's lowpass gain at 10 kHz
-falls short of the transistors' by up to 0.36 dB at fast:
+worst is -0.85% (fast, 1 MHz, code 0). The model's lowpass gain at 10 kHz
+falls short of the transistors' by up to 0.13 dB at fast:
 
 =========  ==================  ===========================
 Corner     Transistors (dB)    Model less transistors (dB)
 =========  ==================  ===========================
-typical    -0.39 to -0.29      -0.09 to -0.04
-slow       -0.41 to -0.26      -0.03 to -0.01
-fast       -0.34 to -0.24      -0.36 to -0.15
+typical    -0.59 to -0.38      -0.02 to -0.01
+slow       -0.71 to -0.41      -0.02 to +0.00
+fast       -0.39 to -0.33      -0.13 to -0.07
 =========  ==================  ===========================
 
 The cause is G1's input pair, as above. The sweep takes about 90 s after the
 parameter runs, and ``make model-sweep`` as a whole about 6 minutes. The
 model runs under Icarus as well (``model/sweep.py --simulator icarus``), about
-9 times slower. At typical, code 15 on the 1 MHz range, both simulators gave
-the same cutoff to 13 digits.
+9 times slower. On an earlier revision, at typical, code 15 on the 1 MHz range, both
+simulators gave the same cutoff to 13 digits; that comparison was not rerun.

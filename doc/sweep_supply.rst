@@ -19,49 +19,49 @@
      - 1.98 V
    * - typical (tt, 1.8 V, 27 C)
      - 500 kHz
-     - 15
-     - 486.1 (-3.8 %)
-     - 497.9 (-1.5 %)
-     - 505.5 (+0.0 %)
-     - 510.9 (+1.1 %)
-     - 515.2 (+1.9 %)
+     - 16
+     - 497.7 (-0.6 %)
+     - 499.5 (-0.3 %)
+     - 500.9 (+0.0 %)
+     - 502.1 (+0.2 %)
+     - 503.0 (+0.4 %)
    * - typical (tt, 1.8 V, 27 C)
      - 1000 kHz
-     - 15
-     - 959.5 (-3.8 %)
-     - 981.9 (-1.5 %)
-     - 997.2 (+0.0 %)
-     - 1007.7 (+1.1 %)
-     - 1015.8 (+1.9 %)
+     - 16
+     - 995.6 (-0.6 %)
+     - 998.9 (-0.3 %)
+     - 1001.5 (+0.0 %)
+     - 1003.6 (+0.2 %)
+     - 1005.4 (+0.4 %)
    * - slow (ss, 1.62 V, -40 C, high R and C)
      - 500 kHz
-     - 19
-     - 506.2 (+0.0 %)
-     - 515.2 (+1.8 %)
-     - 523.9 (+3.5 %)
-     - 532.2 (+5.1 %)
-     - 539.6 (+6.6 %)
+     - 21
+     - 505.2 (+0.0 %)
+     - 507.5 (+0.4 %)
+     - 509.5 (+0.8 %)
+     - 511.5 (+1.2 %)
+     - 513.4 (+1.6 %)
    * - slow (ss, 1.62 V, -40 C, high R and C)
      - 1000 kHz
-     - 18
-     - 986.9 (+0.0 %)
-     - 1005.3 (+1.9 %)
-     - 1021.4 (+3.5 %)
-     - 1036.9 (+5.1 %)
-     - 1052.3 (+6.6 %)
+     - 20
+     - 994.7 (+0.0 %)
+     - 999.3 (+0.5 %)
+     - 1003.4 (+0.9 %)
+     - 1007.0 (+1.2 %)
+     - 1010.5 (+1.6 %)
    * - fast (ff, 1.98 V, 85 C, low R and C)
      - 500 kHz
-     - 11
-     - 422.0 (-15.0 %)
-     - 445.9 (-10.2 %)
-     - 466.1 (-6.1 %)
-     - 483.0 (-2.7 %)
-     - 496.5 (+0.0 %)
+     - 9
+     - 489.0 (-2.4 %)
+     - 495.7 (-1.0 %)
+     - 498.5 (-0.5 %)
+     - 500.0 (-0.2 %)
+     - 500.9 (+0.0 %)
    * - fast (ff, 1.98 V, 85 C, low R and C)
      - 1000 kHz
-     - 13
-     - 857.5 (-14.9 %)
-     - 905.7 (-10.2 %)
-     - 947.2 (-6.0 %)
-     - 980.7 (-2.7 %)
-     - 1008.0 (+0.0 %)
+     - 10
+     - 988.7 (-2.2 %)
+     - 1001.8 (-0.9 %)
+     - 1006.7 (-0.4 %)
+     - 1009.2 (-0.2 %)
+     - 1010.8 (+0.0 %)

@@ -3,7 +3,7 @@
 :Run: ``make sweep-thd``, which runs ``signoff sim benches/sweeps.toml thd_level --corner typical --at bw_khz=500 --at vpp=0.2,0.4,0.6,0.8,1.0 --samples 0 -j 2 --out build/sweeps/thd``
 :Corner: typical (tt, 1.8 V, 27 C)
 :Source: transistors: lubiq_gm extracted; lubiq_bias, lubiq_cap_bp, lubiq_cap_lp, lubiq_dac, sky130_fd_sc_hd__inv_2 as schematics
-:Trim state: trimmed at the corner: code 15 on the 500 kHz range, from each run's own trim search
+:Trim state: trimmed at the corner: code 16 on the 500 kHz range, from each run's own trim search
 :Conditions: 100 kHz tone, differential around vcm through 1 kOhm a side; 500 kHz range; the last two periods after 10 us
 
 .. list-table:: THD against input level at typical, 500 kHz range, 100 kHz
@@ -18,36 +18,36 @@
      - HD3 (dBc)
    * - 0.2
      - 70.7
-     - 15
-     - -0.32
-     - -58.9
-     - -98.9
-     - -58.9
+     - 16
+     - -0.47
+     - -65.9
+     - -122.9
+     - -65.9
    * - 0.4
      - 141.4
-     - 15
-     - -0.37
-     - -45.3
-     - -93.3
-     - -45.3
+     - 16
+     - -0.50
+     - -51.4
+     - -117.3
+     - -51.4
    * - 0.6
      - 212.1
-     - 15
-     - -0.47
-     - -36.8
-     - -90.0
-     - -36.8
+     - 16
+     - -0.56
+     - -41.9
+     - -114.2
+     - -42.0
    * - 0.8
      - 282.8
-     - 15
-     - -0.64
-     - -30.9
-     - -87.3
-     - -31.0
+     - 16
+     - -0.67
+     - -35.3
+     - -111.8
+     - -35.3
    * - 1
      - 353.6
-     - 15
-     - -0.86
-     - -27.0
-     - -84.8
-     - -27.0
+     - 16
+     - -0.84
+     - -30.6
+     - -109.4
+     - -30.6

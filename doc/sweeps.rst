@@ -40,10 +40,10 @@ missing run, a missing figure, a run at another level, supply, code or range
 than the one asked for, or a failed simulation stops the target with an error
 and writes no table.
 
-On the runs recorded below (two simulations at a time on an 8-core machine),
-the simulations of ``make sweep-thd`` took 144 s, those of
-``make sweep-supply`` 127 s and the power and noise runs of ``make sweep-fom``
-58 s after its THD sweep; the whole ``make sweeps`` took 5.5 minutes.
+On the runs recorded below (two simulations at a time on an 8-core machine
+that was running a whole sign-off at the same time), the simulations of
+``make sweep-thd`` took 360 s, those of ``make sweep-supply`` 511 s and the
+power and noise runs of ``make sweep-fom`` 105 s after its THD sweep.
 
 THD against level
 -----------------

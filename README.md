@@ -41,47 +41,50 @@ status that signoff gave each row in its `report.json`. The
 transconductor lubiq_gm is the extracted layout in all three filter positions;
 the bias, the DAC and the banks are schematics with estimated wire loads.
 Trimmed rows use the code that each bench finds at its own corner (500 kHz
-range: 15, 19, 11 at typical, slow, fast; 1 MHz range: 15, 18, 13);
+range: 16, 21, 9 at typical, slow, fast; 1 MHz range: 16, 20, 10);
 function, power and range_change run at code 16, untrimmed. Corners: typical
 (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
 85 C, low R and C); the rows named low_supply run at ff, 85 C, 1.62 V. A dash
 is a corner where the row does not run. The own rows cm_loop_polarity,
-stability_vcm, range_change, wake_release, thd_mismatch and the saturation
-and low-supply rows come from the design review. model_f3db compares the
+stability_vcm, range_change, wake_release, thd_mismatch, the saturation
+and low-supply rows, quad_saturation_mismatch, f3db_supply and stopband come
+from the design review. model_f3db compares the
 model with the transistors at the trimmed code; the logic and flow rows run
 once, on the sequencer's RTL and its routed block. The drawn cell has its own
 configuration, `signoff/lubiq_gm.toml`, with one row on the cell alone (see
 the datasheet). Only `SIGNOFF PASS`, the last line of a run, is signed off.
-On this revision both configurations end in `SIGNOFF PASS`. The one open
-design target of the project's own (quad headroom at slow, short of 25 mV)
-stands in `signoff/pending`.
+On this revision both configurations end in `SIGNOFF PASS`, and
+`signoff/pending` holds no open item. The project's own design targets are
+met as well: THD of -60 dBc or better at every corner and -50 dBc over the
+mismatch samples, noise of 160 uV or less at fast, and 25 mV of quad headroom
+at slow, nominal and over the mismatch samples.
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
-| f3db_500k | -5 to 5 % | 1.108 | 1.234 | -0.7022 | - | met |
-| f3db_1m | -5 to 5 % | -0.2817 | -1.309 | 0.8036 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.204 to 1.253 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.243 to 1.22 | met |
-| trim_span_500k | >= 2 codes | 15 | 12 | 11 | - | met |
-| trim_span_1m | >= 2 codes | 15 | 13 | 13 | - | met |
-| peaking_500k | <= 1.0 dB | 0.0009183 | 0 | 0.002976 | - | met |
-| peaking_1m | <= 1.0 dB | 0.03893 | 0.01216 | 0.0708 | - | met |
-| thd | <= -35 dBc | -58.94 | -48.63 | -62.39 | - | met |
-| thd_stretch (stretch) | <= -45 dBc | -58.94 | - | - | - | stretch, met |
-| noise | <= 200 uV | 140.3 | 103.2 | 181.6 | - | met |
-| power | <= 1000 uW | 744 | - | - | - | met |
-| powerdown | <= 2 uA | - | - | 0.1745 | - | met |
-| wake_500k | <= 10 us | 4.73 | 4.749 | 4.762 | - | met |
-| wake_1m | <= 10 us | 3.536 | 3.559 | 3.527 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 4.73 | 4.749 | 4.762 | - | stretch, met |
-| wake_1m_stretch (stretch) | <= 5 us | 3.536 | 3.559 | 3.527 | - | stretch, met |
-| function_typical | -1 to 1 dB | -0.3075 | - | - | - | met |
-| function | -1 to 1 dB | -0.3075 | -0.3131 | -0.2525 | - | met |
-| quad_saturation | >= 0 mV | 64.19 | 6.712 | 124.7 | - | met |
-| stability_cmfb | >= 45 deg | 70.59 to 87.74 | 80.62 to 88.48 | 56.42 to 86.29 | - | met |
-| stability_fvf | >= 45 deg | 52.96 to 58.14 | 66.2 to 67.9 | 50.75 to 56.88 | - | met |
-| startup | <= 3 us | 0.7399 | 0.9189 | 0.6951 | - | met |
-| model_f3db | -3 to 3 % | -0.5757 to -0.2042 | -0.4352 to -0.08031 | -0.4323 to -0.133 | - | met |
+| f3db_500k | -5 to 5 % | 0.1755 | 1.05 | 0.1891 | - | met |
+| f3db_1m | -5 to 5 % | 0.1533 | -0.5275 | 1.081 | - | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.362 to 1.322 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.255 to 1.378 | met |
+| trim_span_500k | >= 2 codes | 15 | 10 | 9 | - | met |
+| trim_span_1m | >= 2 codes | 15 | 11 | 10 | - | met |
+| peaking_500k | <= 1.0 dB | 0 | 0 | 1.15e-06 | - | met |
+| peaking_1m | <= 1.0 dB | 0.004094 | 0 | 0.03089 | - | met |
+| thd | <= -35 dBc | -65.86 | -68.82 | -63.38 | - | met |
+| thd_stretch (stretch) | <= -45 dBc | -65.86 | - | - | - | stretch, met |
+| noise | <= 200 uV | 124.7 | 103.2 | 145.2 | - | met |
+| power | <= 1000 uW | 775.8 | - | - | - | met |
+| powerdown | <= 2 uA | - | - | 0.1743 | - | met |
+| wake_500k | <= 10 us | 4.704 | 4.637 | 4.736 | - | met |
+| wake_1m | <= 10 us | 3.506 | 3.481 | 3.518 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 4.704 | 4.637 | 4.736 | - | stretch, met |
+| wake_1m_stretch (stretch) | <= 5 us | 3.506 | 3.481 | 3.518 | - | stretch, met |
+| function_typical | -1 to 1 dB | -0.4689 | - | - | - | met |
+| function | -1 to 1 dB | -0.4689 | -0.558 | -0.3404 | - | met |
+| quad_saturation | >= 0 mV | 67.23 | 51.32 | 70.41 | - | met |
+| stability_cmfb | >= 45 deg | 69.69 to 85.6 | 89.25 to 92.73 | 53.5 to 78.52 | - | met |
+| stability_fvf | >= 45 deg | 54.7 to 61.32 | 66.53 to 68.44 | 53.67 to 60.4 | - | met |
+| startup | <= 3 us | 1.666 | 2.252 | 1.8 | - | met |
+| model_f3db | -3 to 3 % | -0.4659 to -0.143 | -0.1458 to 0.123 | -0.6415 to -0.3077 | - | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | met |
 | logic_reset | <= 0 outputs | 0 | - | - | - | met |
 | flow_violations | <= 0 violations | 0 | - | - | - | met |
@@ -89,15 +92,18 @@ stands in `signoff/pending`.
 | flow_setup_fast | >= 0 ns | 4.605 | - | - | - | met |
 | flow_hold_slow | >= 0 ns | 0.3765 | - | - | - | met |
 | flow_hold_fast | >= 0 ns | 0.1031 | - | - | - | met |
-| cm_loop_polarity | >= 1 V/V | 8.93 to 8.93 | 4.998 to 4.998 | 11.52 to 11.53 | - | met |
-| stability_vcm | >= 45 deg | 75.72 to 76.46 | 77.55 to 78.07 | 75.69 to 76.57 | - | met |
-| range_change | -1 to 1 dB | -0.2982 | - | - | - | met |
-| wake_release | <= 5 mV | 0.1086 to 0.1086 | 0.4602 to 0.4907 | 0.04472 to 0.04937 | - | met |
-| function_low_supply | -1 to 1 dB | - | - | -0.7728 | - | met |
-| quad_saturation_low_supply | >= 0 mV | - | - | 119.6 | - | met |
-| device_saturation | >= 0 mV | 46.06 | 27.06 | 64.42 | - | met |
-| device_saturation_low_supply | >= 0 mV | - | - | 32.04 | - | met |
-| thd_mismatch | <= -35 dBc | - | - | - | -64.78 to -51.44 | met |
+| cm_loop_polarity | >= 1 V/V | 10.59 to 10.59 | 4.362 to 4.362 | 17.94 to 17.95 | - | met |
+| stability_vcm | >= 45 deg | 76.67 to 77.08 | 77.81 to 78.18 | 74.82 to 75.34 | - | met |
+| range_change | -1 to 1 dB | -0.4495 | - | - | - | met |
+| wake_release | <= 5 mV | 0.1037 to 0.104 | 0.8618 to 0.9308 | 0.0374 to 0.03927 | - | met |
+| function_low_supply | -1 to 1 dB | - | - | -0.7963 | - | met |
+| quad_saturation_low_supply | >= 0 mV | - | - | 68.32 | - | met |
+| device_saturation | >= 0 mV | 42.85 | 9.434 | 11.74 | - | met |
+| device_saturation_low_supply | >= 0 mV | - | - | 18.31 | - | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -66.09 to -60.22 | met |
+| quad_saturation_mismatch | >= 0 mV | - | - | - | 33.57 to 71.22 | met |
+| f3db_supply | -2.5 to 2.5 % | -0.6272 to -0.5896 | 1.587 to 1.606 | -2.39 to -2.188 | - | met |
+| stopband | -3 to 3 dB | -0.5575 to 0.2251 | -0.1143 to 0.4982 | -0.961 to -0.04961 | - | met |
 
 ![LP response at typical, trimmed, lubiq_gm extracted](doc/response.png)
 
@@ -129,6 +135,7 @@ Longer runs are make targets outside CI, with their results recorded in
 | `make flow` | the sequencer through the stock OpenROAD flow, timed at slow and fast | `doc/datasheet.rst` |
 | `make -j 7 crossings` | each block's shortest bench at the crossings of supply, temperature and passives | `doc/crossings.rst` |
 | `make layout` | draws lubiq_gm in Magic and extracts it | `doc/datasheet.rst` |
+| `make sweeps` | THD against input level at typical, the cutoff at the trimmed code against supply at each corner, and the figure of merit | `doc/sweeps.rst` |
 | `make caps` | net capacitances, couplings and pair balance of lubiq_gm from the netlist of the last `signoff run signoff/lubiq_gm.toml` | `doc/lubiq_gm_caps.rst` |
 | `make plots` | the datasheet's plots from the last `make signoff` and `make model-sweep` | `doc/*.png` |
 
@@ -171,6 +178,6 @@ Longer runs are make targets outside CI, with their results recorded in
 | `model/` | scripts that run the model for the model bench, the code sweep and the long spectra |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | `benches/` | ngspice decks and the command benches of every row (`saturation.sp` is written by `gen_saturation.py`); `benches/blocks/` holds the cells' own design decks |
-| `measure/` | cutoff, trim, THD, noise, settling, loop-gain, tone, cell-fit and flow-report measurements, tested in `tests/` |
+| `measure/` | cutoff, trim, supply and stopband, THD, noise, settling, loop-gain, tone, cell-fit, flow-report, quad-margin, net-capacitance and sweep measurements, tested in `tests/` |
 | `signoff/` | the configurations (`lubiq.toml` for the filter, `lubiq_gm.toml` for the drawn transconductor), their locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes (with the crossings table) and the plots |
