@@ -6,9 +6,10 @@ import dataclasses
 import math
 import pathlib
 import re
-import tomllib
 
 import numpy as np
+
+from measure.config import ConfigError, documents as config_documents
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^(?P<name>[A-Za-z_]\w*) = (?P<value>{NUMBER})\s*$")
@@ -161,23 +162,13 @@ def source(out):
     return "; ".join(parts)
 
 
-def corners(config, seen=None):
+def corners(config):
     """The corners of a signoff configuration, following its includes, by name."""
-    seen = seen or set()
-    path = pathlib.Path(config)
-    if path.resolve() in seen:
-        raise SweepError(f"{path} is included twice")
-    seen.add(path.resolve())
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SweepError(f"cannot read the configuration {path}: {error}")
-    found = {}
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        found.update(corners(included, seen))
-    found.update({corner["name"]: corner for corner in data.get("corner", [])})
-    return found
+        found = config_documents(config)
+    except ConfigError as error:
+        raise SweepError(str(error))
+    return {corner["name"]: corner for data in found for corner in data.get("corner", [])}
 
 
 def describe_corner(corner):

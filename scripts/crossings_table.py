@@ -5,7 +5,10 @@ import argparse
 import pathlib
 import re
 import sys
-import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from measure import config as signoff_config  # noqa: E402
 
 # Block of each bench, and whether it prints the code it trimmed to
 BENCHES = {
@@ -25,25 +28,14 @@ VERDICT = re.compile(r"row (?P<row>\w+), (?P<verdict>met|missed)(?: on the (?P<n
                      r"(?P<value>\S+) (?P<unit>\S*) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+?)(;.*)?$")
 
 
-def configuration(path, seen=None):
+def configuration(path):
     """Corners and the names of the stretch rows of a signoff configuration, following its includes."""
-    seen = seen or set()
-    path = pathlib.Path(path)
-    if path.resolve() in seen:
-        raise SystemExit(f"{path} is included twice")
-    seen.add(path.resolve())
     try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SystemExit(f"cannot read the configuration {path}: {error}")
-    corners, stretch = {}, set()
-    includes = data.get("include", [])
-    for included in [includes] if isinstance(includes, str) else includes:
-        more_corners, more_stretch = configuration(included, seen)
-        corners.update(more_corners)
-        stretch |= more_stretch
-    corners.update({corner["name"]: corner for corner in data.get("corner", [])})
-    stretch |= {row["name"] for row in data.get("spec", []) if row.get("stretch")}
+        found = signoff_config.documents(path)
+    except signoff_config.ConfigError as error:
+        raise SystemExit(str(error))
+    corners = {corner["name"]: corner for data in found for corner in data.get("corner", [])}
+    stretch = {row["name"] for data in found for row in data.get("spec", []) if row.get("stretch")}
     return corners, stretch
 
 
