@@ -121,8 +121,11 @@ make check        # builds everything, runs signoff on every configuration in si
 ```
 
 `.ci/run` installs the Python packages and any missing system packages, checks
-that the tools are present, then runs `make check`. A whole `make check` takes
-about 14 minutes on 8 cores.
+that the tools are present, then runs `make check`. On a clean clone with an
+empty HOME, the whole `.ci/run` took 51 minutes on 8 cores: 36 minutes for the
+filter's rows, most of them in the 20 trimmed mismatch samples of the
+quad_saturation_mismatch, thd_mismatch and cutoff rows, and 14 minutes for its
+planted faults.
 
 Longer runs are make targets outside CI, with their results recorded in
 `doc/`:
