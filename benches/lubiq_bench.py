@@ -131,19 +131,37 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
 
 
 def trim(corner, name="trim"):
-    """Sweep every code by AC, and return the best code with each code's cutoff and peaking."""
-    control = []
-    for code in CODES:
-        control += alter_code(code, corner.vdd)
-        control += [AC_SWEEP, "let gain = db(v(outp) - v(outn))", f"wrdata {name}_{code:02d}.txt gain", "destroy all"]
-    ngspice.run(deck(corner, f"Lubiq trim search at {corner.nominal_hz / 1e3:g} kHz", control), corner.folder, name)
-    cutoffs, peakings = [], []
-    for code in CODES:
-        table = ngspice.read_table(corner.folder / f"{name}_{code:02d}.txt")
-        cutoffs.append(response.f3db(table["frequency"], table["gain"]))
-        peakings.append(response.peaking_db(table["frequency"], table["gain"]))
-    best = response.best_code(cutoffs, corner.nominal_hz)
+    """Search the codes by AC for the one nearest the nominal cutoff. Returns it with {code: cutoff} and
+    {code: peaking} of every code that was run; the response of each is in NAME_CODE.txt."""
+    peakings = {}
+    passes = []
+
+    def evaluate(codes):
+        control = []
+        for code in codes:
+            control += alter_code(code, corner.vdd)
+            control += [AC_SWEEP, "let gain = db(v(outp) - v(outn))", f"wrdata {name}_{code:02d}.txt gain", "destroy all"]
+        passes.append(codes)
+        title = f"Lubiq trim search at {corner.nominal_hz / 1e3:g} kHz, codes {', '.join(map(str, codes))}"
+        ngspice.run(deck(corner, title, control), corner.folder, f"{name}_pass{len(passes)}")
+        cutoffs = {}
+        for code in codes:
+            table = ngspice.read_table(corner.folder / f"{name}_{code:02d}.txt")
+            cutoffs[code] = response.f3db(table["frequency"], table["gain"])
+            peakings[code] = response.peaking_db(table["frequency"], table["gain"])
+        return cutoffs
+
+    best, cutoffs = response.search_code(evaluate, corner.nominal_hz)
     return best, cutoffs, peakings
+
+
+def mismatch_sample(corner):
+    """Whether the run is a mismatch sample, from the switch that signoff sets in the header."""
+    text = pathlib.Path(corner.header).read_text()
+    found = re.findall(r"(?im)^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise SystemExit(f"{corner.header} does not set MC_MM_SWITCH to 0 or 1 exactly once")
+    return found[0] == "1"
 
 
 def say(name, value):

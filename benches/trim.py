@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Trim search: every code by AC, then the cutoff error, peaking and code margin at the best code; at that code, the
-cutoff at both ends of the supply range and the gain at 20 times the nominal cutoff."""
+"""Trim search by AC, then the cutoff error, peaking and code margin at the best code; at that code, outside the
+mismatch samples, the cutoff at both ends of the supply range and the gain at 20 times the nominal cutoff."""
 
 import sys
 
@@ -49,17 +49,20 @@ def main():
     corner = lubiq_bench.corner()
     code, cutoffs, peakings = lubiq_bench.trim(corner)
 
-    lines = ["code,f3db_hz,peaking_db"] + [f"{k},{f:.6g},{p:.4g}" for k, (f, p) in enumerate(zip(cutoffs, peakings))]
+    lines = ["code,f3db_hz,peaking_db"] + [f"{each},{cutoffs[each]:.6g},{peakings[each]:.4g}" for each in sorted(cutoffs)]
     (corner.folder / "codes.csv").write_text("\n".join(lines) + "\n")
 
     lubiq_bench.say("code", code)
     lubiq_bench.say("f3db_khz", cutoffs[code] / 1e3)
     lubiq_bench.say("f3db_code0_khz", cutoffs[0] / 1e3)
-    lubiq_bench.say("f3db_code31_khz", cutoffs[-1] / 1e3)
+    lubiq_bench.say("f3db_code31_khz", cutoffs[response.TOP_CODE] / 1e3)
     lubiq_bench.say("f3db_err_pct", response.error_pct(cutoffs[code], corner.nominal_hz))
     lubiq_bench.say("peaking_db", peakings[code])
     lubiq_bench.say("code_margin", response.code_margin(code))
 
+    # The mismatch rows read only the cutoff, and the supply and stopband rows run without mismatch.
+    if lubiq_bench.mismatch_sample(corner):
+        return 0
     supplied, low_gain, stop_gain, stop_hz = supply_and_stopband(corner, code, cutoffs[code])
     for vdd, cutoff in zip(SUPPLIES, supplied):
         lubiq_bench.say(f"f3db_{vdd * 100:.0f}_khz", cutoff / 1e3)

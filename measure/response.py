@@ -42,6 +42,56 @@ def best_code(cutoffs, nominal):
     return int(np.argmin(np.abs(cutoffs - nominal)))
 
 
+def nearest_code(cutoffs, nominal):
+    """Of the codes in {code: cutoff}, the one whose cutoff lies nearest the nominal one; the lower code on a tie."""
+    if not cutoffs or not all(0 <= code <= TOP_CODE and np.isfinite(value) for code, value in cutoffs.items()):
+        raise ValueError(f"a trim needs finite cutoffs at codes 0 to {TOP_CODE}")
+    return min(cutoffs, key=lambda code: (abs(cutoffs[code] - nominal), code))
+
+
+def search_code(evaluate, nominal):
+    """The best code, found from a few cutoffs: evaluate(codes) returns {code: cutoff} for a list of codes.
+
+    The ends come first, then the code that a geometric DAC would give and its neighbours, then further neighbours
+    until the best code has both of its own. The cutoff must rise with the code over every code that was run, so
+    that the nearest of all 32 codes is the one found. Returns the code and {code: cutoff} of the codes run."""
+    known = {}
+
+    def run(codes):
+        wanted = sorted({code for code in codes if 0 <= code <= TOP_CODE} - set(known))
+        if not wanted:
+            return
+        found = evaluate(wanted)
+        if sorted(found) != wanted:
+            raise ValueError(f"asked for the cutoffs of codes {wanted}, got {sorted(found)}")
+        for code, value in found.items():
+            if not (np.isfinite(value) and value > 0):
+                raise ValueError(f"code {code} gave a cutoff of {value}")
+            known[code] = float(value)
+
+    run([0, TOP_CODE])
+    low, high = known[0], known[TOP_CODE]
+    if not high > low:
+        raise ValueError(f"the cutoff falls from {low:.6g} Hz at code 0 to {high:.6g} Hz at code {TOP_CODE}")
+    share = np.log(nominal / low) / np.log(high / low)
+    guess = int(np.clip(round(TOP_CODE * share), 0, TOP_CODE))
+    run([guess - 1, guess, guess + 1])
+    for _ in range(TOP_CODE + 1):
+        code = nearest_code(known, nominal)
+        missing = [each for each in (code - 1, code + 1) if 0 <= each <= TOP_CODE and each not in known]
+        if not missing:
+            break
+        run(missing)
+    else:
+        raise ValueError("the search ran every code without settling on one")
+
+    codes = sorted(known)
+    if any(known[upper] <= known[lower] for lower, upper in zip(codes, codes[1:])):
+        raise ValueError("the cutoff does not rise with the code over the codes run: "
+                         + ", ".join(f"{code}: {known[code]:.6g}" for code in codes))
+    return nearest_code(known, nominal), known
+
+
 def code_margin(code):
     if not 0 <= code <= TOP_CODE:
         raise ValueError(f"code {code} is outside 0 to {TOP_CODE}")

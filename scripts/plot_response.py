@@ -21,9 +21,9 @@ def main(run_folder, picture):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for point in points:
         rows = [line.split(",") for line in (point / "codes.csv").read_text().split()[1:]]
-        cutoffs = [float(row[1]) for row in rows]
+        cutoffs = {int(row[0]): float(row[1]) for row in rows}
         khz = 1000 if "1000" in point.name else 500
-        code = response.best_code(cutoffs, khz * 1e3)
+        code = response.nearest_code(cutoffs, khz * 1e3)
         table = ngspice.read_table(point / f"trim_{code:02d}.txt")
         f3db = response.f3db(table["frequency"], table["gain"])
         print(f"{khz} kHz range: code {code}, -3 dB at {f3db / 1e3:.1f} kHz")

@@ -124,3 +124,82 @@ def test_stopband_error_catches_a_cutoff_off_by_two():
 def test_stopband_error_of_bad_input_fails(args):
     with pytest.raises(ValueError):
         response.stopband_error_db(*args)
+
+
+class Counted:
+    """Cutoffs of a DAC, handed out a list of codes at a time, as the trim bench's ngspice runs do."""
+
+    def __init__(self, cutoffs):
+        self.cutoffs = list(cutoffs)
+        self.asked = []
+
+    def __call__(self, codes):
+        self.asked.append(list(codes))
+        return {code: self.cutoffs[code] for code in codes}
+
+
+def geometric(start=320e3, ratio=1.03):
+    return [start * ratio ** code for code in range(32)]
+
+
+def test_search_finds_the_nearest_code_of_a_geometric_dac():
+    cutoffs = geometric()
+    dac = Counted(cutoffs)
+    code, known = response.search_code(dac, 500e3)
+    assert code == response.best_code(cutoffs, 500e3) == 15
+    assert len(known) <= 6
+    assert dac.asked[0] == [0, 31]
+
+
+def test_search_matches_the_full_sweep_far_from_its_guess():
+    # Steps bunched at the top put the geometric guess several codes off.
+    cutoffs = [300e3 + 5e3 * code for code in range(24)] + [420e3 + 60e3 * step for step in range(1, 9)]
+    for nominal in (310e3, 402e3, 500e3, 860e3):
+        code, _ = response.search_code(Counted(cutoffs), nominal)
+        assert code == response.best_code(cutoffs, nominal)
+
+
+def test_search_picks_the_nearer_of_unequal_neighbours_in_both_orders():
+    cutoffs = geometric()
+    cutoffs[15], cutoffs[16] = 497e3, 501e3
+    assert response.search_code(Counted(cutoffs), 500e3)[0] == 16
+    cutoffs[15], cutoffs[16] = 499e3, 503e3
+    assert response.search_code(Counted(cutoffs), 500e3)[0] == 15
+
+
+def test_search_stops_at_the_ends():
+    cutoffs = geometric()
+    assert response.search_code(Counted(cutoffs), 100e3)[0] == 0
+    assert response.search_code(Counted(cutoffs), 5e6)[0] == 31
+
+
+def test_search_catches_a_factor_of_two():
+    # Twice the cutoff at every code moves the trim down by about 23 codes of 3%.
+    slow = response.search_code(Counted(geometric(start=240e3)), 500e3)[0]
+    fast = response.search_code(Counted(geometric(start=480e3)), 500e3)[0]
+    assert slow - fast == pytest.approx(np.log(2) / np.log(1.03), abs=1)
+
+
+def test_search_fails_on_a_falling_or_broken_dac():
+    with pytest.raises(ValueError):
+        response.search_code(Counted(geometric()[::-1]), 500e3)
+    bent = geometric()
+    bent[14], bent[15] = bent[15], bent[14]
+    with pytest.raises(ValueError):
+        response.search_code(Counted(bent), 500e3)
+    broken = geometric()
+    broken[15] = float("nan")
+    with pytest.raises(ValueError):
+        response.search_code(Counted(broken), 500e3)
+    with pytest.raises(ValueError):
+        response.search_code(lambda codes: {0: 1e5}, 500e3)
+
+
+def test_nearest_code_of_a_partial_sweep():
+    assert response.nearest_code({3: 488e3, 4: 515e3, 9: 900e3}, 500e3) == 3
+    assert response.nearest_code({4: 515e3, 3: 488e3}, 500e3) == 3
+    assert response.nearest_code({3: 480e3, 4: 515e3}, 500e3) == 4
+    with pytest.raises(ValueError):
+        response.nearest_code({}, 500e3)
+    with pytest.raises(ValueError):
+        response.nearest_code({32: 500e3}, 500e3)

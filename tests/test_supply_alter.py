@@ -38,3 +38,20 @@ def test_testbench_without_supply_source_fails():
 def test_missing_testbench_fails():
     with pytest.raises(OSError):
         lubiq_bench.alter_supply(1.62, 19, wide=True, testbench=CASES / "no_such.inc")
+
+
+def header(tmp_path, *lines):
+    path = tmp_path / "header.spice"
+    path.write_text("* typical\n" + "".join(line + "\n" for line in lines) + ".param corner_factor=1\n")
+    return lubiq_bench.Corner(tmp_path, str(path), "", 1.8, 500e3)
+
+
+def test_a_mismatch_sample_is_told_by_its_header(tmp_path):
+    assert lubiq_bench.mismatch_sample(header(tmp_path, ".param MC_MM_SWITCH=1")) is True
+    assert lubiq_bench.mismatch_sample(header(tmp_path, ".param MC_MM_SWITCH=0")) is False
+
+
+def test_a_header_without_one_mismatch_switch_fails(tmp_path):
+    for lines in ((), (".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=1"), (".param MC_MM_SWITCH=yes",)):
+        with pytest.raises(SystemExit):
+            lubiq_bench.mismatch_sample(header(tmp_path, *lines))
