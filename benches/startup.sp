@@ -2,7 +2,7 @@
 
 .param ramp=1u slow_ramp=100u
 
-* Each bias drives the diodes that take ib in the transconductors (lvt 4/4) and in the DAC (lvt 20/4).
+* Each bias drives the diodes that take ib in the transconductors (lvt 4/4) and in the DAC (lvt 120/8).
 * The current into the first transconductor diode is the one judged.
 
 * Enable step at 1 us, supply steady
@@ -15,7 +15,7 @@ vsense1 vdd1 load1 dc 0
 xload1a ib1a ib1a load1 vdd1 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload1b ib2a ib2a vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload1c ib3a ib3a vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
-xload1d ibda ibda vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrs=0.0145 nrd=0.0145 sa=0 sb=0 sd=0
+xload1d ibda ibda vdd1 vdd1 sky130_fd_pr__pfet_01v8_lvt L=8 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrs=0.002417 nrd=0.002417 sa=0 sb=0 sd=0
 
 * Supply ramp in 1 us with enable tied high
 vdd2 vdd2 0 pwl(0 0 {ramp} {vdd})
@@ -26,7 +26,7 @@ vsense2 vdd2 load2 dc 0
 xload2a ib1b ib1b load2 vdd2 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload2b ib2b ib2b vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload2c ib3b ib3b vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
-xload2d ibdb ibdb vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrs=0.0145 nrd=0.0145 sa=0 sb=0 sd=0
+xload2d ibdb ibdb vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt L=8 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrs=0.002417 nrd=0.002417 sa=0 sb=0 sd=0
 
 * Supply ramp in 100 us with enable tied high
 vdd3 vdd3 0 pwl(0 0 {slow_ramp} {vdd})
@@ -37,7 +37,7 @@ vsense3 vdd3 load3 dc 0
 xload3a ib1c ib1c load3 vdd3 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload3b ib2c ib2c vdd3 vdd3 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload3c ib3c ib3c vdd3 vdd3 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
-xload3d ibdc ibdc vdd3 vdd3 sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrs=0.0145 nrd=0.0145 sa=0 sb=0 sd=0
+xload3d ibdc ibdc vdd3 vdd3 sky130_fd_pr__pfet_01v8_lvt L=8 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrs=0.002417 nrd=0.002417 sa=0 sb=0 sd=0
 
 * Expected current: a running copy with its start-up held off
 * Its kick gate st is tied low and its ng starts near the operating point, so its current
@@ -52,7 +52,7 @@ vsense4 vdd4 load4 dc 0
 xload4a ib1d ib1d load4 vdd4 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload4b ib2d ib2d vdd4 vdd4 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
 xload4c ib3d ib3d vdd4 vdd4 sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrs=0.0725 nrd=0.0725 sa=0 sb=0 sd=0
-xload4d ibdd ibdd vdd4 vdd4 sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrs=0.0145 nrd=0.0145 sa=0 sb=0 sd=0
+xload4d ibdd ibdd vdd4 vdd4 sky130_fd_pr__pfet_01v8_lvt L=8 W=120 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 nrs=0.002417 nrd=0.002417 sa=0 sb=0 sd=0
 vkickoff xbias4.st 0 dc 0
 .ic v(xbias4.ng)={0.45*vdd}
 

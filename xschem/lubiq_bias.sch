@@ -58,7 +58,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l9 lab=ng}
-C {devices/lab_pin.sym} 20 -380 0 1 {name=l10 lab=ng}
+C {devices/lab_pin.sym} 20 -380 0 1 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l12 lab=vss}
 T {nfet_01v8_lvt like the
@@ -149,7 +149,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l39 lab=sink}
-C {devices/lab_pin.sym} 1220 -380 0 1 {name=l40 lab=sink}
+C {devices/lab_pin.sym} 1220 -380 0 1 {name=l40 lab=n3}
 C {devices/lab_pin.sym} 1220 -350 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1220 -320 0 1 {name=l42 lab=vss}
 T {copy of MN1, the
@@ -372,11 +372,12 @@ in one row} 4660 50 0 0 0.15 0.15 {}
 T {cascodes} -40 500 0 0 0.3 0.3 {}
 
 T {Without cascodes the lvt devices' output conductance moved the reference 7% from 1.62 to 1.98 V
-at slow, and the cutoff with it. The native NMOS cascodes take their gates from the mirror's own
-gate, so each drain sits about 0.15 V under its diode's. The PMOS cascodes hang from pcas.} -40 540 0 0 0.2 0.2 {}
+at slow, and the cutoff with it. The PMOS cascodes hang from pcas. Every NMOS mirror device, the diodes
+MN1 and MN3 included, has an lvt cascode on ncas, so ncas drifts the same way on both sides of each
+mirror and the drift cancels.} -40 540 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MPC1
-L=2 W=32 nf=1 mult=1
+L=1.5 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -385,10 +386,18 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l105 lab=pcas}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l106 lab=y1}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l107 lab=vdd}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l108 lab=ng}
-T {cascode of MP1, 32/2} -40 860 0 0 0.15 0.15 {}
+T {cascode of MP1. 48/1.5
+leaves MP1 to MP3 75 to
+110 mV over vdsat; at
+32/2 they had 40 and the
+sinks moved 0.46% over
+the supply at slow. L=1.5
+keeps pcas' gate area
+near 32/2's, because pcas
+sets start-up at slow} -40 860 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 800 0 0 {name=MPC2
-L=2 W=32 nf=1 mult=1
+L=1.5 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -401,7 +410,7 @@ T {cascode of MP2; pg is
 taken below it} 180 860 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 800 0 0 {name=MPC3
-L=2 W=32 nf=1 mult=1
+L=1.5 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -422,97 +431,120 @@ C {devices/lab_pin.sym} 640 800 0 0 {name=l117 lab=pcas}
 C {devices/lab_pin.sym} 680 770 0 1 {name=l118 lab=vdd}
 C {devices/lab_pin.sym} 680 800 0 1 {name=l119 lab=vdd}
 C {devices/lab_pin.sym} 680 830 0 1 {name=l120 lab=pcas}
-T {pcas diode, a third of MP1's
-W/L, leaves MP1 to MP3
-60 to 85 mV over vdsat} 620 860 0 0 0.15 0.15 {}
+T {pcas diode, a third
+of MP1's W/L} 620 860 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 1150 0 0 {name=MNC2
-L=0.9 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MNC2
+L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} -20 1150 0 0 {name=l121 lab=ng}
-C {devices/lab_pin.sym} 20 1120 0 1 {name=l122 lab=pg}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l123 lab=vss}
-C {devices/lab_pin.sym} 20 1180 0 1 {name=l124 lab=pc}
-T {native cascode of MN2A to
-MN2D, L=0.9 is its longest bin} -40 1210 0 0 0.15 0.15 {}
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 1250 0 0 {name=l121 lab=ncas}
+C {devices/lab_pin.sym} 20 1220 0 1 {name=l122 lab=pg}
+C {devices/lab_pin.sym} 20 1250 0 1 {name=l123 lab=vss}
+C {devices/lab_pin.sym} 20 1280 0 1 {name=l124 lab=pc}
+T {cascode of MN2A to MN2D.
+lvt 10/1 has a bin in
+both model sets; the
+native 10/0.9 had none
+in the binned one} -40 1310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 220 1150 0 0 {name=MOC1
-L=0.9 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1250 0 0 {name=MN1C
+L=1 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 200 1150 0 0 {name=l125 lab=sink}
-C {devices/lab_pin.sym} 240 1120 0 1 {name=l126 lab=ib1}
-C {devices/lab_pin.sym} 240 1150 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 240 1180 0 1 {name=l128 lab=cib1}
-T {native cascode of MO1} 180 1210 0 0 0.15 0.15 {}
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 200 1250 0 0 {name=l125 lab=ncas}
+C {devices/lab_pin.sym} 240 1220 0 1 {name=l126 lab=ng}
+C {devices/lab_pin.sym} 240 1250 0 1 {name=l127 lab=vss}
+C {devices/lab_pin.sym} 240 1280 0 1 {name=l128 lab=n1}
+T {cascode of MN1. Four
+times MNC2's width puts
+MN1's drain 0.19 V over
+MN2A's, which keeps the
+reference within 1% of
+the native-cascode design} 180 1310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 440 1150 0 0 {name=MOC2
-L=0.9 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 440 1250 0 0 {name=MN3C
+L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1150 0 0 {name=l129 lab=sink}
-C {devices/lab_pin.sym} 460 1120 0 1 {name=l130 lab=ib2}
-C {devices/lab_pin.sym} 460 1150 0 1 {name=l131 lab=vss}
-C {devices/lab_pin.sym} 460 1180 0 1 {name=l132 lab=cib2}
-T {native cascode of MO2} 400 1210 0 0 0.15 0.15 {}
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1250 0 0 {name=l129 lab=ncas}
+C {devices/lab_pin.sym} 460 1220 0 1 {name=l130 lab=sink}
+C {devices/lab_pin.sym} 460 1250 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 460 1280 0 1 {name=l132 lab=n3}
+T {cascode of MN3, so MO1
+to MO4 copy it at its
+own vds} 400 1310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 660 1150 0 0 {name=MOC3
-L=0.9 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 1250 0 0 {name=MOC1
+L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 640 1150 0 0 {name=l133 lab=sink}
-C {devices/lab_pin.sym} 680 1120 0 1 {name=l134 lab=ib3}
-C {devices/lab_pin.sym} 680 1150 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 680 1180 0 1 {name=l136 lab=cib3}
-T {native cascode of MO3} 620 1210 0 0 0.15 0.15 {}
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 1250 0 0 {name=l133 lab=ncas}
+C {devices/lab_pin.sym} 680 1220 0 1 {name=l134 lab=ib1}
+C {devices/lab_pin.sym} 680 1250 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 680 1280 0 1 {name=l136 lab=cib1}
+T {cascode of MO1, 45 mV
+over vdsat under the 4/4
+diode at ff, 85 C, 1.62 V} 620 1310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 1150 0 0 {name=MOC4
-L=0.9 W=10 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 1250 0 0 {name=MOC2
+L=1 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 1150 0 0 {name=l137 lab=sink}
-C {devices/lab_pin.sym} 900 1120 0 1 {name=l138 lab=ibd}
-C {devices/lab_pin.sym} 900 1150 0 1 {name=l139 lab=vss}
-C {devices/lab_pin.sym} 900 1180 0 1 {name=l140 lab=cibd}
-T {native cascode of MO4} 840 1210 0 0 0.15 0.15 {}
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 1250 0 0 {name=l137 lab=ncas}
+C {devices/lab_pin.sym} 900 1220 0 1 {name=l138 lab=ib2}
+C {devices/lab_pin.sym} 900 1250 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 900 1280 0 1 {name=l140 lab=cib2}
+T {cascode of MO2} 840 1310 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MO5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1250 0 0 {name=MOC3
+L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1250 0 0 {name=l141 lab=ncas}
+C {devices/lab_pin.sym} 1120 1220 0 1 {name=l142 lab=ib3}
+C {devices/lab_pin.sym} 1120 1250 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 1120 1280 0 1 {name=l144 lab=cib3}
+T {cascode of MO3} 1060 1310 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 1250 0 0 {name=MOC4
+L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1250 0 0 {name=l145 lab=ncas}
+C {devices/lab_pin.sym} 1340 1220 0 1 {name=l146 lab=ibd}
+C {devices/lab_pin.sym} 1340 1250 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 1340 1280 0 1 {name=l148 lab=cibd}
+T {cascode of MO4} 1280 1310 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 880 800 0 0 {name=MO5
 L=13 W=5.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1150 0 0 {name=l141 lab=ng}
-C {devices/lab_pin.sym} 1120 1120 0 1 {name=l142 lab=cpcas}
-C {devices/lab_pin.sym} 1120 1150 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 1120 1180 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 860 800 0 0 {name=l149 lab=ng}
+C {devices/lab_pin.sym} 900 770 0 1 {name=l150 lab=pcas}
+C {devices/lab_pin.sym} 900 800 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 900 830 0 1 {name=l152 lab=vss}
 T {copy of MN1 on ng, so
-the kick also brings up
-pcas; on sink it never
-started} 1060 1210 0 0 0.15 0.15 {}
-
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1320 1150 0 0 {name=MOC5
-L=0.9 W=10 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
-C {devices/lab_pin.sym} 1300 1150 0 0 {name=l145 lab=ng}
-C {devices/lab_pin.sym} 1340 1120 0 1 {name=l146 lab=pcas}
-C {devices/lab_pin.sym} 1340 1150 0 1 {name=l147 lab=vss}
-C {devices/lab_pin.sym} 1340 1180 0 1 {name=l148 lab=cpcas}
-T {native cascode of MO5} 1280 1210 0 0 0.15 0.15 {}
+the kick brings up pcas
+and ncas. No cascode: it
+only feeds the pcas diode} 840 860 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1540 800 0 0 {name=MXPC
 L=0.5 W=0.42 nf=1 mult=1
@@ -520,16 +552,100 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 800 0 0 {name=l149 lab=en}
-C {devices/lab_pin.sym} 1560 770 0 1 {name=l150 lab=vdd}
-C {devices/lab_pin.sym} 1560 800 0 1 {name=l151 lab=vdd}
-C {devices/lab_pin.sym} 1560 830 0 1 {name=l152 lab=pcas}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l153 lab=en}
+C {devices/lab_pin.sym} 1560 770 0 1 {name=l154 lab=vdd}
+C {devices/lab_pin.sym} 1560 800 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 1560 830 0 1 {name=l156 lab=pcas}
 T {pcas to vdd, minimum size} 1500 860 0 0 0.15 0.15 {}
+
+T {cascode bias} -40 1600 0 0 0.3 0.3 {}
+
+T {ncas is the gate of MBC over R_X = 2 R_B, at the unit current from MPN. I R_X is near the mirrors' vdsat at every
+corner, because I R_B is near half their overdrive, and the standard-Vt MBC needs 100 to 120 mV more gate voltage than
+the lvt cascodes. That difference is what the mirror devices keep over vdsat (100 to 190 mV at every corner and supply).
+MPN hangs on pcas, so ng alone brings up ncas; fed from pg, ncas held the core off with the kick released.} -40 1640 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1900 0 0 {name=MPN
+L=6 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l157 lab=pcas}
+C {devices/lab_pin.sym} 20 1870 0 1 {name=l158 lab=vdd}
+C {devices/lab_pin.sym} 20 1900 0 1 {name=l159 lab=vdd}
+C {devices/lab_pin.sym} 20 1930 0 1 {name=l160 lab=ncas}
+T {copy of MPCB, the unit
+current into ncas; 44 mV
+over vdsat at ff, 85 C,
+1.62 V} -40 1960 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 220 1900 0 0 {name=MBC
+L=1 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1900 0 0 {name=l161 lab=ncas}
+C {devices/lab_pin.sym} 240 1870 0 1 {name=l162 lab=ncas}
+C {devices/lab_pin.sym} 240 1900 0 1 {name=l163 lab=vss}
+C {devices/lab_pin.sym} 240 1930 0 1 {name=l164 lab=nr}
+T {ncas diode, standard Vt
+at the cascodes' 10/1} 180 1960 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 440 1900 0 0 {name=RX1
+L=26.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 440 1870 0 1 {name=l165 lab=nr}
+C {devices/lab_pin.sym} 440 1930 0 1 {name=l166 lab=nr1}
+C {devices/lab_pin.sym} 420 1900 0 0 {name=l167 lab=vss}
+T {R_X, four segments
+like R_B's} 480 1890 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 660 1900 0 0 {name=RX2
+L=26.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 660 1870 0 1 {name=l168 lab=nr1}
+C {devices/lab_pin.sym} 660 1930 0 1 {name=l169 lab=nr2}
+C {devices/lab_pin.sym} 640 1900 0 0 {name=l170 lab=vss}
+T {R_X} 700 1890 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 880 1900 0 0 {name=RX3
+L=26.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 880 1870 0 1 {name=l171 lab=nr2}
+C {devices/lab_pin.sym} 880 1930 0 1 {name=l172 lab=nr3}
+C {devices/lab_pin.sym} 860 1900 0 0 {name=l173 lab=vss}
+T {R_X} 920 1890 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po_0p69.sym} 1100 1900 0 0 {name=RX4
+L=26.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 1870 0 1 {name=l174 lab=nr3}
+C {devices/lab_pin.sym} 1100 1930 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 1080 1900 0 0 {name=l176 lab=vss}
+T {R_X} 1140 1890 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1250 0 0 {name=MNN
+L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1250 0 0 {name=l177 lab=enb}
+C {devices/lab_pin.sym} 1560 1220 0 1 {name=l178 lab=ncas}
+C {devices/lab_pin.sym} 1560 1250 0 1 {name=l179 lab=vss}
+C {devices/lab_pin.sym} 1560 1280 0 1 {name=l180 lab=vss}
+T {ncas to vss, minimum size} 1500 1310 0 0 0.15 0.15 {}
 
 C {devices/capa.sym} 4860 0 0 0 {name=CW8
 m=1
 value=5f}
-C {devices/lab_pin.sym} 4860 -30 0 1 {name=l153 lab=pcas}
-C {devices/lab_pin.sym} 4860 30 0 1 {name=l154 lab=vss}
-T {pcas: three PMOS
+C {devices/lab_pin.sym} 4860 -30 0 1 {name=l181 lab=pcas}
+C {devices/lab_pin.sym} 4860 30 0 1 {name=l182 lab=vss}
+T {pcas: four PMOS
 gates} 4880 50 0 0 0.15 0.15 {}
+
+C {devices/capa.sym} 5080 0 0 0 {name=CW9
+m=1
+value=10f}
+C {devices/lab_pin.sym} 5080 -30 0 1 {name=l183 lab=ncas}
+C {devices/lab_pin.sym} 5080 30 0 1 {name=l184 lab=vss}
+T {ncas: eight NMOS
+gates} 5100 50 0 0 0.15 0.15 {}

@@ -1,0 +1,6 @@
+lubiq_bias operating point on the continuous models: ss, -40 C, typical R and C
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.param supply=1.62
+.include bias_op_bench.sp
+.end
