@@ -1,24 +1,36 @@
 #!/usr/bin/env python3
-"""Writes saturation.sp, every conducting device of the three cells copied onto a kit replica, and the quad size for gm_saturation.sp."""
+"""Writes saturation.sp, every conducting device of the three cells, the bias and the DAC copied onto a kit replica,
+and the quad size for gm_saturation.sp."""
 
 import pathlib
 import re
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
-NETLIST = HERE.parent / "build" / "xschem" / "lubiq_gm.spice"
+NETLISTS = HERE.parent / "build" / "xschem"
+NETLIST = NETLISTS / "lubiq_gm.spice"
 
 CORE = HERE.parent / "spice" / "lubiq_core.spice"
 CELLS = ("xg1", "xg2", "xg3")
+SUPPORT = {"xbias": "lubiq_bias", "xdac": "lubiq_dac"}
 QUADS = ("xm1a", "xm2a", "xm3a", "xm4a", "xm1b", "xm2b", "xm3b", "xm4b")
 SWITCH_GATES = ("en", "enb")
 
+# Bias and DAC devices that carry no current while the filter runs: switches on a control, the tap tree, the
+# start-up circuit (off once the core runs) and the hold boost of the vcm follower (off with hold low)
+CONTROL_GATE = re.compile(r"^(en|enb|hold|holdb|code\[\d\]|codeb\d)$")
+IDLE = {"lubiq_bias": re.compile(r"^xms"), "lubiq_dac": re.compile(r"^xmt(b\d|s)$")}
 
-def devices():
-    """Every MOSFET of lubiq_gm as (name, model, drain, gate, source, bulk, size), less the power-down switches."""
-    if not NETLIST.exists():
-        raise SystemExit(f"{NETLIST} is missing; run make netlists first")
-    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+CODES = 32
+PEAK = 0.05
+# The skew probes take the sizes of a quad device and of a follower, whose thresholds the skew must move
+
+
+def devices(netlist, cell, keep=lambda name, gate: True):
+    """Every MOSFET of a cell's netlist as (name, model, drain, gate, source, bulk, width, length) that keep takes."""
+    if not netlist.exists():
+        raise SystemExit(f"{netlist} is missing; run make netlists first")
+    text = re.sub(r"\n\+", " ", netlist.read_text())
     found = []
     for line in text.splitlines():
         fields = line.split()
@@ -28,12 +40,11 @@ def devices():
         width = re.search(r"\bW=([\d.]+)", line)
         length = re.search(r"\bL=([\d.]+)", line)
         if not (width and length and model.startswith("sky130_fd_pr__")):
-            raise SystemExit(f"can't read the device line: {line[:80]}")
-        if gate in SWITCH_GATES:
-            continue
-        found.append((name.lower(), model, drain, gate, source, bulk, float(width[1]), float(length[1])))
-    if not any(name in QUADS for name, *_ in found):
-        raise SystemExit(f"no quad device found in {NETLIST}")
+            raise SystemExit(f"can't read the device line of {cell}: {line[:80]}")
+        if keep(name.lower(), gate):
+            found.append((name.lower(), model, drain, gate, source, bulk, float(width[1]), float(length[1])))
+    if not found:
+        raise SystemExit(f"no device found in {netlist}")
     return found
 
 
@@ -43,97 +54,162 @@ def size(width, length):
             f"nrd={0.29 / width:.4g} nrs={0.29 / width:.4g} sa=0 sb=0 sd=0 mult=1 m=1")
 
 
-def cell_ports():
-    """Each cell's pins mapped onto the nets of lubiq_core, read from its instance lines."""
-    netlist = NETLIST.read_text()
-    header = re.search(r"(?m)^\.subckt lubiq_gm ([^\n]+)", netlist)
+def instance_ports(cell, instances):
+    """Each instance's pins mapped onto the nets of lubiq_core, read from its instance line."""
+    netlist = (NETLISTS / f"{cell}.spice").read_text()
+    header = re.search(rf"(?m)^\.subckt {cell} ([^\n]+)", netlist)
     core = CORE.read_text()
     top = re.search(r"(?m)^\.subckt lubiq_core ([^\n]+)", core)
     if not header or not top:
-        raise SystemExit("can't find the lubiq_gm or lubiq_core subckt line")
+        raise SystemExit(f"can't find the {cell} or lubiq_core subckt line")
     pins = header[1].split()
     outer = top[1].split()
     ports = {}
-    for cell in CELLS:
-        line = re.search(rf"(?m)^{cell} ([^\n]+) lubiq_gm\s*$", core)
+    for instance in instances:
+        line = re.search(rf"(?m)^{instance} ([^\n]+) {cell}\s*$", core)
         if not line or len(line[1].split()) != len(pins):
-            raise SystemExit(f"can't read the instance {cell} in {CORE}")
-        ports[cell] = {}
+            raise SystemExit(f"can't read the instance {instance} in {CORE}")
+        ports[instance] = {}
         for pin, net in zip(pins, line[1].split()):
-            ports[cell][pin] = "0" if net == "vss" else net if net in outer else f"xcore.{net}"
+            ports[instance][pin] = "0" if net == "vss" else net if net in outer else f"xcore.{net}"
     return ports
 
 
-def node(ports, cell, net):
-    return ports[cell].get(net, f"xcore.{cell}.{net}")
+def node(ports, instance, net):
+    return ports[instance].get(net, f"xcore.{instance}.{net}")
 
 
-def checks(replica, model, kind, name):
-    """Control lines that fold one replica's margins into the running worst."""
+def fold(worst, value, label):
+    """Control lines that keep the least of value in const.WORST, with the code and the device's name."""
+    return [f"    if {value} < const.{worst}",
+            f"      let const.{worst} = {value}",
+            f"      let const.{worst}_code = $code",
+            f"      set {worst}_name = {label}",
+            "    end"]
+
+
+def checks(replica, model, kind, label, figures):
+    """Control lines that fold one replica's margins into the running worst of each figure."""
     probe = f"@m.xr_{replica}.m{model}"
     sign = "" if kind == "n" else "-"
-    lines = [f"    let drain = {sign}(v(d_{replica}) - v(s_{replica})) - {probe}[vdsat]",
-             "    if drain < const.device_worst",
-             "      let const.device_worst = drain",
-             "      let const.device_code = $code",
-             f"      set device_name = {name}",
-             "    end"]
-    if name.split("_")[1] in QUADS:
-        lines += [f"    let gate = {sign}(v(g_{replica}) - v(s_{replica})) - {probe}[vth]",
-                  "    if gate < const.quad_worst",
-                  "      let const.quad_worst = gate",
-                  "      let const.quad_code = $code",
-                  "    end",
-                  "    if drain < const.quad_worst",
-                  "      let const.quad_worst = drain",
-                  "      let const.quad_code = $code",
-                  "    end"]
+    lines = [f"    let drain = {sign}(v(d_{replica}) - v(s_{replica})) - {probe}[vdsat]"]
+    if "quad" in figures:
+        lines.append(f"    let gate = {sign}(v(g_{replica}) - v(s_{replica})) - {probe}[vth]")
+        lines += fold("quad_worst", "gate", label) + fold("quad_worst", "drain", label)
+    for worst in figures:
+        if worst != "quad":
+            lines += fold(worst, "drain", label)
     return lines
 
 
+def replicas(instance, ports, cell_devices, figures_of):
+    """Bench lines and control lines for every device of one instance."""
+    lines, control = [], []
+    for name, model, drain, gate, source, bulk, width, length in cell_devices:
+        replica = f"{instance[1:]}{name[1:]}"
+        kind = "p" if "pfet" in model else "n"
+        terminals = []
+        for role, net in zip("dgsb", (drain, gate, source, bulk)):
+            lines.append(f"e{role}_{replica} {role}_{replica} 0 {node(ports, instance, net)} 0 1")
+            terminals.append(f"{role}_{replica}")
+        lines.append(f"xr_{replica} {' '.join(terminals)} {model} {size(width, length)}")
+        control += checks(replica, model, kind, f"{instance[1:]}_{name}", figures_of(name))
+    return lines, control
+
+
 def main():
-    cell_devices = devices()
-    ports = cell_ports()
+    cell_devices = devices(NETLIST, "lubiq_gm", lambda name, gate: gate not in SWITCH_GATES)
+    probe_sizes = {model: (width, length) for name, model, *_, width, length in cell_devices
+                   if name in ("xm1a", "xmfa")}
+    if set(probe_sizes) != {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"}:
+        raise SystemExit(f"the skew probes need one lvt and one standard-Vt NMOS among M1A and MFA, not {probe_sizes}")
     lines = [
-        "* Lubiq headroom: every conducting device of the three cells copied onto a kit replica, all codes, both input peaks",
-        "* Generated by gen_saturation.py from the lubiq_gm netlist; edit the script, not this file.",
+        "* Lubiq headroom: every conducting device of the three cells, the bias and the DAC copied onto a kit replica,",
+        "* all codes, both input peaks, with the two NMOS flavours' thresholds skewed by vth_skew_mv in opposite ways",
+        "* Generated by gen_saturation.py from the cells' netlists; edit the script, not this file.",
         "",
         ".include ../spice/lubiq_core.spice",
         ".include lubiq_static.inc",
-        ".param code=0 bw_khz=500 enable=1 hold_level=0 vin_dc=0.05",
+        f".param code=0 bw_khz=500 enable=1 hold_level=0 vin_dc={PEAK:g} vth_skew_mv=0",
+        ".csparam supply = {vdd}",
+        ".csparam skew = {vth_skew_mv*1e-3}",
         "",
         "vinp inp_s vcm dc {vin_dc}",
         "vinn inn_s vcm dc {-vin_dc}",
         "",
+        "* One device of each NMOS flavour shows how far the skew moved its threshold.",
+        "vprobe probe 0 dc 0.6",
+        f"xprobe_lvt probe probe 0 0 sky130_fd_pr__nfet_01v8_lvt {size(*probe_sizes['sky130_fd_pr__nfet_01v8_lvt'])}",
+        f"xprobe_svt probe probe 0 0 sky130_fd_pr__nfet_01v8 {size(*probe_sizes['sky130_fd_pr__nfet_01v8'])}",
+        "",
         "* Replicas read vth and vdsat, which the devices of an extracted cell no longer give by name.",
     ]
     control = []
-    for cell in CELLS:
-        for name, model, drain, gate, source, bulk, width, length in cell_devices:
-            replica = f"{cell[1:]}{name[1:]}"
-            kind = "p" if "pfet" in model else "n"
-            terminals = []
-            for role, net in zip("dgsb", (drain, gate, source, bulk)):
-                lines.append(f"e{role}_{replica} {role}_{replica} 0 {node(ports, cell, net)} 0 1")
-                terminals.append(f"{role}_{replica}")
-            lines.append(f"xr_{replica} {' '.join(terminals)} {model} {size(width, length)}")
-            control += checks(replica, model, kind, f"{cell[1:]}_{name}")
-    lines += ["", ".control", "set num_threads=1",
-              "let quad_worst = 10", "let quad_code = -1", "let device_worst = 10", "let device_code = -1",
-              "set device_name = none",
-              "foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31",
-              "  foreach vin 0.05 -0.05",
-              "    alterparam code = $code",
-              "    alterparam vin_dc = $vin",
-              "    reset",
+    ports = instance_ports("lubiq_gm", CELLS)
+    for instance in CELLS:
+        bench, checked = replicas(instance, ports, cell_devices,
+                                  lambda name: ("quad", "device_worst") if name in QUADS else ("device_worst",))
+        lines += bench
+        control += checked
+    for instance, cell in SUPPORT.items():
+        idle = IDLE[cell]
+        support = devices(NETLISTS / f"{cell}.spice", cell,
+                          lambda name, gate: not CONTROL_GATE.match(gate) and not idle.match(name))
+        bench, checked = replicas(instance, instance_ports(cell, [instance]), support, lambda name: ("support_worst",))
+        lines += bench
+        control += checked
+
+    probe_lvt = "@m.xprobe_lvt.msky130_fd_pr__nfet_01v8_lvt[vth]"
+    probe_svt = "@m.xprobe_svt.msky130_fd_pr__nfet_01v8[vth]"
+    lines += ["", ".control", "set num_threads=1", "set numdgt=7",
+              "",
+              "* flavour skew, first, because reset clears every vector",
+              "op",
+              f"let threshold = {probe_lvt}",
+              'set lvt_nominal = "$&threshold"',
+              f"let threshold = {probe_svt}",
+              'set svt_nominal = "$&threshold"',
+              "let lvt_shift = skew",
+              "let svt_shift = -skew",
+              "alterparam sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc = $&lvt_shift",
+              "alterparam sw_vth0_sky130_fd_pr__nfet_01v8_mc = $&svt_shift",
+              "reset",
+              "op",
+              "let skew_intended_mv = skew * 1000",
+              f"let skew_lvt_mv = ({probe_lvt} - $lvt_nominal) * 1000",
+              f"let skew_svt_mv = ({probe_svt} - $svt_nominal) * 1000",
+              "print skew_intended_mv skew_lvt_mv skew_svt_mv",
+              "destroy all",
+              "",
+              "* running worsts, in the const plot so that they outlive each operating point",
+              "setplot const",
+              "let quad_worst = 10", "let quad_worst_code = -1", "set quad_worst_name = none",
+              "let device_worst = 10", "let device_worst_code = -1", "set device_worst_name = none",
+              "let support_worst = 10", "let support_worst_code = -1", "set support_worst_name = none",
+              "let hi = supply",
+              "",
+              "* codes and input peaks, by alter so that the skew stays",
+              "foreach code " + " ".join(str(code) for code in range(CODES)),
+              *(f"  let level = const.hi * (floor($code/{2 ** bit}) - 2*floor($code/{2 ** (bit + 1)}))\n"
+                f"  alter vcode{bit} dc = level" for bit in range(4, -1, -1)),
+              f"  foreach vin {PEAK:g} {-PEAK:g}",
+              "    let inverse = -$vin",
+              "    alter vinp dc = $vin",
+              "    alter vinn dc = inverse",
               "    op",
               *control,
-              "    destroy all", "  end", "end",
-              "let margin_mv = const.quad_worst * 1000",
+              "    destroy all",
+              "  end",
+              "end"]
+    lines += ["let margin_mv = const.quad_worst * 1000",
               "let device_margin_mv = const.device_worst * 1000",
-              "print margin_mv", "print const.quad_code",
-              "print device_margin_mv", "print const.device_code",
-              "echo worst device $device_name",
+              "let support_margin_mv = const.support_worst * 1000",
+              "print margin_mv", "print const.quad_worst_code",
+              "print device_margin_mv", "print const.device_worst_code",
+              "print support_margin_mv", "print const.support_worst_code",
+              "echo worst quad $quad_worst_name",
+              "echo worst device $device_worst_name",
+              "echo worst bias or DAC device $support_worst_name",
               "quit", ".endc", ".end"]
     (HERE / "saturation.sp").write_text("\n".join(lines) + "\n")
 
