@@ -4,6 +4,7 @@
 .include ../spice/lubiq_core.spice
 .include lubiq_static.inc
 .param code=0 bw_khz=500 enable=1 hold_level=0 load_sel=0
+.csparam supply = {vdd}
 
 vinp inp_s vcm dc 0
 vinn inn_s vcm dc 0
@@ -15,11 +16,23 @@ cpin vcm 0 {1f + load_sel*10p}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* Codes, probes, hold and pin load by alter, which needs no reset of the circuit
+setplot const
+let hi = supply
 foreach code 0 31
-  alterparam code = $code
+  let level = const.hi * (floor($code/16) - 2*floor($code/32))
+  alter vcode4 dc = level
+  let level = const.hi * (floor($code/8) - 2*floor($code/16))
+  alter vcode3 dc = level
+  let level = const.hi * (floor($code/4) - 2*floor($code/8))
+  alter vcode2 dc = level
+  let level = const.hi * (floor($code/2) - 2*floor($code/4))
+  alter vcode1 dc = level
+  let level = const.hi * (floor($code/1) - 2*floor($code/2))
+  alter vcode0 dc = level
   foreach loop cmbp cmlp fa1 fb1 fa2 fb2 fa3 fb3
-    alterparam lbv_$loop = 1
-    reset
+    alter v.xcore.vlb_$loop acmag = 1
     ac dec 20 100 2g
     let va_re = real(v(xcore.lo_$loop))
     let va_im = imag(v(xcore.lo_$loop))
@@ -27,24 +40,30 @@ foreach code 0 31
     let vb_im = imag(v(xcore.li_$loop))
     wrdata v$code$loop va_re va_im vb_re vb_im
     destroy all
-    alterparam lbv_$loop = 0
-    alterparam lbi_$loop = 1
-    reset
+    alter v.xcore.vlb_$loop acmag = 0
+    alter i.xcore.ilb_$loop acmag = 1
     ac dec 20 100 2g
     let i_re = real(-i(v.xcore.vlb_$loop))
     let i_im = imag(-i(v.xcore.vlb_$loop))
     wrdata i$code$loop i_re i_im
     destroy all
-    alterparam lbi_$loop = 0
+    alter i.xcore.ilb_$loop acmag = 0
   end
 end
-alterparam code = 16
+
+* vcm follower at code 16
+alter vcode4 dc = const.hi
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
 foreach hold 0 1
-  alterparam hold_level = $hold
+  let level = const.hi * $hold
+  alter vhold dc = level
   foreach load 0 1
-    alterparam load_sel = $load
-    alterparam lbv_vcm = 1
-    reset
+    let farads = 1f + $load * 10p
+    alter cpin = farads
+    alter v.xcore.vlb_vcm acmag = 1
     ac dec 20 100 2g
     let va_re = real(v(vcm))
     let va_im = imag(v(vcm))
@@ -52,15 +71,14 @@ foreach hold 0 1
     let vb_im = imag(v(xcore.li_vcm))
     wrdata v$hold$load va_re va_im vb_re vb_im
     destroy all
-    alterparam lbv_vcm = 0
-    alterparam lbi_vcm = 1
-    reset
+    alter v.xcore.vlb_vcm acmag = 0
+    alter i.xcore.ilb_vcm acmag = 1
     ac dec 20 100 2g
     let i_re = real(-i(v.xcore.vlb_vcm))
     let i_im = imag(-i(v.xcore.vlb_vcm))
     wrdata i$hold$load i_re i_im
     destroy all
-    alterparam lbi_vcm = 0
+    alter i.xcore.ilb_vcm acmag = 0
   end
 end
 * Without quit, batch mode runs the analysis a second time.
