@@ -1,8 +1,8 @@
 .. Written by make caps from build/signoff/lubiq_gm/netlists/lubiq_gm.spice, which signoff run lubiq_gm wrote with verdict PASS; generated, not edited by hand.
 
 :Run: ``make caps``, which runs ``python3 -m measure.wirecap build/signoff/lubiq_gm/netlists/lubiq_gm.spice --report build/signoff/lubiq_gm/report.json --pair outp:outn --pair v1p:v1n --pair v2p:v2n --pair tailp:tailn --pair vra:vrb --pair fay:fby --couple v1p:outn --couple v1n:outp --couple v1p:outp --couple v1n:outn --couple v1p:v2n --couple v1n:v2p --couple v1p:v2p --couple v1n:v2n --couple v1p:v1n --couple v2p:v2n --couple outp:outn --plate build/layout/mim_plates/mim_plate_30x30.spice --command 'make caps' --rst doc/lubiq_gm_caps.rst``
-:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 b9ef26c67fde
-:Wiring: 1930.56 fF in all over 26 nets
+:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 792ebb557cd8
+:Wiring: 2343.78 fF in all over 26 nets
 :MIM plate: 82.11 fF for each 30 x 30 um sky130_fd_pr__cap_mim_m3_1
 :Plates from: ``build/layout/mim_plates/mim_plate_30x30.spice``
 
@@ -16,41 +16,41 @@
      - Less MIM plates (fF)
      - Mismatch less plates (%)
    * - outp / outn
-     - 123.01
-     - 121.52
-     - +1.22
+     - 136.29
+     - 135.43
+     - +0.63
      -
      -
    * - v1p / v1n
-     - 68.18
-     - 68.11
-     - +0.10
+     - 94.67
+     - 94.15
+     - +0.56
      -
      -
    * - v2p / v2n
-     - 97.79
-     - 97.48
-     - +0.32
+     - 118.34
+     - 118.44
+     - -0.08
      -
      -
    * - tailp / tailn
-     - 10.67
-     - 10.55
-     - +1.12
+     - 10.77
+     - 10.64
+     - +1.19
      -
      -
    * - vra / vrb
-     - 7.95
-     - 7.58
-     - +4.82
+     - 8.12
+     - 7.91
+     - +2.62
      -
      -
    * - fay / fby
-     - 218.37
-     - 136.18
-     - +46.37
-     - 54.14 / 54.06
-     - +0.15
+     - 226.89
+     - 145.25
+     - +43.88
+     - 62.66 / 63.13
+     - -0.76
 
 .. list-table:: Couplings of lubiq_gm
    :header-rows: 1
@@ -58,27 +58,27 @@
    * - Nets
      - Coupling (fF)
    * - v1p / outn
-     - 1.590
+     - 1.571
    * - v1n / outp
-     - 1.572
+     - 1.581
    * - v1p / outp
-     - 1.562
+     - 1.567
    * - v1n / outn
-     - 1.594
+     - 1.585
    * - v1p / v2n
-     - 0.275
+     - 0.511
    * - v1n / v2p
-     - 0.234
+     - 0.631
    * - v1p / v2p
-     - 0.209
+     - 0.683
    * - v1n / v2n
-     - 0.414
+     - 0.692
    * - v1p / v1n
-     - 0.848
+     - 0.525
    * - v2p / v2n
-     - 0.934
+     - 0.578
    * - outp / outn
-     - 0.860
+     - 0.698
 
 .. list-table:: Net totals of lubiq_gm
    :header-rows: 1
@@ -86,54 +86,54 @@
    * - Net
      - Total (fF)
    * - cmi
-     - 165.61
+     - 196.17
    * - cmo
-     - 47.61
+     - 57.33
    * - en
-     - 4.60
+     - 4.52
    * - enb
-     - 5.77
+     - 5.95
    * - fag
-     - 34.88
+     - 35.71
    * - fay
-     - 218.37
+     - 226.89
    * - fbg
-     - 31.02
+     - 32.03
    * - fby
-     - 136.18
+     - 145.25
    * - ib
-     - 55.93
+     - 94.72
    * - nbias
-     - 67.66
+     - 81.98
    * - outn
-     - 121.52
+     - 135.43
    * - outp
-     - 123.01
+     - 136.29
    * - sense
-     - 70.91
+     - 92.52
    * - tailn
-     - 10.55
+     - 10.64
    * - tailp
-     - 10.67
+     - 10.77
    * - v1n
-     - 68.11
+     - 94.15
    * - v1p
-     - 68.18
+     - 94.67
    * - v2n
-     - 97.48
+     - 118.44
    * - v2p
-     - 97.79
+     - 118.34
    * - va
-     - 146.38
+     - 135.77
    * - vb
-     - 82.06
+     - 128.60
    * - vcm
      - 17.66
    * - vdd
-     - 601.06
+     - 801.01
    * - vra
-     - 7.95
+     - 8.12
    * - vrb
-     - 7.58
+     - 7.91
    * - vss
-     - 1562.58
+     - 1896.71

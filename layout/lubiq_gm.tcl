@@ -1,16 +1,14 @@
 # Lubiq transconductor lubiq_gm, drawn with the kit's device generators
 
 # Device sizes: model, W and L in um, as in xschem/lubiq_gm.sch. Devices drawn
-# alike share a line: quad is M1A to M4B, replica MR1 to MR4, cmfb_pair MC1 to
-# MC4, load MLP and MLN, tail MT1 and MT2, mirror_follower MPFA and MPFB,
-# off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2 and CCB.
-# dummy_quad has no schematic device: a quad finger's width at a short length.
+# alike share a line: quad is M1A to M4B, replica MR1 to MR4, follower MFA and
+# MFB, cmfb_pair MC1 to MC4, load MLP and MLN, tail MT1 and MT2, mirror MPB,
+# MPFA and MPFB, off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2
+# and CCB.
 set sizes {
     quad             nfet_01v8_lvt  17    12
     replica          nfet_01v8_lvt  4.1   12
-    dummy_quad       nfet_01v8_lvt  8.5   0.5
-    MFA              nfet_01v8      8     2
-    MFB              nfet_01v8      8     2
+    follower         nfet_01v8      8     2
     MSA              nfet_01v8      44    1
     MSB              nfet_01v8      2     1
     cmfb_pair        nfet_01v8_lvt  2     4
@@ -21,52 +19,62 @@ set sizes {
     MD1              pfet_01v8_lvt  28.6  3
     MD2              pfet_01v8_lvt  4.6   2
     MD3              pfet_01v8_lvt  3.8   2
-    MPB              pfet_01v8_lvt  4     4
-    mirror_follower  pfet_01v8_lvt  4     4
+    mirror           pfet_01v8_lvt  4     4
     MPN              pfet_01v8_lvt  2.5   4
     off_p            pfet_01v8      0.42  0.5
     mim              cap_mim_m3_1   30    30
 }
 
 # Rows from the bottom. Each device: instance, size line, fingers that one
-# schematic device takes, nets of the diffusion columns from the left, nets
-# of the gates, and abut where it shares its first column with the last of
-# the device before. A multi-finger instance can hold several schematic
-# devices.
+# schematic device takes, nets of the diffusion columns from the left, and
+# nets of the gates. A multi-finger instance can hold several schematic
+# devices. An end finger whose gate and both columns are on one net is a
+# dummy of the device's own size. Its gate is strapped to its outer column,
+# so it needs no track, and LVS drops it.
 #
-# The quad rows hold one finger of each quad device each: M1A M3A M4A M2A
-# M2B M4B M3B M1B in the lower row and the reverse in the upper, which is the
-# lower row turned about the array's centre. So all eight share the array's
-# centroid, each has one finger of either source side, and the outp devices
-# sit where the outn devices are mirrored, left for right and row for row.
-# A dummy continues the diffusion past each end of both rows, on the end va
-# column. Its gate is on va as well, so it stays off and LVS drops it.
-# The CMFB pairs are MC1 MC2 MC2 MC1 and MC3 MC4 MC4 MC3 in one diffusion.
-# MFA and MFB take two fingers each, A BB A, each pair with one finger of
-# either source side.
+# Each quad row is two diffusions, one either side of the array's centre,
+# with a dummy at every end, so that no finger has a diffusion edge nearer
+# than one finger's pitch. The lower row holds M1A M4B M3A M2B and M3B M2A
+# M1B M4A, and the upper row the same turned about the centre. So every quad
+# device has one finger in each row at mirrored places, one finger of either
+# source side, and the array's centroid, and the outp devices sit where the
+# outn devices are mirrored. From the outside in, the fingers are M1A and
+# M4A, M1B and M4B, M2A and M3A, M2B and M3B, which gives each quad's va pair
+# and vb pair equal moments about the centre. In one diffusion a row's two
+# innermost fingers would share a column, and no such order puts two fingers
+# with a common net there, so each row is split at the centre.
+#
+# Four quad dummies sit on va, about 0.15 pF each, and each takes about a
+# degree of the A follower loop's phase margin at fast on the 1 MHz range.
+# Dummies on vb cost far less.
+#
+# MFA and MFB share no net, so they cannot share a diffusion. Each finger
+# has a diffusion of its own, so every finger has the same ends, and the
+# four sit A B B A. The CMFB pairs are MC1 MC2 MC4 MC3 MC3 MC4 MC2 MC1
+# between dummies, so all four share a centroid. In every matched pair each
+# device has as many fingers of either source side, or both have the same
+# drain side (the replica pairs, MD2 and MD3).
 set nmos_rows {
     quad_lower {
-        {dummy_ql   dummy_quad 1 {va va} {va}}
-        {quad_lower quad      2 {va outn vb outp va outn vb outp va} {v1p v1n v1p v1n v2n v2p v2n v2p} abut}
-        {dummy_qr   dummy_quad 1 {va va} {va} abut}
-        {replica_p  replica   1 {va cmi vb} {v2p v2p}}
+        {quad_lower_left  quad    2 {va va outn vb outn va va} {va v1p v2p v1n v2n va}}
+        {quad_lower_right quad    2 {vb vb outp va outp vb vb} {vb v2n v1n v2p v1p vb}}
+        {replica_p        replica 1 {va cmi vb} {v2p v2p}}
     }
     quad_upper {
-        {dummy_ul   dummy_quad 1 {va va} {va}}
-        {quad_upper quad      2 {va outp vb outn va outp vb outn va} {v2p v2n v2p v2n v1n v1p v1n v1p} abut}
-        {dummy_ur   dummy_quad 1 {va va} {va} abut}
-        {replica_n  replica   1 {vb cmi va} {v2n v2n}}
+        {quad_upper_left  quad    2 {vb vb outp va outp vb vb} {vb v1p v2p v1n v2n vb}}
+        {quad_upper_right quad    2 {va va outn vb outn va va} {va v2n v1n v2p v1p va}}
+        {replica_n        replica 1 {va cmi vb} {v2n v2n}}
     }
     follower_cmfb {
         {msa        MSA       4 {va vss va vss va} {fag fag fag fag}}
-        {mfa_l      MFA       2 {fay va} {vra}}
-        {mfb        MFB       2 {vb fby vb} {vrb vrb}}
-        {mfa_r      MFA       2 {va fay} {vra}}
+        {mfa_l      follower  2 {va fay} {vra}}
+        {mfb_l      follower  2 {vb fby} {vrb}}
+        {mfb_r      follower  2 {fby vb} {vrb}}
+        {mfa_r      follower  2 {fay va} {vra}}
         {msb        MSB       1 {vss vb} {fbg}}
-        {dummy_cl   cmfb_pair 2 {vss vss} {vss}}
-        {cmfb       cmfb_pair 2 {sense tailp cmo tailp sense tailn cmo tailn sense} {outp vcm vcm outp outn vcm vcm outn}}
-        {dummy_cr   cmfb_pair 2 {vss vss} {vss}}
-        {tails      tail      1 {tailp vss tailn} {nbias nbias}}
+        {cmfb       cmfb_pair 2 {sense sense tailp cmo tailn sense tailn cmo tailp sense sense}
+                              {sense outp vcm vcm outn outn vcm vcm outp sense}}
+        {tails      tail      2 {vss tailp vss tailn vss} {nbias nbias nbias nbias}}
         {mnb        MNB       1 {nbias vss} {nbias}}
         {mxnb       off_n     1 {nbias vss} {enb}}
         {mxfa       off_n     1 {fag vss} {enb}}
@@ -75,21 +83,22 @@ set nmos_rows {
 }
 
 # Load fingers in pairs P N N P P N N P between dummies, so both sides
-# share one centroid
+# share one centroid. MPB and its copies MPFA and MPFB are one array of
+# like fingers, A A B B P P P P B B A A between dummies, so the mirror
+# ratio holds finger for finger, and fay and fby get two drain columns each.
 set pmos_rows {
     pmos {
         {loads      load      8 {vdd vdd outp vdd outn vdd outn vdd outp vdd outp vdd outn vdd outn vdd outp vdd vdd}
                               {vdd cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi vdd}}
         {md1        MD1       2 {cmi vdd cmi} {cmi cmi}}
-        {mpb        MPB             1 {ib vdd} {ib}}
-        {mpfa       mirror_follower 1 {fay vdd} {ib}}
-        {mpfb       mirror_follower 1 {vdd fby} {ib}}
+        {mirror     mirror          4 {vdd vdd fay vdd fby vdd ib vdd ib vdd fby vdd fay vdd vdd}
+                                      {vdd ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
         {mpn        MPN             1 {nbias vdd} {ib}}
         {mxib       off_p           1 {ib vdd} {en}}
         {mxco       off_p           1 {cmo vdd} {en}}
         {mxci       off_p           1 {cmi vdd} {en}}
         {md2        MD2             1 {sense vdd} {sense}}
-        {md3        MD3             1 {vdd cmo} {sense}}
+        {md3        MD3             1 {cmo vdd} {sense}}
     }
 }
 
@@ -113,18 +122,20 @@ set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cm
 # v2 track, nor one side of a pair beside the other. A shield is the track
 # next to each quad row on both sides, because the gate ends of every finger
 # couple to the nearest track, and without it the v1 gates see an output
-# there. The upper row takes the order of the lower turned over, so that each
-# net sees both ends of a channel once. The v1 tracks are nearest the lower
-# row, whose v1 fingers are on the left where the v2 tracks pass on their way
-# to the replica, so the v1 jogs of that row cross no v2 track.
+# there. Over the upper row the order is that of the lower turned over, so
+# that each net sees both ends of a channel once. The v1 tracks are nearest
+# the lower row, so its v1 jogs cross no v2 track, and every v2 jog there
+# crosses v1p and v1n alike. Under the quad rows each output runs beside va
+# in one row and beside vb in the other, so both outputs have the same
+# neighbours.
 #
 # fay, fby, fag, fbg, vra and vrb run between shields, which keeps the A and
 # B loops apart, and the two tails run together between a pair of shields.
 set channel_order {
     quad_lower under {outp va cmi vb outn vss}
-    quad_lower over  {vss v1p vss v1n vss v2p vss v2n vss va}
-    quad_upper under {outn vb cmi va outp vss}
-    quad_upper over  {vss v2n vss v2p vss v1n vss v1p vss va}
+    quad_lower over  {vss v1p vss v1n vss v2p vss v2n vss}
+    quad_upper under {outn va cmi vb outp vss}
+    quad_upper over  {vss v2n vss v2p vss v1n vss v1p vss}
     follower_cmfb under {vss fay vss fby vss va vb nbias cmo sense vss fag vss fbg vss tailp tailn vss}
     follower_cmfb over {vss outp vss outn vss nbias vss fag vss fbg vss vra vss vrb vss vcm enb}
     pmos under {vss fay vss fby vss ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
@@ -246,6 +257,16 @@ foreach {key model width length} $sizes {
     set size($key) [list $model $width $length]
 }
 
+# Outer column of a dummy finger, or -1 for a finger in use
+proc dummy_column {columns gates index} {
+    set last [expr {[llength $gates] - 1}]
+    set net [lindex $gates $index]
+    if {($index == 0 || $index == $last) && [lindex $columns $index] eq $net && [lindex $columns $index+1] eq $net} {
+        return [expr {$index == 0 ? 0 : $index + 1}]
+    }
+    return -1
+}
+
 # Tracks of one row: diffusion nets under it, gate nets over it
 proc row_tracks {row devices} {
     global track_order channel_order
@@ -254,7 +275,10 @@ proc row_tracks {row devices} {
     foreach device $devices {
         lassign $device name key per columns gates
         foreach net $columns {if {$net ni $under} {lappend under $net}}
-        foreach net $gates {if {$net ni $over} {lappend over $net}}
+        for {set index 0} {$index < [llength $gates]} {incr index} {
+            set net [lindex $gates $index]
+            if {[dummy_column $columns $gates $index] < 0 && $net ni $over} {lappend over $net}
+        }
     }
     set tracks {}
     foreach side {under over} nets [list $under $over] {
@@ -350,31 +374,21 @@ lassign [stack_region $nmos_rows 0] nmos_bottom nmos_top nmos_bars
 lassign [stack_region $pmos_rows [expr {$nmos_top + $ring_width / 2.0 + 3.0}]] pmos_bottom pmos_top pmos_bars
 
 # Devices, left to right in each row, diffusion bottoms on the row line.
-# Each pin is a jog to the channel: columns go down, gates go up.
+# Each pin is a jog to the channel: columns go down, gates go up. A dummy's
+# gate contact is strapped across to its outer column on metal1 instead.
 set pins {}
+set straps {}
 set right_edge $rows_left
 foreach {row devices} [concat $nmos_rows $pmos_rows] {
     set x $rows_left
     set row_y $placed($row)
-    set last {}
     foreach device $devices {
-        lassign $device name key per columns gates abut
+        lassign $device name key per columns gates
         lassign [finger $key $per] model width length gate_contact shift
         set fingers [llength $gates]
         if {[llength $columns] != $fingers + 1} {
             error "$name: [llength $columns] columns for $fingers gates"
         }
-        if {$abut eq "abut"} {
-            # Shares its first diffusion column with the last of the device before
-            lassign $last net before_model before_width
-            if {$net ne [lindex $columns 0] || $before_width != $width || $before_model ne $model} {
-                error "$name cannot share a diffusion with the device before it"
-            }
-            set x [expr {$x - $device_gap - 0.29}]
-        } elseif {$abut ne ""} {
-            error "$name: unknown placement $abut"
-        }
-        set last [list [lindex $columns end] $model $width]
         set pitch [expr {$length + 0.29}]
         set extent [expr {$fingers * $pitch + 0.29}]
         set center [expr {$x + $extent / 2.0}]
@@ -385,7 +399,20 @@ foreach {row devices} [concat $nmos_rows $pmos_rows] {
         }
         for {set gate 0} {$gate < $fingers} {incr gate} {
             set gate_x [expr {$center + ($gate - ($fingers - 1) / 2.0) * $pitch}]
-            lappend pins [list [lindex $gates $gate] $gate_x [expr {$row_y + $width + $gate_contact}] over $row 0.15]
+            set gate_y [expr {$row_y + $width + $gate_contact}]
+            set outer [dummy_column $columns $gates $gate]
+            if {$outer < 0} {
+                lappend pins [list [lindex $gates $gate] $gate_x $gate_y over $row 0.15]
+                continue
+            }
+            set column_x [expr {$center + ($outer - $fingers / 2.0) * $pitch}]
+            set left [expr {min($gate_x, $column_x) - 0.115}]
+            set right [expr {max($gate_x, $column_x) + 0.115}]
+            # A little taller than the gate pad, which can sit a grid step off
+            # after rounding, so that no notch is left between the two
+            rect m1 $left [expr {$gate_y - 0.13}] $right [expr {$gate_y + 0.13}]
+            rect m1 [expr {$column_x - 0.115}] [expr {$row_y + $width - 0.3}] [expr {$column_x + 0.115}] [expr {$gate_y + 0.13}]
+            lappend straps [list [lindex $gates $gate] $left [expr {$row_y + $width - 0.3}] $right [expr {$gate_y + 0.13}]]
         }
         set x [expr {$x + $extent + $device_gap}]
     }
@@ -395,7 +422,7 @@ set ring_right [expr {$right_edge + $ring_width / 2.0}]
 
 # Jogs onto the tracks, each track spanning its pins and its trunk
 set track_span {}
-set jogs {}
+set jogs $straps
 foreach pin $pins {
     lassign $pin net x y side row half
     set slot [lsearch -inline -index 0 [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots $side] $row] $net]
@@ -513,8 +540,10 @@ foreach {first second} $pairs {
     foreach net [list $first $second] {dict set trunk_span $net [list [expr {min($a1, $a2)}] [expr {max($b1, $b2)}]]}
 }
 
+# A trunk that reaches one track only still needs metal3's least area
 dict for {net span} $trunk_span {
     lassign $span bottom top
+    set top [expr {max($top, $bottom + 0.3)}]
     set x [dict get $trunk_x $net]
     set half [expr {$trunk_width / 2.0}]
     rect m3 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
