@@ -491,3 +491,110 @@ Larger loads for headroom at ff, 1.62 V
    5.6 times. In the trim bench at fast the filter then sat at 1.6 MHz at
    code 0, far off the curve, and the cause was not followed further. The
    loads stay 120/3.
+
+Fifth cut
+---------
+
+Flavour skew: the Vb pair's overdrive moves with svt against lvt
+   In the fourth cut b is the standard-Vt follower's Vgs less the lvt quad's
+   threshold less a string drop, so it follows the difference of the two
+   flavours' thresholds, which the kit varies on its own in its process
+   spread (``sw_vth0_*_mc``) while its corners move both together. The
+   saturation deck now moves ``sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc`` and
+   ``sw_vth0_sky130_fd_pr__nfet_01v8_mc`` by 25 mV in opposite directions.
+   At slow (schematic) the quads then keep -2.2 mV with lvt up, and with lvt
+   down the Vb pair draws more current and G1's Vb shunt MSB sits 2.5 mV
+   into triode. Both rows, quad_saturation_skew and device_saturation_skew,
+   stay open. Three attempts at an operating point of one flavour, each run
+   with the saturation and trim benches on schematics at slow and fast:
+
+   1. Followers MFA and MFB, the DAC replica MR1 and the tail sinks it
+      mirrors in nfet_01v8_lvt 16/4, vcm buffered from a new string top
+      TOP_RESISTANCE above vrb (5.2 kohm). b no longer moves with the skew
+      (60.1 +- 0.1 mV at slow, 174.7 +- 1.5 mV at fast), but it now scales
+      with the bias like every string voltage, 2.9 times from slow to fast,
+      so the quads keep only 3.3 mV at slow.
+   2. TOP_RESISTANCE 10.9 and 12.5 kohm, and the vcm follower given room at
+      1.62 V (its output units went 49 mV into triode at ff, 85 C, 1.62 V
+      under the higher vcm; MPH 60/0.5 and the PMOS mirror 8/1 fix that).
+      The quads keep 20.3 to 21.4 mV at slow, but at ff, 85 C, 1.62 V vcm is
+      about 120 mV higher than today, the loads' output conductance rises from 3 to
+      25 uS, and the low-frequency gain falls to -5.1 dB (function limit +-1
+      dB). Loads of 180/3 with MD1 42.9/3 keep them saturated (35 mV), but
+      the cutoff then moves -3.9% from 1.98 to 1.62 V at fast (limit 2.5%).
+   3. The whole stack lowered at fast: the offset resistor under tap 31 cut
+      from 44 to 39.4 kohm with TOP_RESISTANCE 12 kohm (quads 25.2 mV at slow
+      and 22.7 to 27.7 mV under the skew, gain -3.8 dB at ff, 1.62 V), and the
+      replica back in standard-Vt with a 20 kohm offset, which takes Va's
+      floor from the flavour difference but not b (gain -3.1 dB at ff,
+      1.62 V, and the skew back in the Va shunt's margin at fast, -27 mV).
+
+   The cause is the constant-gm reference: any overdrive that no flavour
+   difference moves is a bias-scaled voltage, which spans about 2.8 times
+   from slow to fast. The quads need b near 75 mV at slow to keep 25 mV at
+   the 50 mV input peak, and that b lifts vcm at fast beyond what the loads
+   allow at 1.62 V. A flavour-free b needs room for the loads at ff, 1.62 V
+   that they do not have today (for example more CMFB gain, which would
+   also take the 20 to 30 mV common-mode offsets that grow the loads' drop,
+   F9). The design keeps the fourth cut's operating point.
+
+   What the skew takes can still be narrowed. G1's Vb shunt MSB went from
+   2/1 to 4/1, which takes the reverse skew from -14.9 to -4.1 mV at slow
+   (extracted) and leaves MFB its room at fast. The least device is then
+   the Va shunt MSA, whose Va pair carries 50 mV more overdrive under the
+   skew, and a wider MSA takes the same amount from the Va follower at
+   fast, code 0 (F5).
+
+vcm follower input pair
+   The follower's 4/1 input pair is 16/4, a quarter of the offset variance.
+   Over the 20 mismatch samples at slow the quads' least overdrive moved
+   from 21.0 to 22.0 mV, and its spread from 10.7 to 9.8 mV (one sigma),
+   so the pair was not the main term of b's spread. The vcm loop's phase
+   margin fell from about 75 to 61 degrees with the larger gates.
+
+Natives in the bias cascodes
+   The native cascodes (nfet_03v3_nvt 10/0.9, gates on the mirror gates) sat
+   144 mV into triode at ff, 85 C, 1.62 V, and that size has no bin in the
+   kit's binned model set. Natives at the binned 10/0.5 have a lower
+   threshold still and went 14 to 250 mV into triode. A gate bias of their
+   own for lvt 10/1 cascodes works: ncas is a standard-Vt 10/1 diode on
+   2 R_B (R_X, the same segments as R_B) fed with the unit current, so I*R_X
+   tracks the mirrors' vdsat and the diode's 100 to 120 mV of extra
+   threshold over the lvt cascodes is a near-constant margin. An lvt diode
+   there scales both terms with the overdrive (54 mV at slow, 110 mV at
+   fast), and a triode device under an lvt diode put itself 22 to 102 mV
+   into triode. ncas fed from pg held the core off at typical with the kick
+   held off. Cascoding MN3 alone moved the current 0.9%, so MN1 has a
+   cascode too, 40/1 to keep the typical current within 1%. Every device
+   of lubiq_bias now keeps 44 mV or more at every corner and crossing, the
+   sinks move 0.20 to 0.37% from 1.62 to 1.98 V (0.34 to 0.64% before), and
+   the binned set gives sinks 5.4 to 6.0% under the continuous set, from
+   its res_high_po (+3.2%). The bias draws one more unit current.
+
+A small skew probe moves too far
+   The skew is checked on one device of each flavour. A standard-Vt 2/1
+   probe moved 29.5 mV for a 25 mV shift of the kit's parameter, 8/2 moves
+   25.5 mV and the 17/12 lvt quad 24.6 mV, so the probes take the quad's
+   size and the first cut's follower size.
+
+ngspice's reset clears vectors
+   ``alterparam`` needs ``reset``, which drops every vector, the const plot's
+   too, so the saturation deck applies the skew first and keeps the thresholds
+   it needs across the reset in shell variables. Codes and input peaks then
+   go by ``alter``.
+
+Equal moments of the quad pairs
+   No order of eight fingers in one diffusion puts the va and vb pairs at
+   equal moments, because the two centre fingers would have to share a
+   column. Each quad row is split at the centre into two diffusions with a
+   dummy of the quad's own length at every end. The four dummies on va add
+   about 0.6 pF there, and the Va follower loop's margin at fast on the
+   1 MHz range went from 53.6 to 49.5 degrees. With lvt followers 16/4 (the
+   first attempt above) the same layout gave 43.8 degrees.
+
+Trim search by every code
+   The trim swept all 32 codes by AC, 19 s of the 21 s of a trimmed mismatch
+   sample. It now runs codes 0 and 31, the code a geometric DAC would give
+   and its neighbours, then further neighbours until the best code has both
+   of its own (5 to 7 codes in two ngspice runs, 6 s). The mismatch samples
+   also skip the supply and stopband deck, whose rows run without mismatch.

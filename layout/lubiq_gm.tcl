@@ -10,7 +10,7 @@ set sizes {
     replica          nfet_01v8_lvt  4.1   12
     follower         nfet_01v8      8     2
     MSA              nfet_01v8      44    1
-    MSB              nfet_01v8      2     1
+    MSB              nfet_01v8      4     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2
     MNB              nfet_01v8      2     2

@@ -154,9 +154,9 @@ def build():
     # vcm follower: current-mirror OTA in unity feedback
     x0 = 9000
     sheet.text("vcm follower, current-mirror OTA", x0, -200, size=0.4)
-    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 4, 1, "d1", f"t{VCM_TAP}", "tail", "vss",
-              "lvt keeps the tail saturated at ss, 1.62 V")
-    sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 4, 1, "d2", "vfb", "tail", "vss",
+    sheet.mos("nfet_01v8_lvt", "MI1", x0, 300, 16, 4, "d1", f"t{VCM_TAP}", "tail", "vss",
+              "lvt keeps the tail saturated at ss, 1.62 V; 16/4 for a quarter of the 4/1 pair's offset variance")
+    sheet.mos("nfet_01v8_lvt", "MI2", x0 + 500, 300, 16, 4, "d2", "vfb", "tail", "vss",
               "lvt keeps the tail saturated at ss, 1.62 V")
     sheet.text("vfb is joined to vcm outside the cell, where the stability bench breaks the loop", x0 + 500, 420)
     sheet.mos("nfet_01v8", "MT1", x0, 550, 8, 2, "tail", "rep", "vss", "vss",

@@ -471,7 +471,7 @@ vdsat low enough for Va 0.12 V
 at ss, code 31} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
-L=1 W=2 nf=1 mult=1
+L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -480,10 +480,12 @@ C {devices/lab_pin.sym} 640 0 0 0 {name=l105 lab=fbg}
 C {devices/lab_pin.sym} 680 -30 0 1 {name=l106 lab=vb}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 680 30 0 1 {name=l108 lab=vss}
-T {2/1: the Vb pair carries
-6 to 18 uA, and a wider
-shunt leaves fby too low
-for MFB at fast} 620 60 0 0 0.15 0.15 {}
+T {4/1: wide enough for the
+Vb pair's current with the
+lvt threshold 25 mV under the
+standard-Vt one at slow, narrow
+enough to leave fby room for
+MFB at fast} 620 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=MNB
 L=2 W=2 nf=1 mult=1
