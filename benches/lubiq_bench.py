@@ -130,9 +130,9 @@ def sequenced_deck(corner, title, control, code, inputs, en_at, stop):
     return wrap(corner, title, circuit, [f"tran 5n {stop:g} 0 10n", *control])
 
 
-def trim(corner, name="trim"):
-    """Search the codes by AC for the one nearest the nominal cutoff. Returns it with {code: cutoff} and
-    {code: peaking} of every code that was run; the response of each is in NAME_CODE.txt."""
+def trim(corner, name="trim", every_code=False):
+    """Search the codes by AC for the one nearest the nominal cutoff, or run every code. Returns it with
+    {code: cutoff} and {code: peaking} of every code that was run; the response of each is in NAME_CODE.txt."""
     peakings = {}
     passes = []
 
@@ -151,6 +151,9 @@ def trim(corner, name="trim"):
             peakings[code] = response.peaking_db(table["frequency"], table["gain"])
         return cutoffs
 
+    if every_code:
+        cutoffs = evaluate(list(CODES))
+        return response.nearest_code(cutoffs, corner.nominal_hz), cutoffs, peakings
     best, cutoffs = response.search_code(evaluate, corner.nominal_hz)
     return best, cutoffs, peakings
 

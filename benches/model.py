@@ -156,7 +156,8 @@ def main():
     params_path = corner.folder / f"lubiq_{name}.params"
     write_params(params_path, corner, params)
 
-    code, cutoffs, _ = lubiq_bench.trim(corner)
+    # Every code, because make model-sweep compares the model with these responses at each one
+    code, cutoffs, _ = lubiq_bench.trim(corner, every_code=True)
     reference = ngspice.read_table(corner.folder / f"trim_{code:02d}.txt")
     transistors_hz = cutoffs[code]
 

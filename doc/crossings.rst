@@ -11,43 +11,43 @@
    * - lubiq_bias
      - startup
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - startup = 2.252 us (schematic)
+     - startup = 2.126 us (schematic)
      - met (limit at most 3)
    * - lubiq_bias
      - startup
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - startup = 2.248 us (schematic)
+     - startup = 2.36 us (schematic)
      - met (limit at most 3)
    * - lubiq_bias
      - startup
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - startup = 2.012 us (schematic)
+     - startup = 2.084 us (schematic)
      - met (limit at most 3)
    * - lubiq_bias
      - startup
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - startup = 1.645 us (schematic)
+     - startup = 1.943 us (schematic)
      - met (limit at most 3)
    * - lubiq_bias
      - startup
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - startup = 2.514 us (schematic)
+     - startup = 2.393 us (schematic)
      - met (limit at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_500k = 1.05 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at least -5, at most 5)
+     - f3db_500k = -0.378 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_1m = -0.5275 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = 0.8469 % (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - trim_span_500k = 10 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at least 2)
+     - trim_span_500k = 11 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
@@ -57,7 +57,7 @@
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
      - peaking_500k = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at most 1)
+     - met at code 20 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
@@ -66,23 +66,23 @@
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_supply = 1.606 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at least -2.5, at most 2.5)
+     - f3db_supply = 1.413 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stopband = 0.4982 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at least -3, at most 3)
+     - stopband = 0.4494 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_500k = 0.4658 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = -1.225 % (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_1m = -1.132 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 10 (limit at least -5, at most 5)
+     - f3db_1m = -0.2461 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 11 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
@@ -91,8 +91,8 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - trim_span_1m = 10 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 10 (limit at least 2)
+     - trim_span_1m = 11 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 11 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
@@ -101,68 +101,68 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - peaking_1m = 0.001081 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 10 (limit at most 1)
+     - peaking_1m = 0.001491 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 11 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_supply = 2.322 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = 2.284 % (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stopband = 0.5521 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = 0.5455 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_500k = 0.5517 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 6 (limit at least -5, at most 5)
+     - f3db_500k = -0.9768 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 5 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_1m = 0.9805 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at least -5, at most 5)
+     - f3db_1m = -0.627 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 6 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - trim_span_500k = 6 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 6 (limit at least 2)
+     - trim_span_500k = 5 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 5 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - trim_span_1m = 7 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at least 2)
+     - trim_span_1m = 6 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 6 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
      - peaking_500k = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 6 (limit at most 1)
+     - met at code 5 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - peaking_1m = 0.01759 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at most 1)
+     - peaking_1m = 0.0204 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 6 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_supply = 1.305 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 6 (limit at least -2.5, at most 2.5)
+     - f3db_supply = 1.226 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 5 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stopband = -0.884 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at least -3, at most 3)
+     - stopband = -0.955 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 6 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_500k = -0.495 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = -1.126 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_1m = -1.324 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 25 (limit at least -5, at most 5)
+     - f3db_1m = 0.6772 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
@@ -171,8 +171,8 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - trim_span_1m = 6 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 25 (limit at least 2)
+     - trim_span_1m = 5 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
@@ -182,32 +182,32 @@
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
      - peaking_1m = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 25 (limit at most 1)
+     - met at code 26 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_supply = -0.8043 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = -0.6459 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stopband = 0.3843 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = 0.3533 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_500k = -1.295 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least -5, at most 5)
+     - f3db_500k = 1.002 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_1m = 0.7217 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = 0.1464 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - trim_span_500k = 5 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least 2)
+     - trim_span_500k = 4 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
@@ -217,7 +217,7 @@
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
      - peaking_500k = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 1)
+     - met at code 27 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
@@ -226,435 +226,535 @@
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_supply = 0.8109 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least -2.5, at most 2.5)
+     - f3db_supply = 0.6209 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stopband = 0.5441 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least -3, at most 3)
+     - stopband = 0.4959 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at least -3, at most 3)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - quad_saturation = 51.32 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 46.96 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - quad_saturation_low_supply = 51.32 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 46.96 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - device_saturation = 9.434 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 11.9 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - device_saturation_low_supply = 9.434 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 11.9 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - quad_saturation_skew = 1.406 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - device_saturation_skew = -4.118 mV (lubiq_gm extracted, other blocks schematic)
+     - missed (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - support_saturation = 77.39 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - support_saturation_low_supply = 77.39 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - quad_saturation = 68.32 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 71.22 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - quad_saturation_low_supply = 68.32 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 71.22 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - device_saturation = 18.31 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 16.52 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - device_saturation_low_supply = 18.31 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 16.52 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - quad_saturation_skew = 28.26 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - device_saturation_skew = -42.5 mV (lubiq_gm extracted, other blocks schematic)
+     - missed (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - support_saturation = 44.64 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - support_saturation_low_supply = 44.64 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - quad_saturation = 62.43 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 58.46 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - quad_saturation_low_supply = 62.43 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 58.46 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - device_saturation = 25.98 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 28.92 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - device_saturation_low_supply = 25.98 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 28.92 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - quad_saturation_skew = 12.67 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - device_saturation_skew = 13.21 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - support_saturation = 82.78 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - support_saturation_low_supply = 82.78 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - quad_saturation = 67.67 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 68.78 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - quad_saturation_low_supply = 67.67 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 68.78 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - device_saturation = 47.6 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 47.41 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - device_saturation_low_supply = 47.6 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 47.41 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - quad_saturation_skew = 18.26 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - device_saturation_skew = 29.97 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - support_saturation = 97.6 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - support_saturation_low_supply = 97.6 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - quad_saturation = 67.71 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 68.73 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - quad_saturation_low_supply = 67.71 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 68.73 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - device_saturation = 50.41 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 50.86 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - device_saturation_low_supply = 50.41 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 50.86 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
-     - stability, 1000 kHz
+     - saturation
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - quad_saturation_skew = 18.31 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - device_saturation_skew = 35.14 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - support_saturation = 95.77 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - support_saturation_low_supply = 95.77 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
+   * - lubiq_gm
+     - stability, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_cmfb = 89.25 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 95.97 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_fvf = 66.53 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 62.55 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - cm_loop_polarity = 4.362 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 3.401 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_vcm = 77.81 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 63.51 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_cmfb = 53.47 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 54.07 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_fvf = 52.73 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 48.98 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - cm_loop_polarity = 6.369 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 6.194 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_vcm = 78.54 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 65.33 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_cmfb = 75.01 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 81.54 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_fvf = 58.37 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 55.29 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - cm_loop_polarity = 5.143 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 4.372 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_vcm = 79.25 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 64.36 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_cmfb = 69.36 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 72.42 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_fvf = 60.08 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 57.7 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - cm_loop_polarity = 23.02 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 22.19 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_vcm = 73.79 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 60.14 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_cmfb = 67.91 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 70.36 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_fvf = 57.2 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 54.39 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - cm_loop_polarity = 11.12 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 10.5 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_vcm = 74.81 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 61.33 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k = 4.637 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at most 10)
+     - wake_500k = 4.673 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m = 3.481 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.468 us (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 4.637 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 21 (limit at most 5)
+     - wake_500k_stretch = 4.673 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 3.481 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.468 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_release = 0.9308 mV (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at most 5)
+     - wake_release = 0.8424 mV (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k = 4.655 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.689 us (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m = 3.511 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 10 (limit at most 10)
+     - wake_1m = 3.502 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 11 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 4.655 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.689 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 10 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 3.511 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 10 (limit at most 5)
+     - wake_1m_stretch = 3.502 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 11 (limit at most 5)
    * - banks and hold
-     - wake, 500 kHz
+     - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_release = 0.07049 mV (lubiq_gm extracted, other blocks schematic)
-     - met at code 10 (limit at most 5)
+     - wake_release = 0.07223 mV (lubiq_gm extracted, other blocks schematic)
+     - met at code 11 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k = 4.696 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.733 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 5 (limit at most 10)
+   * - banks and hold
+     - wake, 1000 kHz
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - wake_1m = 3.527 us (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 10)
    * - banks and hold
-     - wake, 1000 kHz
-     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m = 3.506 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at most 10)
-   * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 4.696 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.733 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 5 (limit at most 5)
+   * - banks and hold
+     - wake, 1000 kHz
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - wake_1m_stretch = 3.527 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 3.506 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 7 (limit at most 5)
-   * - banks and hold
-     - wake, 1000 kHz
-     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_release = 0.2608 mV (lubiq_gm extracted, other blocks schematic)
-     - met at code 7 (limit at most 5)
+     - wake_release = 0.2419 mV (lubiq_gm extracted, other blocks schematic)
+     - met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k = 4.702 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.717 us (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m = 3.501 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 25 (limit at most 10)
+     - wake_1m = 3.482 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k_stretch = 4.702 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.717 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m_stretch = 3.501 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 25 (limit at most 5)
+     - wake_1m_stretch = 3.482 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
-     - wake, 500 kHz
+     - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_release = 0.04094 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.04111 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k = 4.698 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 10)
+     - wake_500k = 4.654 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m = 3.475 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.479 us (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 4.698 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 26 (limit at most 5)
+     - wake_500k_stretch = 4.654 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 27 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 3.475 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.479 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_release = 0.1359 mV (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 5)
+     - wake_release = 0.1436 mV (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at most 5)
    * - whole circuit
      - function
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - function_typical = -0.558 dB (lubiq_gm extracted, other blocks schematic)
-     - met (limit at least -1, at most 1)
-   * - whole circuit
-     - function
-     - slow (ss, -40 C, 1.62 V, high R and C)
-     - function = -0.558 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - function_low_supply = -0.558 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least -1, at most 1)
+   * - whole circuit
+     - function
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - function_low_supply = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function_typical = -0.7963 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function = -0.7963 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function_low_supply = -0.7963 dB (lubiq_gm extracted, other blocks schematic)
+     - function_low_supply = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function_typical = -0.5306 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function = -0.5306 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function_low_supply = -0.5306 dB (lubiq_gm extracted, other blocks schematic)
+     - function_low_supply = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function_typical = -0.4182 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function = -0.4182 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function_low_supply = -0.4182 dB (lubiq_gm extracted, other blocks schematic)
+     - function_low_supply = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function_typical = -0.517 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function = -0.517 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function_low_supply = -0.517 dB (lubiq_gm extracted, other blocks schematic)
+     - function_low_supply = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - noise, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - noise = 103.2 uV (lubiq_gm extracted, other blocks schematic)
-     - met at code 21 (limit at most 200)
+     - noise = 101.5 uV (lubiq_gm extracted, other blocks schematic)
+     - met at code 20 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - noise = 134.9 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 135.8 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - noise = 128.1 uV (lubiq_gm extracted, other blocks schematic)
-     - met at code 6 (limit at most 200)
+     - noise = 127.1 uV (lubiq_gm extracted, other blocks schematic)
+     - met at code 5 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - noise = 123 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 123.2 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - noise = 118.9 uV (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 200)
+     - noise = 117.9 uV (lubiq_gm extracted, other blocks schematic)
+     - met at code 27 (limit at most 200)

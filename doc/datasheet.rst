@@ -38,7 +38,9 @@ Every figure names where it comes from.
        sign-off run
 
 Trimmed figures use the code that each bench finds at its own corner by an AC
-search over all 32 codes, listed under Trim state. The rows marked untrimmed
+search (codes 0 and 31, the code that a geometric DAC would give and its
+neighbours, then further neighbours until the best code has both of its own),
+listed under Trim state. The rows marked untrimmed
 run at code 16.
 
 Pins
@@ -134,8 +136,8 @@ Trim state
      - Fast
    * - 500 kHz
      - code 16
-     - code 21
-     - code 9
+     - code 20
+     - code 10
    * - 1 MHz
      - code 16
      - code 20
@@ -143,8 +145,8 @@ Trim state
 
 Both ranges trim at nearly the same code, because each bank's switched half
 equals the node's whole capacitance on the 1 MHz range. Every corner keeps at
-least 9 codes to either end of the DAC, and every crossing of the design notes
-at least 5.
+least 10 codes to either end of the DAC; the crossings are in the design
+notes.
 
 The code is trimmed at the operating supply. At that code the cutoff stays
 within 2.5% from 1.62 to 1.98 V at every corner (row f3db_supply, below), and
@@ -179,21 +181,21 @@ Performance
      - Source (bench)
    * - -3 dB frequency error, 500 kHz range
      - trimmed at the corner
-     - +0.18 %
-     - +1.05 %
-     - +0.19 %
+     - +0.49 %
+     - -0.38 %
+     - +1.03 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, 1 MHz range
      - trimmed at the corner
-     - +0.15 %
-     - -0.53 %
-     - +1.08 %
+     - +0.31 %
+     - +0.85 %
+     - -0.89 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -1.36 to +1.38 %
+     - -1.33 to +1.41 %
      -
      -
      - +-5 %
@@ -201,13 +203,13 @@ Performance
    * - Codes to the nearer end of the range
      - trimmed, 500 kHz and 1 MHz
      - 15, 15
-     - 10, 11
-     - 9, 10
+     - 11, 11
+     - 10, 10
      - 2 or more
      - transistors (trim)
    * - Passband peaking
      - trimmed, 500 kHz and 1 MHz
-     - 0.00, 0.00 dB
+     - 0.00, 0.01 dB
      - 0.00, 0.00 dB
      - 0.00, 0.03 dB
      - 1.0 dB
@@ -215,45 +217,45 @@ Performance
    * - -3 dB frequency over supply
      - at the code trimmed at the corner, vdd 1.62 and 1.98 V, larger change
        from the corner's own supply, both ranges
-     - -0.63 %
-     - +1.61 %
-     - -2.39 %
+     - -0.55 %
+     - +1.41 %
+     - -2.23 %
      - +-2.5 % (own row)
      - transistors (trim)
    * - Stopband, 20 times the nominal cutoff
      - trimmed, against an ideal second-order lowpass at the measured
        cutoff, worse range
-     - -0.56 dB
-     - +0.50 dB
-     - -0.96 dB
+     - -0.63 dB
+     - +0.45 dB
+     - -1.00 dB
      - +-3 dB (own row)
      - transistors (trim)
    * - THD, 100 kHz, 200 mVpp differential
      - 500 kHz range, trimmed
-     - -65.9 dBc
-     - -68.8 dBc
-     - -63.4 dBc
+     - -66.9 dBc
+     - -64.5 dBc
+     - -65.8 dBc
      - -35 dBc (stretch -45 dBc)
      - transistors (thd)
    * - THD, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -60.2 dBc at worst
+     - -57.2 dBc at worst
      -
      -
      - -35 dBc
      - transistors (thd)
    * - Output noise, 1 kHz to 1 MHz
      - 500 kHz range, trimmed, from .noise
-     - 124.7 uV
-     - 103.2 uV
-     - 145.2 uV
+     - 123.9 uV
+     - 101.5 uV
+     - 145.1 uV
      - 200 uV
      - transistors (noise)
    * - Gain at 100 kHz after ready
      - code 16 (untrimmed), 500 kHz range, with the sequencer
      - -0.47 dB
-     - -0.56 dB
-     - -0.34 dB
+     - -0.53 dB
+     - -0.35 dB
      - +-1 dB
      - transistors (function)
    * - Gain at 100 kHz after ready, 1.62 V
@@ -266,21 +268,21 @@ Performance
    * - Wake, 500 kHz range
      - ``en`` to 1 % of final, trimmed
      - 4.70 us
-     - 4.64 us
-     - 4.74 us
+     - 4.67 us
+     - 4.72 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Wake, 1 MHz range
      - ``en`` to 1 % of final, trimmed
      - 3.51 us
-     - 3.48 us
-     - 3.52 us
+     - 3.47 us
+     - 3.54 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Output at hold release
      - 100 mV differential applied, both ranges, trimmed
-     - 0.10 mV
-     - 0.93 mV
+     - 0.11 mV
+     - 0.84 mV
      - 0.04 mV
      - 5 mV (own row)
      - transistors (wake)
@@ -302,31 +304,31 @@ Performance
      - ``en`` low, code 31
      -
      -
-     - 0.17 uA
+     - 0.18 uA
      - 2 uA
      - transistors (powerdown)
    * - Reference start-up
      - from ``en``, and from 1 us and 100 us supply ramps
-     - 1.67 us
-     - 2.25 us
-     - 1.80 us
+     - 1.86 us
+     - 2.13 us
+     - 1.75 us
      - 3 us
      - transistors (startup)
    * - Model against transistors, -3 dB frequency
      - trimmed, 500 kHz and 1 MHz
-     - -0.14, -0.47 %
-     - +0.12, -0.15 %
-     - -0.31, -0.64 %
+     - -0.14, -0.46 %
+     - +0.18, -0.09 %
+     - -0.07, -0.44 %
      - +-3 %
      - model and transistors (model)
 
-Noise at typical is 32 uV of flicker and 121 uV of thermal noise, and at
+Noise at typical is 31 uV of flicker and 120 uV of thermal noise, and at
 fast 34 uV and 141 uV. ngspice has no periodic noise analysis, so these are
 .noise results at the operating point after ready.
 
 Over the 20 mismatch samples of the THD row the differential output offset
-has a mean of -2.0 mV and a standard deviation of 5.5 mV (-11.4 to +8.2 mV),
-and the output common mode lies between 1.011 and 1.069 V (mean 1.034 V).
+has a mean of -2.8 mV and a standard deviation of 6.6 mV (-15.5 to +6.6 mV),
+and the output common mode lies between 1.011 and 1.051 V (mean 1.033 V).
 
 .. figure:: thd.png
 
@@ -342,8 +344,8 @@ and the output common mode lies between 1.011 and 1.069 V (mean 1.034 V).
 Level, supply and figure of merit
 ---------------------------------
 
-These come from ``make sweeps`` on this revision (transistors, lubiq_gm
-extracted), whose tables, runs and method are in doc/sweeps.rst.
+These come from ``make sweeps`` (transistors, lubiq_gm extracted), whose
+tables, runs and method are in doc/sweeps.rst.
 
 .. figure:: sweep_thd.png
 
@@ -527,60 +529,134 @@ at codes 0 and 31 or over all 32 codes as stated.
      - Limit
    * - Quad headroom, least of vgs - vth and vds - vdsat
      - all 32 codes, +-50 mV at each input
-     - 67.2 mV
-     - 51.3 mV
-     - 70.4 mV (68.3 mV at 1.62 V)
+     - 67.7 mV
+     - 47.0 mV
+     - 73.4 mV (71.2 mV at 1.62 V)
      - 0 mV or more
    * - Drain margin of every conducting device in lubiq_gm
      - all 32 codes, +-50 mV at each input
-     - 42.9 mV
-     - 9.4 mV
-     - 11.7 mV (18.3 mV at 1.62 V)
+     - 44.8 mV
+     - 11.9 mV
+     - 10.3 mV (16.5 mV at 1.62 V)
      - 0 mV or more
+   * - Drain margin of every conducting device in lubiq_bias and lubiq_dac
+     - all 32 codes, start-up, switches and hold boost aside
+     - 94.8 mV
+     - 77.4 mV
+     - 92.7 mV (44.6 mV at 1.62 V)
+     - 0 mV or more
+   * - Quad headroom and device drain margin under flavour skew
+     - nfet_01v8_lvt and nfet_01v8 thresholds 25 mV apart each way
+     -
+     - 1.4 mV and -4.1 mV at worst
+     -
+     - 0 mV or more (the second is open)
    * - CMFB phase margin
      - whole filter, codes 0 and 31, both ranges
-     - 69.7 deg
-     - 89.3 deg
-     - 53.5 deg
+     - 74.1 deg
+     - 96.0 deg
+     - 54.4 deg
      - 45 deg
    * - Follower phase margin, Va and Vb
      - whole filter, codes 0 and 31, both ranges
-     - 54.7 deg
-     - 66.5 deg
-     - 53.7 deg
+     - 51.5 deg
+     - 62.6 deg
+     - 50.0 deg
      - 45 deg
    * - Common-mode DC loop gain
      - worse of the two integrators
-     - +10.6
-     - +4.4
-     - +17.9
+     - +9.5
+     - +3.4
+     - +17.6
      - +1 or more
    * - vcm follower phase margin
      - banks held and released, pin load 0 and 10 pF
-     - 76.7 deg
-     - 77.8 deg
-     - 74.8 deg
+     - 63.0 deg
+     - 63.5 deg
+     - 61.0 deg
      - 45 deg
 
 Over the 20 mismatch samples at slow, each trimmed, the quads' own devices in
-the extracted cells keep at least 33.6 mV (row quad_saturation_mismatch, at the
+the extracted cells keep at least 22.0 mV (row quad_saturation_mismatch, at the
 trimmed code and code 31, both input peaks). The least device margin is the Va
-shunt's, 9.4 mV at slow and 11.7 mV at fast, because one shunt size serves Va
-from 0.12 to 0.46 V (design notes, fourth cut).
+shunt's at slow and the Va follower's at fast, 11.9 and 10.3 mV, because one
+shunt size serves Va from 0.12 to 0.46 V (design notes, fourth cut). The
+flavour skew takes the Vb pair's overdrive up or down by about 45 mV, because
+it rests on the difference of the two flavours' thresholds (design notes,
+fifth cut); with the lvt threshold 25 mV under the standard-Vt one the Va
+shunt sits 4.1 mV into triode at slow, and that row is open.
+
+Leaves on their own
+-------------------
+
+Each leaf has a configuration of its own with one row on the leaf alone. The
+bias, the DAC and the banks are not drawn yet, so signoff holds their rows to
+the schematic and lists them as open. The figures are from ``signoff run`` of
+each configuration on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (configuration)
+     - Conditions
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+   * - dac_dnl (lubiq_dac)
+     - largest step of ln(vrb - vra) against the mean step, codes 0 to 31,
+       fed by lubiq_bias
+     - 0.0004 LSB
+     - 0.0056 LSB
+     - 0.0049 LSB
+     - 0.5 LSB
+   * - bias_start (lubiq_bias)
+     - from ``en`` to every sink within 1% of a running copy, each sink into
+       its next stage's input
+     - 1.10 us
+     - 1.26 us
+     - 0.59 us
+     - 3 us
+   * - bank_loss (lubiq_cap_bp)
+     - 90 degrees less the phase of the bank's admittance, top at vcm, the
+       worse of 1 MHz with wide high and 2 MHz with wide low
+     - 0.15 deg
+     - 0.17 deg
+     - 0.15 deg
+     - 1 deg
+   * - bank_loss (lubiq_cap_lp)
+     - as above
+     - 0.11 deg
+     - 0.12 deg
+     - 0.11 deg
+     - 1 deg
+   * - gm_quad_saturation (lubiq_gm, extracted)
+     - the least quad overdrive and drain margin, codes 0 and 31, 100 mV
+       peak at the inputs
+     - 67.5 mV
+     - 63.0 mV
+     - 74.0 mV
+     - 0 mV
 
 Transconductor layout
 ---------------------
 
 lubiq_gm is drawn by ``layout/lubiq_gm.tcl`` with the kit's device generators.
-Both quads share one common-centroid array of two rows of lvt devices, with a
-dummy abutted in the same diffusion at each end of each row. The outp and outn
-fingers take mirrored positions, the replica sits at the end of the rows, the
-loads are interdigitated PNNP, the CMFB pairs ABBA and the followers MFA and
-MFB A BB A. Vss tracks run beside each quad row and between the v1 and v2
-tracks, so that in G1 the filter input is shielded from the opposite output.
-The figures below are from ``signoff run signoff/lubiq_gm.toml``, which also
-shows zero DRC errors in the KLayout deck and Magic's full rules and an LVS
-match, and the capacitances from ``make caps`` on its extraction.
+Both quads share one common-centroid array of two rows of lvt devices. Each
+row is split at the centre into two diffusions (lower row M1A M4B M3A M2B and
+M3B M2A M1B M4A, the upper row the same turned about the centre), so the va
+and vb pairs of each quad sit at equal moments about the centre, and a dummy
+of the quads' own length ends every diffusion. The outp and outn fingers take
+mirrored positions and each output runs beside va in one row and vb in the
+other. The replica sits at the end of the rows, the loads are interdigitated
+PNNP, the CMFB row is MC1 MC2 MC4 MC3 MC3 MC4 MC2 MC1 with its dummies in the
+same diffusion, the followers MFA and MFB are A B B A in identical diffusions,
+and their current sources MPFA and MPFB are interdigitated with MPB. Vss
+tracks run beside each quad row and between the v1 and v2 tracks, so that in
+G1 the filter input is shielded from the opposite output. The figures below
+are from ``signoff run signoff/lubiq_gm.toml``, which also shows zero DRC
+errors in the KLayout deck and Magic's full rules and an LVS match, and the
+capacitances from ``make caps`` on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -588,11 +664,11 @@ match, and the capacitances from ``make caps`` on its extraction.
    * - Figure
      - Value
    * - Area
-     - 18,967 um^2
+     - 23,500 um^2 (236 x 99.5 um)
    * - Extracted wiring capacitance
-     - 1,931 fF in all
+     - 2,344 fF in all
    * - Quad headroom of the lone cell (gm_quad_saturation)
-     - 67.1 mV typical, 62.8 mV slow, 70.5 mV fast (codes 0 and 31)
+     - 67.5 mV typical, 63.0 mV slow, 74.0 mV fast (codes 0 and 31)
 
 .. figure:: lubiq_gm_layout.png
 
@@ -603,10 +679,10 @@ Extracted capacitances
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The signal pairs (outp and outn, v1, v2 and the CMFB tails) are balanced within
-1.3% of their totals, and the follower gates vra and vrb within 4.9%. fay and
+1.2% of their totals, and the follower gates vra and vrb within 2.6%. fay and
 fby are not a differential pair in the circuit: fay carries two 30 x 30 um
 compensation MIMs and fby one, and with each MIM's own top-plate capacitance
-taken off their wiring agrees within 0.3%. The input of G1 (v1p, v1n) couples
+taken off their wiring agrees within 0.8%. The input of G1 (v1p, v1n) couples
 about 1.6 fF to each output, of which 1.5 fF sits inside the quad devices
 between adjacent diffusion columns, so it is the same to either sign.
 

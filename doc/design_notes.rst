@@ -171,13 +171,15 @@ the verdict that signoff printed on each row. The slow and cold crossing
 is the slow corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with
 low R and C, and the passives are crossed against the transistors as ss,
 -40 C, 1.62 V with low R and C and as ff, 85 C with high R and C at 1.98 V and
-at 1.62 V. Every figure meets its limit. The trim keeps at least five codes
-at both ends (code 6 with slow transistors and low R and C, 26 with fast
-transistors and high R and C), the least quad headroom is 51.3 mV at the slow
-corner, the least device margin 9.4 mV (the Va shunt at slow), the cutoff at
-the trimmed code stays within 2.4% over the supply (+2.3% at ff, 85 C with low
-R and C), and both wake stretch bars are met (4.64 to 4.70 us on 500 kHz,
-3.48 to 3.51 us on 1 MHz). An earlier run, with 2.3% DAC steps, ran out of
+at 1.62 V. Every figure meets its limit but device_saturation_skew, whose
+flavour skew misses at the slow corner (-4.1 mV, open in signoff/pending) and
+at ff, 85 C, 1.62 V with the lvt threshold 25 mV up (-42.5 mV), where the Va
+follower runs out of drain room. The trim keeps at least four codes at both
+ends, the least quad headroom is 47.0 mV at the slow corner, the least device
+margin 11.9 mV (the Va shunt at slow), the cutoff at the trimmed code stays
+within 2.3% over the supply, the reference starts within 2.4 us, and both wake
+stretch bars are met (4.65 to 4.73 us on 500 kHz, 3.47 to 3.53 us on 1 MHz).
+The table is from the fifth cut. An earlier run, with 2.3% DAC steps, ran out of
 code at the two fast crossings with high R and C (see below). The function and saturation
 decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
 

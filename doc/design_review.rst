@@ -374,9 +374,12 @@ findings, and what was done with each before sign-off:
      - medium
      - Followers and DAC replica in lvt with vcm above vrb by an I*R drop,
        or a skewed-threshold run.
-     - none yet; the proposed run is saturation at slow with delvto of +20
-       mV on nfet_01v8_lvt only and -20 mV on nfet_01v8 only
-     - open
+     - quad_saturation_skew and device_saturation_skew (own rows, slow,
+       each flavour's threshold 25 mV the other way through the kit's
+       sw_vth0_*_mc); the same finding as G1
+     - open: quad_saturation_skew met at 1.41 mV (target 25 mV),
+       device_saturation_skew -4.1 mV, both listed in signoff/pending with
+       three attempts in the design notes (fifth cut, "Flavour skew")
    * - F3
      - f3db_supply missed at fast (-2.81%) because the string mirror sits
        in its knee at ff, 85 C, 1.62 V.
@@ -398,8 +401,10 @@ findings, and what was done with each before sign-off:
      - Shunt 44/1 with tap 3. A level shift at the shunt's gate or a wider
        follower with its DAC replica would give both ends room.
      - device_saturation, device_saturation_low_supply
-     - met, 9.4 mV at slow and 11.7 mV at fast (extracted); the C7 aim of
-       25 mV is not reached
+     - met, 11.9 mV at slow and 10.4 mV at fast (extracted, fifth cut); the
+       C7 aim of 25 mV is not reached, because a wider or narrower shunt
+       trades one end for the other and a level shift at its gate is not
+       built
    * - F6
      - At ff, 85 C, 1.62 V the native cascodes of the sinks sit at 33 mV of
        vds against 177 mV of vdsat, and MOC5 at 56 against 140 mV. The
@@ -408,8 +413,11 @@ findings, and what was done with each before sign-off:
      - medium
      - A separate, lower gate bias for the natives; the saturation deck
        extended to lubiq_bias and lubiq_dac.
-     - none yet
-     - open
+     - support_saturation and support_saturation_low_supply (own rows,
+       every conducting device of lubiq_bias and lubiq_dac)
+     - fixed: lvt 10/1 cascodes on a gate bias of their own (design notes,
+       fifth cut); support_saturation 77.4 mV at
+       slow and 44.6 mV at ff, 85 C, 1.62 V
    * - F7
      - nfet_03v3_nvt at W=10, L=0.9 has no bin in the kit's binned model
        set (libs.tech/ngspice), only in the continuous set, so the
@@ -417,8 +425,11 @@ findings, and what was done with each before sign-off:
      - medium
      - Natives at L=0.5, a characterised bin, or lvt cascodes with their
        own gate bias.
-     - none yet
-     - open
+     - benches/blocks/bias_op_binned_*.sp and bias_op_continuous_*.sp, run
+       by hand outside CI
+     - fixed: no native is left; in the binned set the sinks read 5.4 to
+       6.0% under the continuous set (its res_high_po is 3.2% higher), with
+       87 mV or more of margin on every device
    * - F8
      - The mismatch sigma of b is about 6 mV, its largest term the vcm
        follower's offset (-12 to +5 mV over 20 seeds).
@@ -426,7 +437,11 @@ findings, and what was done with each before sign-off:
      - A larger follower input pair and mirror, MFB and MR1 at four times
        their area.
      - quad_saturation_mismatch
-     - open; the row is met, 33.6 mV at worst
+     - partly: the follower pair is 16/4, and the least overdrive over the
+       20 samples moved from 21.0 to 22.0 mV (sigma 10.7 to 9.8 mV), so
+       the pair is not the main term; MFB and MR1 stay at their size,
+       because 16/4 followers cost the Va loop its margin (G8 layout, 43.8
+       degrees)
    * - F9
      - The integrators' common modes sit 10 to 33 mV off vcm by corner, and
        the BP offset comes straight off b of G2 and G3.
@@ -463,3 +478,106 @@ findings, and what was done with each before sign-off:
      - Redraw with lvt quads, dummies and replica.
      - LVS and DRC of lubiq_gm
      - fixed, signoff/lubiq_gm.toml passes
+
+Review of the operating-point build
+-----------------------------------
+
+The build with lvt quads, vcm from tap 3 and the cascoded lvt bias was run
+outside its benches, and its layout read from the GDS and the extracted
+netlist. The findings, and what was done with each in the fifth cut:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - G1
+     - Flavour skew: the kit varies the nfet_01v8 and nfet_01v8_lvt
+       thresholds on their own, and b rests on their difference. At slow
+       with lvt 20 mV up and standard-Vt 20 mV down the quads kept 14.2 mV;
+       the reverse put G1's MSB 12.3 mV into triode.
+     - high
+     - Tried three ways, lvt followers and replica with vcm above vrb by an
+       I*R drop (design notes, fifth cut): b then scales with the bias and
+       the loads leave saturation at ff, 85 C, 1.62 V. MSB is 4/1 for the
+       reverse skew.
+     - quad_saturation_skew, device_saturation_skew (own rows, slow,
+       +-25 mV on each flavour)
+     - open: quad_saturation_skew met at 1.41 mV against a 25 mV target,
+       device_saturation_skew -4.1 mV (the Va shunt MSA); both in
+       signoff/pending
+   * - G2
+     - A code trimmed at 27 C drifts with temperature, +6.4% at -40 C and
+       -4.9% at 85 C on 500 kHz.
+     - medium
+     - The tracking mode.
+     - none yet
+     - open, not built in this cut
+   * - G3
+     - Start-up under a slow supply ramp and a late en.
+     - remark
+     - none; benches that step en keep gear
+     - startup, bias_start (lubiq_bias's own row)
+     - clear
+   * - G4
+     - At ff, 85 C the string current falls 1.34% from 1.8 to 1.62 V.
+     - low
+     - As F6; the new bias moves 0.20 to 0.37% over the supply.
+     - f3db_supply
+     - met, -2.23% at fast (extracted lubiq_gm)
+   * - G5
+     - Supply ripple without mismatch shows only the cell's asymmetry.
+     - remark
+     - A rejection figure over mismatch samples in the datasheet.
+     - none yet
+     - open
+   * - G6
+     - Quad dummies at L=0.5, so the row-end fingers sat 1.08 um from the
+       diffusion edge and every other one 12.58 um.
+     - medium
+     - Dummies of the quads' own length (12/8.5), gates strapped to their
+       outer column.
+     - LVS and the extracted rows
+     - fixed: every quad finger 12.58 um from its nearest edge
+   * - G7
+     - The va pairs sat 43.0 and 6.1 um from the array centre, the vb pairs
+       30.7 and 18.4 um.
+     - medium
+     - Each quad row split at the centre into two diffusions, order M1A
+       M4B M3A M2B | M3B M2A M1B M4A, upper row turned about the centre.
+     - f3db mismatch rows, thd_mismatch, LVS
+     - fixed: quad A's va and vb pairs at 55.70/31.12 and 31.12/55.70 um,
+       quad B's at 43.41/18.83 and 18.83/43.41 um
+   * - G8
+     - MFA's fingers had their own actives and MFB's one, and MPFA and MPFB
+       were single fingers 5 um apart.
+     - medium
+     - MFA and MFB share no net, so each finger has an identical diffusion
+       of its own, A B B A. MPFA, MPFB and MPB in one array, A A B B P P P
+       P B B A A between dummies.
+     - stability_fvf, trim
+     - fixed
+   * - G9
+     - Single-finger pairs with opposite current directions, and the CMFB
+       sense devices 17.2 um apart.
+     - low
+     - MT1 and MT2 two fingers each; MR1/MR3, MR2/MR4 and MD2/MD3 with the
+       same drain side; CMFB row MC1 MC2 MC4 MC3 MC3 MC4 MC2 MC1 with its
+       dummies in the same diffusion.
+     - LVS
+     - fixed
+   * - G10
+     - outp ran beside va and outn beside vb (22.2 and 20.1 fF).
+     - low
+     - Each output beside va in one quad row and vb in the other.
+     - make caps
+     - fixed: outp 15.27/13.97 fF and outn 15.34/13.91 fF to va/vb; every
+       pair within 2.7% (doc/lubiq_gm_caps.rst)
+
+The split rows cost the Va follower loop some margin, 49.5 degrees at fast on
+the 1 MHz range against 53.6 with the old layout (stability_fvf, limit 45).

@@ -1,8 +1,8 @@
 .. Written by make caps from build/signoff/lubiq_gm/netlists/lubiq_gm.spice, which signoff run lubiq_gm wrote with verdict PASS; generated, not edited by hand.
 
 :Run: ``make caps``, which runs ``python3 -m measure.wirecap build/signoff/lubiq_gm/netlists/lubiq_gm.spice --report build/signoff/lubiq_gm/report.json --pair outp:outn --pair v1p:v1n --pair v2p:v2n --pair tailp:tailn --pair vra:vrb --pair fay:fby --couple v1p:outn --couple v1n:outp --couple v1p:outp --couple v1n:outn --couple v1p:v2n --couple v1n:v2p --couple v1p:v2p --couple v1n:v2n --couple v1p:v1n --couple v2p:v2n --couple outp:outn --plate build/layout/mim_plates/mim_plate_30x30.spice --command 'make caps' --rst doc/lubiq_gm_caps.rst``
-:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 792ebb557cd8
-:Wiring: 2343.78 fF in all over 26 nets
+:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 c1bf0e5d30c1
+:Wiring: 2344.16 fF in all over 26 nets
 :MIM plate: 82.11 fF for each 30 x 30 um sky130_fd_pr__cap_mim_m3_1
 :Plates from: ``build/layout/mim_plates/mim_plate_30x30.spice``
 
@@ -42,7 +42,7 @@
    * - vra / vrb
      - 8.12
      - 7.91
-     - +2.62
+     - +2.60
      -
      -
    * - fay / fby
@@ -98,7 +98,7 @@
    * - fay
      - 226.89
    * - fbg
-     - 32.03
+     - 32.04
    * - fby
      - 145.25
    * - ib
@@ -124,9 +124,9 @@
    * - v2p
      - 118.34
    * - va
-     - 135.77
+     - 135.81
    * - vb
-     - 128.60
+     - 128.97
    * - vcm
      - 17.66
    * - vdd
@@ -136,4 +136,4 @@
    * - vrb
      - 7.91
    * - vss
-     - 1896.71
+     - 1897.05

@@ -40,51 +40,59 @@ tabled by `scripts/results_table.py` from its `spec/values.csv`, with the
 status that signoff gave each row in its `report.json`. The
 transconductor lubiq_gm is the extracted layout in all three filter positions;
 the bias, the DAC and the banks are schematics with estimated wire loads.
-Trimmed rows use the code that each bench finds at its own corner (500 kHz
-range: 16, 21, 9 at typical, slow, fast; 1 MHz range: 16, 20, 10);
-function, power and range_change run at code 16, untrimmed. Corners: typical
-(tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V,
-85 C, low R and C); the rows named low_supply run at ff, 85 C, 1.62 V. A dash
-is a corner where the row does not run. The own rows cm_loop_polarity,
-stability_vcm, range_change, wake_release, thd_mismatch, the saturation
-and low-supply rows, quad_saturation_mismatch, f3db_supply and stopband come
-from the design review. model_f3db compares the
-model with the transistors at the trimmed code; the logic and flow rows run
-once, on the sequencer's RTL and its routed block. The drawn cell has its own
-configuration, `signoff/lubiq_gm.toml`, with one row on the cell alone (see
-the datasheet). Only `SIGNOFF PASS`, the last line of a run, is signed off.
-On this revision both configurations end in `SIGNOFF PASS`, and
-`signoff/pending` holds no open item. The project's own design targets are
-met as well: THD of -60 dBc or better at every corner and -50 dBc over the
-mismatch samples, noise of 160 uV or less at fast, and 25 mV of quad headroom
-at slow, nominal and over the mismatch samples.
+Trimmed rows use the code that each bench finds at its own corner (16, 20
+and 10 at typical, slow and fast on both ranges); function, power and
+range_change run at code 16, untrimmed. Corners: typical (tt, 1.8 V, 27 C),
+slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R and C);
+the rows named low_supply run at ff, 85 C, 1.62 V, and the rows named skew at
+slow with the nfet_01v8_lvt and nfet_01v8 thresholds moved 25 mV apart each
+way through the kit's own process parameters. A dash is a corner where the
+row does not run. The own rows cm_loop_polarity, stability_vcm,
+range_change, wake_release, thd_mismatch, the saturation, skew and
+low-supply rows, quad_saturation_mismatch, f3db_supply and stopband come from
+the design reviews. model_f3db compares the model with the transistors at the
+trimmed code; the logic and flow rows run once, on the sequencer's RTL and its
+routed block.
+
+Each leaf has a configuration of its own with one row on the leaf alone:
+`signoff/lubiq_gm.toml` (drawn, extracted), and `signoff/lubiq_dac.toml`,
+`signoff/lubiq_bias.toml`, `signoff/lubiq_cap_bp.toml` and
+`signoff/lubiq_cap_lp.toml`, whose rows run on the schematic until the leaf is
+drawn (see the datasheet). Only `SIGNOFF PASS`, the last line of a run, is
+signed off. On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS`
+and the other five end in `SIGNOFF OPEN`, with every failing item listed in
+`signoff/pending`: the four leaves are not drawn yet, and device_saturation_skew
+misses by 4.1 mV at slow, because the Vb pair's overdrive still rests on the
+difference of the two NMOS flavours' thresholds (doc/design_notes.rst, fifth
+cut). The same list holds the project's target of 25 mV for
+quad_saturation_skew, whose row is met at 1.4 mV.
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
-| f3db_500k | -5 to 5 % | 0.1755 | 1.05 | 0.1891 | - | met |
-| f3db_1m | -5 to 5 % | 0.1533 | -0.5275 | 1.081 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.362 to 1.322 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.255 to 1.378 | met |
-| trim_span_500k | >= 2 codes | 15 | 10 | 9 | - | met |
+| f3db_500k | -5 to 5 % | 0.4904 | -0.378 | 1.031 | - | met |
+| f3db_1m | -5 to 5 % | 0.3109 | 0.8469 | -0.8871 | - | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.333 to 1.329 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.082 to 1.406 | met |
+| trim_span_500k | >= 2 codes | 15 | 11 | 10 | - | met |
 | trim_span_1m | >= 2 codes | 15 | 11 | 10 | - | met |
-| peaking_500k | <= 1.0 dB | 0 | 0 | 1.15e-06 | - | met |
-| peaking_1m | <= 1.0 dB | 0.004094 | 0 | 0.03089 | - | met |
-| thd | <= -35 dBc | -65.86 | -68.82 | -63.38 | - | met |
-| thd_stretch (stretch) | <= -45 dBc | -65.86 | - | - | - | stretch, met |
-| noise | <= 200 uV | 124.7 | 103.2 | 145.2 | - | met |
+| peaking_500k | <= 1.0 dB | 0 | 0 | 4.107e-08 | - | met |
+| peaking_1m | <= 1.0 dB | 0.005742 | 0 | 0.03123 | - | met |
+| thd | <= -35 dBc | -66.9 | -64.51 | -65.83 | - | met |
+| thd_stretch (stretch) | <= -45 dBc | -66.9 | - | - | - | stretch, met |
+| noise | <= 200 uV | 123.9 | 101.5 | 145.1 | - | met |
 | power | <= 1000 uW | 775.8 | - | - | - | met |
-| powerdown | <= 2 uA | - | - | 0.1743 | - | met |
-| wake_500k | <= 10 us | 4.704 | 4.637 | 4.736 | - | met |
-| wake_1m | <= 10 us | 3.506 | 3.481 | 3.518 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 4.704 | 4.637 | 4.736 | - | stretch, met |
-| wake_1m_stretch (stretch) | <= 5 us | 3.506 | 3.481 | 3.518 | - | stretch, met |
-| function_typical | -1 to 1 dB | -0.4689 | - | - | - | met |
-| function | -1 to 1 dB | -0.4689 | -0.558 | -0.3404 | - | met |
-| quad_saturation | >= 0 mV | 67.23 | 51.32 | 70.41 | - | met |
-| stability_cmfb | >= 45 deg | 69.69 to 85.6 | 89.25 to 92.73 | 53.5 to 78.52 | - | met |
-| stability_fvf | >= 45 deg | 54.7 to 61.32 | 66.53 to 68.44 | 53.67 to 60.4 | - | met |
-| startup | <= 3 us | 1.666 | 2.252 | 1.8 | - | met |
-| model_f3db | -3 to 3 % | -0.4659 to -0.143 | -0.1458 to 0.123 | -0.6415 to -0.3077 | - | met |
+| powerdown | <= 2 uA | - | - | 0.1801 | - | met |
+| wake_500k | <= 10 us | 4.7 | 4.673 | 4.715 | - | met |
+| wake_1m | <= 10 us | 3.505 | 3.468 | 3.538 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 4.7 | 4.673 | 4.715 | - | stretch, met |
+| wake_1m_stretch (stretch) | <= 5 us | 3.505 | 3.468 | 3.538 | - | stretch, met |
+| function_typical | -1 to 1 dB | -0.4676 | - | - | - | met |
+| function | -1 to 1 dB | -0.4676 | -0.5259 | -0.352 | - | met |
+| quad_saturation | >= 0 mV | 67.65 | 46.96 | 73.44 | - | met |
+| stability_cmfb | >= 45 deg | 74.12 to 87.65 | 95.97 to 97.38 | 54.41 to 79.72 | - | met |
+| stability_fvf | >= 45 deg | 51.53 to 58.87 | 62.55 to 65.85 | 50.01 to 57.84 | - | met |
+| startup | <= 3 us | 1.862 | 2.126 | 1.749 | - | met |
+| model_f3db | -3 to 3 % | -0.4557 to -0.1417 | -0.09129 to 0.1804 | -0.4431 to -0.06753 | - | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | met |
 | logic_reset | <= 0 outputs | 0 | - | - | - | met |
 | flow_violations | <= 0 violations | 0 | - | - | - | met |
@@ -92,18 +100,22 @@ at slow, nominal and over the mismatch samples.
 | flow_setup_fast | >= 0 ns | 4.605 | - | - | - | met |
 | flow_hold_slow | >= 0 ns | 0.3765 | - | - | - | met |
 | flow_hold_fast | >= 0 ns | 0.1031 | - | - | - | met |
-| cm_loop_polarity | >= 1 V/V | 10.59 to 10.59 | 4.362 to 4.362 | 17.94 to 17.95 | - | met |
-| stability_vcm | >= 45 deg | 76.67 to 77.08 | 77.81 to 78.18 | 74.82 to 75.34 | - | met |
-| range_change | -1 to 1 dB | -0.4495 | - | - | - | met |
-| wake_release | <= 5 mV | 0.1037 to 0.104 | 0.8618 to 0.9308 | 0.0374 to 0.03927 | - | met |
-| function_low_supply | -1 to 1 dB | - | - | -0.7963 | - | met |
-| quad_saturation_low_supply | >= 0 mV | - | - | 68.32 | - | met |
-| device_saturation | >= 0 mV | 42.85 | 9.434 | 11.74 | - | met |
-| device_saturation_low_supply | >= 0 mV | - | - | 18.31 | - | met |
-| thd_mismatch | <= -35 dBc | - | - | - | -66.09 to -60.22 | met |
-| quad_saturation_mismatch | >= 0 mV | - | - | - | 33.57 to 71.22 | met |
-| f3db_supply | -2.5 to 2.5 % | -0.6272 to -0.5896 | 1.587 to 1.606 | -2.39 to -2.188 | - | met |
-| stopband | -3 to 3 dB | -0.5575 to 0.2251 | -0.1143 to 0.4982 | -0.961 to -0.04961 | - | met |
+| cm_loop_polarity | >= 1 V/V | 9.497 to 9.497 | 3.401 to 3.401 | 17.59 to 17.59 | - | met |
+| stability_vcm | >= 45 deg | 62.98 to 63.42 | 63.51 to 64 | 61.04 to 61.49 | - | met |
+| range_change | -1 to 1 dB | -0.4489 | - | - | - | met |
+| wake_release | <= 5 mV | 0.1056 to 0.1057 | 0.827 to 0.8424 | 0.03825 to 0.03826 | - | met |
+| function_low_supply | -1 to 1 dB | - | - | -0.8044 | - | met |
+| quad_saturation_low_supply | >= 0 mV | - | - | 71.22 | - | met |
+| device_saturation | >= 0 mV | 44.76 | 11.9 | 10.29 | - | met |
+| device_saturation_low_supply | >= 0 mV | - | - | 16.52 | - | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -67.72 to -57.2 | met |
+| quad_saturation_mismatch | >= 0 mV | - | - | - | 22.02 to 58.11 | met |
+| f3db_supply | -2.5 to 2.5 % | -0.5462 to -0.4986 | 1.302 to 1.413 | -2.233 to -2.064 | - | met |
+| stopband | -3 to 3 dB | -0.6301 to 0.1826 | -0.2039 to 0.4494 | -0.9956 to -0.05397 | - | met |
+| quad_saturation_skew | >= 0 mV | - | 1.406 to 92.71 | - | - | met |
+| device_saturation_skew | >= 0 mV | - | -4.118 to 26.64 | - | - | open, pending |
+| support_saturation | >= 0 mV | 94.84 | 77.39 | 92.68 | - | met |
+| support_saturation_low_supply | >= 0 mV | - | - | 44.64 | - | met |
 
 ![LP response at typical, trimmed, lubiq_gm extracted](doc/response.png)
 
@@ -181,6 +193,6 @@ Longer runs are make targets outside CI, with their results recorded in
 | `model/` | scripts that run the model for the model bench, the code sweep and the long spectra |
 | `flow/` | the sequencer's OpenROAD flow configuration, constraints and timing script |
 | `benches/` | ngspice decks and the command benches of every row (`saturation.sp` is written by `gen_saturation.py`); `benches/blocks/` holds the cells' own design decks |
-| `measure/` | cutoff, trim, supply and stopband, THD, noise, settling, loop-gain, tone, cell-fit, flow-report, quad-margin, net-capacitance and sweep measurements, tested in `tests/` |
-| `signoff/` | the configurations (`lubiq.toml` for the filter, `lubiq_gm.toml` for the drawn transconductor), their locked limits and the pending list |
+| `measure/` | cutoff, trim search, supply and stopband, THD, noise, settling, loop-gain, tone, cell-fit, flow-report, quad-margin, flavour-skew, DAC step, admittance, net-capacitance and sweep measurements, tested in `tests/` |
+| `signoff/` | the configurations (`lubiq.toml` for the filter, one for each leaf: `lubiq_gm.toml` for the drawn transconductor, `lubiq_dac.toml`, `lubiq_bias.toml`, `lubiq_cap_bp.toml` and `lubiq_cap_lp.toml`), their locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes (with the crossings table) and the plots |
