@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Loss angle of the bank, 1 MHz with wide high and 2 MHz with wide low, and the larger of the two."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import admittance, ngspice  # noqa: E402
+from measure import admittance, ngspice, post  # noqa: E402
 
 # table written by the deck, frequency judged there, and the figure's name part
 CASES = (("bank_wide", 1e6, "wide"), ("bank_narrow", 2e6, "narrow"))
@@ -25,14 +24,7 @@ def figures(folder):
 
 
 def main():
-    try:
-        found = figures(pathlib.Path(os.environ["SIGNOFF_DIR"]))
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"bank_loss: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.main("bank_loss", figures)
 
 
 if __name__ == "__main__":

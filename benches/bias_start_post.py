@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Start-up of every bias sink into 1% of the running copy's current, from en at half the supply."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import edges, ngspice, settle  # noqa: E402
+from measure import edges, ngspice, post, settle  # noqa: E402
 
 SINKS = ("ib1", "ib2", "ib3", "ibd")
 TOLERANCE = 0.01
@@ -50,15 +49,7 @@ def figures(wave):
 
 
 def main():
-    try:
-        wave = ngspice.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "bias_start_wave")
-        found = figures(wave)
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"bias_start: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.main("bias_start", lambda folder: figures(ngspice.read_table(folder / "bias_start_wave")))
 
 
 if __name__ == "__main__":

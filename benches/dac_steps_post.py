@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """DNL of the DAC from the 32 values of vrb - vra that dac_steps.sp printed."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import dac, ngspice  # noqa: E402
+from measure import dac, ngspice, post  # noqa: E402
 
 # The bias sinks about 5 uA at typical, so a string under 1 uA is not fed by a running bias.
 MINIMUM_STRING_UA = 1.0
@@ -23,17 +22,7 @@ def figures(log):
 
 
 def main():
-    log = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    try:
-        if not log.is_file():
-            raise ValueError(f"{log} was not written")
-        found = figures(log.read_text())
-    except ValueError as error:
-        print(f"dac_steps: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.main("dac_steps", lambda folder: figures(post.run_log(folder)))
 
 
 if __name__ == "__main__":

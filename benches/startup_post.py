@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Settling of the reference current into 1% of the running copy's current, after enable and after each supply ramp."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import edges, ngspice, settle  # noqa: E402
+from measure import edges, ngspice, post, settle  # noqa: E402
 
 TOLERANCE = 0.01
 REFERENCE_WINDOW = 2e-6
@@ -52,15 +51,7 @@ def figures(wave):
 
 
 def main():
-    try:
-        wave = ngspice.read_table(pathlib.Path(os.environ["SIGNOFF_DIR"]) / "startup_wave")
-        found = figures(wave)
-    except (ValueError, ngspice.SimulationError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return post.main("startup", lambda folder: figures(ngspice.read_table(folder / "startup_wave")))
 
 
 if __name__ == "__main__":

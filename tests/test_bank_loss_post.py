@@ -1,13 +1,9 @@
-import os
-import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+import post_runs
+
 FREQUENCIES = np.array([1e6, 1.25e6, 1.5e6, 1.75e6, 2e6])
 CAPACITANCE = 15e-12
 
@@ -22,12 +18,10 @@ def write(path, losses):
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "bank_loss_post.py")], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return post_runs.run("bank_loss_post.py", folder)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+figures = post_runs.figures
 
 
 # Each table carries a larger loss at the frequency that its case does not judge.

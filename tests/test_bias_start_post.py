@@ -1,13 +1,9 @@
-import os
-import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+import post_runs
+
 TIME = np.linspace(0, 13e-6, 13001)
 SUPPLY = 1.8
 CURRENT = 5e-6
@@ -32,19 +28,14 @@ def wave(taus=None, **changes):
 
 
 def write(folder, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
-    (folder / "bias_start_wave").write_text(text)
+    post_runs.write_table(folder / "bias_start_wave", columns)
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "bias_start_post.py")], capture_output=True,
-                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return post_runs.run("bias_start_post.py", folder)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+figures = post_runs.figures
 
 
 def test_known_settling_from_half_supply(tmp_path):

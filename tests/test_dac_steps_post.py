@@ -1,23 +1,19 @@
-import os
 import pathlib
 import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+import post_runs
+
 CASES = pathlib.Path(__file__).parent / "cases" / "dac_steps"
 
 
 def run(folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "dac_steps_post.py")], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+    return post_runs.run("dac_steps_post.py", folder)
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+figures = post_runs.figures
 
 
 def test_dnl_of_a_run(tmp_path):

@@ -1,0 +1,28 @@
+"""Running a bench's post script on a folder that a test writes, as signoff would."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def write_table(path, columns):
+    """A wrdata file with vector names, as ngspice writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n"
+    pathlib.Path(path).write_text(text)
+
+
+def run(script, folder):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
