@@ -21,7 +21,8 @@ xschem/lubiq_cap_bp.sch xschem/lubiq_cap_lp.sch &: xschem/gen_cap.py xschem/sche
 xschem/lubiq_dac.sch: xschem/gen_dac.py xschem/schematic_writer.py
 	$(PYTHON) xschem/gen_dac.py
 
-benches/saturation.sp benches/quad_size.inc &: benches/gen_saturation.py build/xschem/lubiq_gm.spice spice/lubiq_core.spice
+benches/saturation.sp benches/quad_size.inc &: benches/gen_saturation.py benches/gm_saturation.sp build/xschem/lubiq_gm.spice \
+  build/xschem/lubiq_bias.spice build/xschem/lubiq_dac.spice spice/lubiq_core.spice
 	$(PYTHON) benches/gen_saturation.py
 
 # xschem can exit 0 without writing a netlist, so the file is checked.
