@@ -547,6 +547,38 @@ Flavour skew: the Vb pair's overdrive moves with svt against lvt
    skew, and a wider MSA takes the same amount from the Va follower at
    fast, code 0 (F5).
 
+   A fourth attempt, at the Va shunt alone: the Va follower MFA at 16/2
+   over the DAC's 8/2 replica, with MSA narrowed. Each size was drawn and
+   extracted, and run with ``signoff sim signoff/lubiq.toml saturation``
+   at slow (skew 0 and -25 mV) and at fast (1.8 and 1.62 V). Least device
+   margin in mV, slow / slow under the skew / fast / fast at 1.62 V:
+
+   ==================  =====  =====  =====  =====
+   MFA, MSA            slow   skew   fast   1.62 V
+   ==================  =====  =====  =====  =====
+   8/2, 44/1 (kept)    11.9   -4.1   10.3   16.5
+   16/2, 44/1          53.5   39.9   -14.2  -8.2
+   16/2, 34/1          42.8   27.0   2.0    7.9
+   16/2, 28/1          33.7   16.0   15.2   21.1
+   16/2, 24/1          24.1   4.5    20.3   23.1
+   ==================  =====  =====  =====  =====
+
+   At half the replica's density MFA's Vgs is lower, so Va sits above the
+   tap's image by the step between the two densities, and the shunt gains
+   room at slow; the narrower shunt lifts fay for MFA at fast. At 24/1 the
+   least device at fast is the Vb follower MFB, code 31. The quads kept
+   49.6 mV at slow and 73.4 mV at fast. But the same step comes off Vb -
+   Va, the tuning voltage: in ``signoff sim ... trim --corner typical``
+   with 16/2 and 28/1 both ranges trimmed to code 24 (16 today) and code 31
+   gave 639 kHz on the 500 kHz range, so the string no longer sets gm alone
+   (the slow corner's codes were not run). MFB at 16/2 too would keep Vb -
+   Va, but it lifts Vb by the same step and takes it from b; with both
+   followers and the replica at 16/2 (MSA 60/1) vcm, which is the replica's
+   Vgs plus the tap 3 drop, fell instead and the quads kept 14.8 mV at
+   slow. Restoring b then needs vcm tapped higher, which is the lifted vcm
+   of attempt 2. Not landed; MFA stays 8/2 and MSA 44/1. The level shift at
+   the shunt's gate is still the untried cure.
+
 vcm follower input pair
    The follower's 4/1 input pair is 16/4, a quarter of the offset variance.
    Over the 20 mismatch samples at slow the quads' least overdrive moved

@@ -404,7 +404,8 @@ findings, and what was done with each before sign-off:
      - met, 11.9 mV at slow and 10.4 mV at fast (extracted, fifth cut); the
        C7 aim of 25 mV is not reached, because a wider or narrower shunt
        trades one end for the other and a level shift at its gate is not
-       built
+       built; the wider follower with an unchanged replica moves the
+       tuning law (design notes, "Flavour skew", fourth attempt)
    * - F6
      - At ff, 85 C, 1.62 V the native cascodes of the sinks sit at 33 mV of
        vds against 177 mV of vdsat, and MOC5 at 56 against 140 mV. The
@@ -505,7 +506,10 @@ netlist. The findings, and what was done with each in the fifth cut:
      - Tried three ways, lvt followers and replica with vcm above vrb by an
        I*R drop (design notes, fifth cut): b then scales with the bias and
        the loads leave saturation at ff, 85 C, 1.62 V. MSB is 4/1 for the
-       reverse skew.
+       reverse skew. A fourth try on the Va shunt alone, MFA 16/2 over
+       the 8/2 replica with MSA 24/1 to 44/1, kept MSA 4.5 to 39.9 mV under
+       the reverse skew but took its Vgs step from Vb - Va (trimmed codes
+       16 to 24 at typical), and was not landed.
      - quad_saturation_skew, device_saturation_skew (own rows, slow,
        +-25 mV on each flavour)
      - open: quad_saturation_skew met at 1.41 mV against a 25 mV target,
