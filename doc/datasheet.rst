@@ -350,7 +350,7 @@ tables, runs and method are in doc/sweeps.rst.
 .. figure:: sweep_thd.png
 
    THD, HD3 and HD2 against the differential input level at typical, 500 kHz
-   range, 100 kHz, trimmed (code 16). THD is -65.9 dBc at 0.2 Vpp, -51.4 dBc
+   range, 100 kHz, trimmed (code 16). THD is -66.9 dBc at 0.2 Vpp, -52.0 dBc
    at 0.4 Vpp and -30.6 dBc at 1.0 Vpp, all of it HD3. Made by
    ``make sweep-thd``.
 
@@ -358,13 +358,13 @@ tables, runs and method are in doc/sweeps.rst.
 
    -3 dB frequency at the code trimmed at each corner's own supply, against
    supply from 1.62 to 1.98 V, as a change from its value at that supply
-   (-2.4 to +1.6% over every corner and range). Made by ``make sweep-supply``.
+   (-2.2 to +1.4% over every corner and range). Made by ``make sweep-supply``.
 
-The figure of merit P/(N fc DR) at typical is 0.251 fJ, with P = 775.8 uW
-(row power, 1 MHz range, code 16), N = 2, fc = 500.9 kHz (500 kHz range,
-code 16, trimmed) and DR = 64.9 dB, the input level at which THD reaches
--40 dBc (0.652 Vpp differential) over the input-referred noise of the row
-noise (131.3 uV rms). Made by ``make sweep-fom``.
+The figure of merit P/(N fc DR) at typical is 0.242 fJ, with P = 775.8 uW
+(row power, 1 MHz range, code 16), N = 2, fc = 502.5 kHz (500 kHz range,
+code 16, trimmed) and DR = 65.0 dB, the input level at which THD reaches
+-40 dBc (0.659 Vpp differential) over the input-referred noise of the row
+noise (130.5 uV rms). Made by ``make sweep-fom``.
 
 Power-down
 ----------

@@ -19,23 +19,23 @@
      - 2
      - second-order lowpass
    * - fc, -3 dB frequency
-     - 500.9 kHz
+     - 502.5 kHz
      - 500 kHz range at code 16, trimmed at typical: the AC of the noise bench's trim search (``trim_16.txt`` of its run)
    * - Top of the range
-     - 230.6 mV rms (0.652 Vpp differential, where THD reaches -40 dBc, interpolated in dB of level between the two measured levels around it)
+     - 232.9 mV rms (0.659 Vpp differential, where THD reaches -40 dBc, interpolated in dB of level between the two measured levels around it)
      - THD against level above
    * - Output noise
-     - 124.7 uV rms
+     - 123.9 uV rms
      - row noise (typical bw_khz=500), code 16, 1 kHz to 1 MHz, from ``signoff sim signoff/lubiq.toml noise --corner typical --samples 0 -j 1 --out build/sweeps/noise``
    * - Passband gain
      - -0.450 dB
      - the same AC at 10 kHz, differential output over differential source
    * - Input-referred noise
-     - 131.3 uV rms
+     - 130.5 uV rms
      - output noise over the passband gain
    * - DR
-     - 64.9 dB (power ratio 3.083e+06)
+     - 65.0 dB (power ratio 3.187e+06)
      - top of the range over the input-referred noise
    * - FOM
-     - 0.2512 fJ (2.512e-16 J)
+     - 0.2423 fJ (2.423e-16 J)
      - P / (N fc DR)

@@ -1,6 +1,6 @@
 .. Written by make sweep-thd (scripts/sweep_tables.py thd); generated, not edited by hand.
 
-:Run: ``make sweep-thd``, which runs ``signoff sim benches/sweeps.toml thd_level --corner typical --at bw_khz=500 --at vpp=0.2,0.4,0.6,0.8,1.0 --samples 0 -j 2 --out build/sweeps/thd``
+:Run: ``make sweep-thd``, which runs ``signoff sim benches/sweeps.toml thd_level --corner typical --at bw_khz=500 --at vpp=0.2,0.4,0.6,0.8,1.0 --samples 0 -j 4 --out build/sweeps/thd``
 :Corner: typical (tt, 1.8 V, 27 C)
 :Source: transistors: lubiq_gm extracted; lubiq_bias, lubiq_cap_bp, lubiq_cap_lp, lubiq_dac, sky130_fd_sc_hd__inv_2 as schematics
 :Trim state: trimmed at the corner: code 16 on the 500 kHz range, from each run's own trim search
@@ -20,34 +20,34 @@
      - 70.7
      - 16
      - -0.47
-     - -65.9
-     - -122.9
-     - -65.9
+     - -66.9
+     - -128.1
+     - -66.9
    * - 0.4
      - 141.4
      - 16
      - -0.50
-     - -51.4
-     - -117.3
-     - -51.4
+     - -52.0
+     - -122.1
+     - -52.0
    * - 0.6
      - 212.1
      - 16
-     - -0.56
-     - -41.9
-     - -114.2
-     - -42.0
+     - -0.55
+     - -42.2
+     - -118.6
+     - -42.3
    * - 0.8
      - 282.8
      - 16
-     - -0.67
-     - -35.3
-     - -111.8
-     - -35.3
+     - -0.65
+     - -35.4
+     - -116.1
+     - -35.4
    * - 1
      - 353.6
      - 16
-     - -0.84
+     - -0.80
      - -30.6
-     - -109.4
+     - -114.2
      - -30.6
