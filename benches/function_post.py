@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Gain of the whole circuit at 100 kHz over the last two periods, which must start after ready."""
+"""Gain of the whole circuit at 100 kHz over the last two periods, which must start after ready, and what the
+output holds besides the tone."""
 
 import os
 import pathlib
@@ -24,6 +25,7 @@ def main():
     if float(ready[1]) >= start:
         raise SystemExit(f"ready rose at {float(ready[1]) * 1e6:.3g} us, after the window that starts at {start * 1e6:.3g} us")
     print(f"pass_db = {spectrum.gain_db(wave['time'], wave['vin'], wave['vout'], TONE_HZ, PERIODS):.4g}")
+    print(f"residual_dbc = {spectrum.residual_dbc(wave['time'], wave['vout'], TONE_HZ, PERIODS):.4g}")
     return 0
 
 

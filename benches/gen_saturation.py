@@ -14,6 +14,8 @@ CORE = HERE.parent / "spice" / "lubiq_core.spice"
 CELLS = ("xg1", "xg2", "xg3")
 SUPPORT = {"xbias": "lubiq_bias", "xdac": "lubiq_dac"}
 QUADS = ("xm1a", "xm2a", "xm3a", "xm4a", "xm1b", "xm2b", "xm3b", "xm4b")
+# The Va follower and its shunt, whose room is traded between ss, code 31 and ff, code 0
+VA_LOOP = ("xmfa", "xmsa")
 SWITCH_GATES = ("en", "enb")
 
 # Bias and DAC devices that carry no current while the filter runs: switches on a control, the tap tree, the
@@ -145,7 +147,8 @@ def main():
     ports = instance_ports("lubiq_gm", CELLS)
     for instance in CELLS:
         bench, checked = replicas(instance, ports, cell_devices,
-                                  lambda name: ("quad", "device_worst") if name in QUADS else ("device_worst",))
+                                  lambda name: ("quad", "device_worst") if name in QUADS
+                                  else ("device_worst", "va_worst") if name in VA_LOOP else ("device_worst",))
         lines += bench
         control += checked
     for instance, cell in SUPPORT.items():
@@ -182,6 +185,7 @@ def main():
               "setplot const",
               "let quad_worst = 10", "let quad_worst_code = -1", "set quad_worst_name = none",
               "let device_worst = 10", "let device_worst_code = -1", "set device_worst_name = none",
+              "let va_worst = 10", "let va_worst_code = -1", "set va_worst_name = none",
               "let support_worst = 10", "let support_worst_code = -1", "set support_worst_name = none",
               "let hi = supply",
               "",
@@ -200,12 +204,15 @@ def main():
               "end"]
     lines += ["let margin_mv = const.quad_worst * 1000",
               "let device_margin_mv = const.device_worst * 1000",
+              "let va_margin_mv = const.va_worst * 1000",
               "let support_margin_mv = const.support_worst * 1000",
               "print margin_mv", "print const.quad_worst_code",
               "print device_margin_mv", "print const.device_worst_code",
+              "print va_margin_mv", "print const.va_worst_code",
               "print support_margin_mv", "print const.support_worst_code",
               "echo worst quad $quad_worst_name",
               "echo worst device $device_worst_name",
+              "echo worst Va follower or shunt $va_worst_name",
               "echo worst bias or DAC device $support_worst_name",
               "quit", ".endc", ".end"]
     (HERE / "saturation.sp").write_text("\n".join(lines) + "\n")

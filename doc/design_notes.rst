@@ -632,3 +632,28 @@ Trim search by every code
    and its neighbours, then further neighbours until the best code has both
    of its own (5 to 7 codes in two ngspice runs, 6 s). The mismatch samples
    also skip the supply and stopband deck, whose rows run without mismatch.
+
+Sixth cut
+---------
+
+Level shift at the Va shunt's gate
+   The Va shunt MSA now takes its gate (fas) from fag through RLA
+   (res_high_po 0.35 x 39.24 um, 40 kohm), and MLA (1.6/2 on nbias) draws
+   2.5 uA through it, so the gate sits about 0.1 V under fay. MPFL (2/4, two
+   fingers in the middle of the mirror array) adds those 2.5 uA at fay, so
+   the Va follower keeps the replica's 5 uA. For a given shunt current fay
+   is 0.1 V higher, which leaves MFA room at ff, code 0, and the shunt can be
+   88/1 for a low vdsat at ss, code 31. The shift is a bias current through
+   the same poly as R_B, so it follows the bias as the string drops do.
+
+   A 0.1 V source in each Va loop-break (``vlb_fa1`` to ``vlb_fa3``) with
+   MSA 88/1 sized it first, on the schematic: 36.3 mV least margin at slow
+   under the reverse skew and 16.3 mV at fast, where the least device is the
+   Vb follower at code 31. RLA alone then put a pole at the shunt's gate near
+   5 MHz (40 kohm against about 0.8 pF of gate), and the Va loops kept 11.8
+   and 3.4 degrees at fast on the two ranges (``signoff sim ... stability
+   --schematic --corner fast``). CLA, a 30 x 30 um MIM across RLA, carries
+   the loop past it, with 57.3 and 52.6 degrees on the schematic. CLA's bottom
+   plate is on fas, so the layout script has a floating variant of its MIM.
+   RLA and CLA fill the free end of the follower row, and the area stayed
+   23,500 um^2.

@@ -3,17 +3,18 @@
 # Device sizes: model, W and L in um, as in xschem/lubiq_gm.sch. Devices drawn
 # alike share a line: quad is M1A to M4B, replica MR1 to MR4, follower MFA and
 # MFB, cmfb_pair MC1 to MC4, load MLP and MLN, tail MT1 and MT2, mirror MPB,
-# MPFA and MPFB, off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2
-# and CCB.
+# MPFA and MPFB, off_n MXNB MXFA MXFB, off_p MXIB MXCO MXCI, mim CCA1, CCA2,
+# CCB and CLA. MPFL (2/4) is drawn as two fingers of the mirror line.
 set sizes {
     quad             nfet_01v8_lvt  17    12
     replica          nfet_01v8_lvt  4.1   12
     follower         nfet_01v8      8     2
-    MSA              nfet_01v8      44    1
+    MSA              nfet_01v8      88    1
     MSB              nfet_01v8      4     1
     cmfb_pair        nfet_01v8_lvt  2     4
     tail             nfet_01v8      2     2
     MNB              nfet_01v8      2     2
+    MLA              nfet_01v8      1.6   2
     off_n            nfet_01v8      0.42  0.5
     load             pfet_01v8_lvt  120   3
     MD1              pfet_01v8_lvt  28.6  3
@@ -22,6 +23,7 @@ set sizes {
     mirror           pfet_01v8_lvt  4     4
     MPN              pfet_01v8_lvt  2.5   4
     off_p            pfet_01v8      0.42  0.5
+    RLA              res_high_po_0p35 0.35 39.24
     mim              cap_mim_m3_1   30    30
 }
 
@@ -66,7 +68,7 @@ set nmos_rows {
         {replica_n        replica 1 {va cmi vb} {v2n v2n}}
     }
     follower_cmfb {
-        {msa        MSA       4 {va vss va vss va} {fag fag fag fag}}
+        {msa        MSA       8 {va vss va vss va vss va vss va} {fas fas fas fas fas fas fas fas}}
         {mfa_l      follower  2 {va fay} {vra}}
         {mfb_l      follower  2 {vb fby} {vrb}}
         {mfb_r      follower  2 {fby vb} {vrb}}
@@ -76,23 +78,27 @@ set nmos_rows {
                               {sense outp vcm vcm outn outn vcm vcm outp sense}}
         {tails      tail      2 {vss tailp vss tailn vss} {nbias nbias nbias nbias}}
         {mnb        MNB       1 {nbias vss} {nbias}}
+        {mla        MLA       1 {vss fas} {nbias}}
         {mxnb       off_n     1 {nbias vss} {enb}}
-        {mxfa       off_n     1 {fag vss} {enb}}
+        {mxfa       off_n     1 {fas vss} {enb}}
         {mxfb       off_n     1 {fbg vss} {enb}}
     }
 }
 
 # Load fingers in pairs P N N P P N N P between dummies, so both sides
-# share one centroid. MPB and its copies MPFA and MPFB are one array of
-# like fingers, A A B B P P P P B B A A between dummies, so the mirror
-# ratio holds finger for finger, and fay and fby get two drain columns each.
+# share one centroid. MPB and its copies MPFA, MPFB and MPFL are one array
+# of like fingers, A A B B P P L L P P B B A A between dummies, so the mirror
+# ratio holds finger for finger and all four share the centroid. fby gets two
+# drain columns and fay three, the middle one MPFL's. MPFL takes the middle
+# rather than the two ends, because at an end its drain column would have to
+# be shared with the dummy.
 set pmos_rows {
     pmos {
         {loads      load      8 {vdd vdd outp vdd outn vdd outn vdd outp vdd outp vdd outn vdd outn vdd outp vdd vdd}
                               {vdd cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi cmi vdd}}
         {md1        MD1       2 {cmi vdd cmi} {cmi cmi}}
-        {mirror     mirror          4 {vdd vdd fay vdd fby vdd ib vdd ib vdd fby vdd fay vdd vdd}
-                                      {vdd ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
+        {mirror     mirror          4 {vdd vdd fay vdd fby vdd ib vdd fay vdd ib vdd fby vdd fay vdd vdd}
+                                      {vdd ib ib ib ib ib ib ib ib ib ib ib ib ib ib vdd}}
         {mpn        MPN             1 {nbias vdd} {ib}}
         {mxib       off_p           1 {ib vdd} {en}}
         {mxco       off_p           1 {cmo vdd} {en}}
@@ -109,12 +115,12 @@ set pmos_rows {
 # its height. With the v1 trunks left of the v2 trunks and the quad channel
 # orders below, no v1 track passes under a v2 trunk and no v2 track under a
 # v1 trunk. The outputs pass under the v1 and v2 trunks once each.
-set trunks {vss fay vss fby vss va vss outp vss outn vss v1p vss v1n vss v2p vss v2n vss vb cmi cmo sense nbias vss fag vss fbg vss ib vdd}
+set trunks {vss fay vss fby vss va vss outp vss outn vss v1p vss v1n vss v2p vss v2n vss vb cmi cmo sense nbias vss fas vss fbg vss ib vdd}
 
 # Order of the tracks in every channel. The two sides of a node never run
 # side by side, since their coupling counts twice in the differential mode.
 # G2 and G3 join v1p with v2n and v1n with v2p, so those may.
-set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fag fbg vra vrb vcm tailp tailn en enb}
+set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cmo sense fas fbg vra vrb vcm tailp tailn en enb}
 
 # Channels with an order of their own: row, side, tracks from the bottom. A
 # vss with no pins is a shield; vss pins go to the first vss listed. In G1 v1
@@ -129,15 +135,15 @@ set track_order {fay fby outp va v1p v2n vss cmi vdd v1n v2p vb outn ib nbias cm
 # in one row and beside vb in the other, so both outputs have the same
 # neighbours.
 #
-# fay, fby, fag, fbg, vra and vrb run between shields, which keeps the A and
+# fay, fby, fas, fbg, vra and vrb run between shields, which keeps the A and
 # B loops apart, and the two tails run together between a pair of shields.
 set channel_order {
     quad_lower under {outp va cmi vb outn vss}
     quad_lower over  {vss v1p vss v1n vss v2p vss v2n vss}
     quad_upper under {outn va cmi vb outp vss}
     quad_upper over  {vss v2n vss v2p vss v1n vss v1p vss}
-    follower_cmfb under {vss fay vss fby vss va vb nbias cmo sense vss fag vss fbg vss tailp tailn vss}
-    follower_cmfb over {vss outp vss outn vss nbias vss fag vss fbg vss vra vss vrb vss vcm enb}
+    follower_cmfb under {vss fay vss fby vss va vb nbias cmo sense vss fas vss fbg vss tailp tailn vss}
+    follower_cmfb over {vss outp vss outn vss nbias vss fas vss fbg vss vra vss vrb vss vcm enb}
     pmos under {vss fay vss fby vss ib nbias cmo sense vdd vss outp vss cmi vss outn vss}
 }
 
@@ -145,9 +151,10 @@ set channel_order {
 # every channel that holds both. Their trunks span the same height.
 set pairs {v1p v1n v2p v2n outp outn tailp tailn vra vrb fay fby}
 
-# Ports in the order of the schematic's subcircuit line; va and vb are named too
+# Ports in the order of the schematic's subcircuit line; va, vb and fas are
+# named too
 set ports {v1p v1n v2p v2n outp outn vra vrb vcm cmo cmi fay fag fby fbg ib en enb vdd vss}
-set named {va vb}
+set named {va vb fas}
 
 # Pitches and clearances (um)
 set track_pitch 0.5
@@ -212,7 +219,8 @@ proc tap_ring {x1 y1 x2 y2 tap contact} {
 }
 
 # Kit devices, one generated cell for each distinct set of parameters.
-# Transistors get no guard ring of their own and gate contacts on top only.
+# Transistors and resistors get no guard ring of their own, and transistors
+# gate contacts on top only.
 proc device_cell {model width length fingers} {
     global cells
     set key "$model $width $length $fingers"
@@ -220,7 +228,9 @@ proc device_cell {model width length fingers} {
         set parameters [sky130::sky130_fd_pr__${model}_defaults]
         dict set parameters w $width
         dict set parameters l $length
-        if {$model ne "cap_mim_m3_1"} {
+        if {[string match res_* $model]} {
+            dict set parameters guard 0
+        } elseif {$model ne "cap_mim_m3_1"} {
             dict set parameters nf $fingers
             dict set parameters guard 0
             dict set parameters botc 0
@@ -378,6 +388,7 @@ lassign [stack_region $pmos_rows [expr {$nmos_top + $ring_width / 2.0 + 3.0}]] p
 # gate contact is strapped across to its outer column on metal1 instead.
 set pins {}
 set straps {}
+set track_span {}
 set right_edge $rows_left
 foreach {row devices} [concat $nmos_rows $pmos_rows] {
     set x $rows_left
@@ -416,12 +427,50 @@ foreach {row devices} [concat $nmos_rows $pmos_rows] {
         }
         set x [expr {$x + $extent + $device_gap}]
     }
+    set row_end($row) $x
     set right_edge [expr {max($right_edge, $x)}]
 }
 set ring_right [expr {$right_edge + $ring_width / 2.0}]
 
+# Va shunt level shift in the free end of the follower row
+#
+# RLA lies on the line of the row's lower fas track, so its fas end drops
+# onto that track with a via only. CLA floats over RLA. Its bottom plate
+# reaches the same track on metal3 left of the MIM, and its top plate reaches
+# RLA's fag end on metal4, where fag is labelled. The MIM stays between the
+# row's tap bars because a fas plate over the quad or mirror tracks would
+# load one side of a pair.
+set fas_y [lindex [lsearch -inline -index 0 [lsearch -all -inline -index 3 [lsearch -all -inline -index 2 $slots under] follower_cmfb] fas] 1]
+lassign $size(RLA) model width length
+
+# The generated resistor reaches l/2 + 2.28 um either side of its middle,
+# and the metal1 of each end is centred l/2 + 1 um from it
+set resistor_x [expr {$row_end(follower_cmfb) + 1.0 + $length / 2.0 + 2.28}]
+place [device_cell $model $width $length 1] rla $resistor_x $fas_y 90
+set fas_end [expr {$resistor_x - $length / 2.0 - 1.0}]
+set fag_end [expr {$resistor_x + $length / 2.0 + 1.0}]
+lappend pins [list fas $fas_end $fas_y under follower_cmfb 0.125]
+
+# CLA, bottom plate onto the fas track
+set plate_via [expr {$fas_end - 0.6}]
+set cla_x [expr {$plate_via + 0.5 + $mim_half_width}]
+set cla_y [expr {([lindex $nmos_bars end] + $nmos_top) / 2.0}]
+if {$nmos_top - [lindex $nmos_bars end] < 2.0 * $mim_half_length} {
+    error "CLA does not fit between the follower row's tap bars"
+}
+place $mim_cell cla $cla_x $cla_y 180
+via2 $plate_via $fas_y
+rect m3 [expr {$plate_via - 0.19}] [expr {$fas_y - 0.5}] [expr {$cla_x - $mim_half_width + 1.0}] [expr {$fas_y + 0.5}]
+
+# RLA's fag end up to the top plate
+via1 $fag_end $fas_y
+via2 [expr {$fag_end + 0.7}] $fas_y
+via3 [expr {$fag_end + 1.4}] $fas_y
+rect m3 [expr {$fag_end + 0.7}] [expr {$fas_y - 0.19}] [expr {$fag_end + 1.4}] [expr {$fas_y + 0.19}]
+rect m4 $cla_x [expr {$fas_y - 1.0}] [expr {$fag_end + 1.62}] [expr {$fas_y + 1.0}]
+dict set track_span "fag $fas_y" [list $fag_end [expr {$fag_end + 0.7}]]
+
 # Jogs onto the tracks, each track spanning its pins and its trunk
-set track_span {}
 set jogs $straps
 foreach pin $pins {
     lassign $pin net x y side row half

@@ -58,5 +58,21 @@ def harmonic_dbc(time, value, frequency, periods, order):
     return float(20 * np.log10(amplitude / fundamental))
 
 
+def residual_dbc(time, value, frequency, periods, points_per_period=256):
+    """What is left over the last whole periods once the mean and the fundamental are taken out, rms, in dB below
+    the fundamental's rms: harmonics, a second tone, an oscillation or a drift alike."""
+    count = int(periods * points_per_period)
+    grid, sampled = _window(time, value, frequency, periods, count)
+    phasor = 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+    if abs(phasor) == 0:
+        raise ValueError("the waveform has no fundamental")
+    fundamental = np.real(phasor * np.exp(2j * np.pi * frequency * grid))
+    rest = sampled - np.mean(sampled) - fundamental
+    power = np.mean(rest ** 2)
+    if power == 0:
+        return -300.0
+    return float(10 * np.log10(power) - 20 * np.log10(abs(phasor) / np.sqrt(2)))
+
+
 def gain_db(time, source, response, frequency, periods):
     return float(20 * np.log10(tone(time, response, frequency, periods) / tone(time, source, frequency, periods)))

@@ -76,7 +76,19 @@ def test_function_gain_and_ready(tmp_path):
     (tmp_path / "run.log").write_text("ready_time          =  3.75e-06\n")
     found = figures(run("function_post.py", tmp_path).stdout)
     assert found["pass_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert found["residual_dbc"] < -100
     (tmp_path / "run.log").write_text("ready_time          =  2.5e-05\n")
     assert run("function_post.py", tmp_path).returncode != 0
     (tmp_path / "run.log").write_text("ready_time          =   failed\n")
     assert run("function_post.py", tmp_path).returncode != 0
+
+
+def test_function_output_that_oscillates(tmp_path):
+    # a 500 kHz oscillation of whole periods in the window leaves the 100 kHz gain as it was
+    time = np.linspace(0, 30e-6, 30001)
+    write(tmp_path / "function_wave", {"time": time, "vin": 0.05 * np.sin(2 * np.pi * 1e5 * time),
+                                       "vout": 0.045 * np.sin(2 * np.pi * 1e5 * time) + 0.8 * np.sin(2 * np.pi * 5e5 * time)})
+    (tmp_path / "run.log").write_text("ready_time          =  3.75e-06\n")
+    found = figures(run("function_post.py", tmp_path).stdout)
+    assert found["pass_db"] == pytest.approx(20 * np.log10(0.9), abs=0.01)
+    assert found["residual_dbc"] == pytest.approx(20 * np.log10(0.8 / 0.045), abs=0.05)

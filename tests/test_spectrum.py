@@ -73,3 +73,32 @@ def test_harmonic_needs_an_order_and_a_fundamental():
         spectrum.harmonic_dbc(TIME, np.zeros_like(TIME), F0, 2, 2)
     with pytest.raises(ValueError):
         spectrum.harmonic_dbc(TIME[:100], wave[:100], F0, 2, 2)
+
+
+def test_residual_of_a_second_tone():
+    # 10% of the fundamental at 5 F0, whole periods in the window: -20 dBc; 20% gives -13.98
+    tone = 0.1 * np.sin(2 * np.pi * F0 * TIME + 0.4) + 0.7
+    assert spectrum.residual_dbc(TIME, tone + 0.01 * np.sin(10 * np.pi * F0 * TIME), F0, 2) == pytest.approx(-20.0, abs=0.05)
+    assert spectrum.residual_dbc(TIME, tone + 0.02 * np.cos(10 * np.pi * F0 * TIME), F0, 2) == pytest.approx(-13.98, abs=0.05)
+
+
+def test_residual_of_an_oscillation_larger_than_the_tone():
+    # an oscillation 30 times the tone, as a filter with its damping reversed gives: 29.54 dB over whole periods,
+    # and still over 20 dB where its leak into the fundamental's bin doubles the tone
+    wave = 0.05 * np.sin(2 * np.pi * F0 * TIME) + 1.5 * np.sin(2 * np.pi * 5 * F0 * TIME)
+    assert spectrum.residual_dbc(TIME, wave, F0, 2) == pytest.approx(29.54, abs=0.05)
+    leaking = 0.05 * np.sin(2 * np.pi * F0 * TIME) + 1.5 * np.sin(2 * np.pi * 5.2 * F0 * TIME)
+    assert spectrum.residual_dbc(TIME, leaking, F0, 2) > 20
+
+
+def test_residual_of_a_clean_tone_and_its_dc():
+    assert spectrum.residual_dbc(TIME, 0.1 * np.cos(2 * np.pi * F0 * TIME) - 0.3, F0, 2) < -100
+
+
+def test_residual_needs_a_tone_and_a_whole_window():
+    with pytest.raises(ValueError):
+        spectrum.residual_dbc(TIME, np.full_like(TIME, 0.5), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.residual_dbc(TIME[:100], np.sin(2 * np.pi * F0 * TIME[:100]), F0, 2)
+    with pytest.raises(ValueError):
+        spectrum.residual_dbc(TIME, np.where(TIME > 45e-6, np.nan, np.sin(2 * np.pi * F0 * TIME)), F0, 2)

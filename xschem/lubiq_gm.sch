@@ -455,20 +455,20 @@ C {devices/lab_pin.sym} 240 30 0 1 {name=l100 lab=vb}
 T {same as MFA} 180 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=MSA
-L=1 W=44 nf=1 mult=1
+L=1 W=88 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fag}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l101 lab=fas}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l102 lab=va}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l104 lab=vss}
-T {44/1: its Vgs is fay, so it
-must be high enough for MFA at
-ff, code 0 (Va 0.46 V), and its
-vdsat low enough for Va 0.12 V
-at ss, code 31} 400 60 0 0 0.15 0.15 {}
+T {88/1: its gate is fay less the
+level shift, so its vdsat is low
+enough for Va 0.12 V at ss,
+code 31, and fay still leaves
+MFA room at ff, code 0 (Va 0.46 V)} 400 60 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=MSB
 L=1 W=4 nf=1 mult=1
@@ -519,7 +519,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l117 lab=enb}
-C {devices/lab_pin.sym} 1340 -30 0 1 {name=l118 lab=fag}
+C {devices/lab_pin.sym} 1340 -30 0 1 {name=l118 lab=fas}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1340 30 0 1 {name=l120 lab=vss}
 T {minimum switch} 1280 60 0 0 0.15 0.15 {}
@@ -586,3 +586,44 @@ C {devices/lab_pin.sym} 260 270 0 1 {name=l135 lab=fby}
 C {devices/lab_pin.sym} 260 330 0 1 {name=l136 lab=vss}
 T {30x30 um, 1.8 pF: the Vb
 loop keeps 68 deg with one unit} 300 280 0 0 0.15 0.15 {}
+
+T {Va shunt level shift} 1800 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1800 700 0 0 {name=RLA L=39.24 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 670 0 0 {name=l300 lab=fag}
+C {devices/lab_pin.sym} 1800 730 0 0 {name=l301 lab=fas}
+C {devices/lab_pin.sym} 1780 700 0 0 {name=l302 lab=vss}
+T {40 kohm at 2.5 uA: the shunt's
+gate sits 0.1 V under fay, so
+fay leaves the Va follower room
+at ff, code 0 while the shunt is
+wide enough for ss, code 31} 1840 690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 700 0 0 {name=CLA
+W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 670 0 1 {name=l303 lab=fag}
+C {devices/lab_pin.sym} 2200 730 0 1 {name=l304 lab=fas}
+T {1.8 pF across RLA, twice the
+shunt's gate: the loop sees
+the shunt through the
+capacitor, not RLA} 2240 690 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 700 0 0 {name=MLA
+L=2 W=1.6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 700 0 0 {name=l305 lab=nbias}
+C {devices/lab_pin.sym} 2620 670 0 1 {name=l306 lab=fas}
+C {devices/lab_pin.sym} 2620 700 0 1 {name=l307 lab=vss}
+C {devices/lab_pin.sym} 2620 730 0 1 {name=l308 lab=vss}
+T {1.6/2 on nbias: 2.5 uA\nthrough RLA} 2560 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 700 0 0 {name=MPFL
+L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2880 700 0 0 {name=l309 lab=ib}
+C {devices/lab_pin.sym} 2920 730 0 1 {name=l310 lab=fay}
+C {devices/lab_pin.sym} 2920 700 0 1 {name=l311 lab=vdd}
+C {devices/lab_pin.sym} 2920 670 0 1 {name=l312 lab=vdd}
+T {2/4 beside MPFA: the\n2.5 uA that RLA takes,\nso MFA keeps 5 uA} 2860 760 0 0 0.15 0.15 {}
