@@ -135,17 +135,17 @@ Trim state
      - Slow
      - Fast
    * - 500 kHz
-     - code 16
+     - code 15
      - code 20
-     - code 10
+     - code 9
    * - 1 MHz
-     - code 16
-     - code 20
+     - code 15
+     - code 19
      - code 10
 
 Both ranges trim at nearly the same code, because each bank's switched half
 equals the node's whole capacitance on the 1 MHz range. Every corner keeps at
-least 10 codes to either end of the DAC; the crossings are in the design
+least 9 codes to either end of the DAC; the crossings are in the design
 notes.
 
 The code is trimmed at the operating supply. At that code the cutoff stays
@@ -155,7 +155,7 @@ the design notes gives the trimmed codes at 1.62 V.
 
 .. figure:: response.png
 
-   Lowpass response at typical, trimmed (code 16 on both ranges), from the
+   Lowpass response at typical, trimmed (code 15 on both ranges), from the
    transistors (bench trim). Made by ``make plots`` with
    ``scripts/plot_response.py``.
 
@@ -181,21 +181,21 @@ Performance
      - Source (bench)
    * - -3 dB frequency error, 500 kHz range
      - trimmed at the corner
-     - +0.49 %
-     - -0.38 %
-     - +1.03 %
+     - -1.14 %
+     - +1.41 %
+     - -1.12 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, 1 MHz range
      - trimmed at the corner
-     - +0.31 %
-     - +0.85 %
-     - -0.89 %
+     - -1.32 %
+     - -0.22 %
+     - -0.26 %
      - +-5 %
      - transistors (trim)
    * - -3 dB frequency error, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -1.33 to +1.41 %
+     - -1.44 to +1.37 %
      -
      -
      - +-5 %
@@ -203,8 +203,8 @@ Performance
    * - Codes to the nearer end of the range
      - trimmed, 500 kHz and 1 MHz
      - 15, 15
-     - 11, 11
-     - 10, 10
+     - 11, 12
+     - 9, 10
      - 2 or more
      - transistors (trim)
    * - Passband peaking
@@ -218,23 +218,23 @@ Performance
      - at the code trimmed at the corner, vdd 1.62 and 1.98 V, larger change
        from the corner's own supply, both ranges
      - -0.55 %
-     - +1.41 %
-     - -2.23 %
+     - +1.38 %
+     - -2.20 %
      - +-2.5 % (own row)
      - transistors (trim)
    * - Stopband, 20 times the nominal cutoff
      - trimmed, against an ideal second-order lowpass at the measured
        cutoff, worse range
-     - -0.63 dB
-     - +0.45 dB
+     - -0.61 dB
+     - +0.44 dB
      - -1.00 dB
      - +-3 dB (own row)
      - transistors (trim)
    * - THD, 100 kHz, 200 mVpp differential
      - 500 kHz range, trimmed
-     - -66.9 dBc
-     - -64.5 dBc
-     - -65.8 dBc
+     - -66.6 dBc
+     - -64.8 dBc
+     - -65.6 dBc
      - -35 dBc (stretch -45 dBc)
      - transistors (thd)
    * - THD, mismatch
@@ -246,15 +246,15 @@ Performance
      - transistors (thd)
    * - Output noise, 1 kHz to 1 MHz
      - 500 kHz range, trimmed, from .noise
-     - 123.9 uV
-     - 101.5 uV
-     - 145.1 uV
+     - 124.5 uV
+     - 100.9 uV
+     - 146.1 uV
      - 200 uV
      - transistors (noise)
    * - Gain at 100 kHz after ready
      - code 16 (untrimmed), 500 kHz range, with the sequencer
-     - -0.47 dB
-     - -0.53 dB
+     - -0.46 dB
+     - -0.52 dB
      - -0.35 dB
      - +-1 dB
      - transistors (function)
@@ -267,22 +267,22 @@ Performance
      - transistors (function)
    * - Wake, 500 kHz range
      - ``en`` to 1 % of final, trimmed
-     - 4.70 us
-     - 4.67 us
-     - 4.72 us
+     - 4.73 us
+     - 4.64 us
+     - 4.76 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Wake, 1 MHz range
      - ``en`` to 1 % of final, trimmed
-     - 3.51 us
-     - 3.47 us
-     - 3.54 us
+     - 3.52 us
+     - 3.48 us
+     - 3.53 us
      - 10 us (stretch 5 us)
      - transistors (wake)
    * - Output at hold release
      - 100 mV differential applied, both ranges, trimmed
-     - 0.11 mV
-     - 0.84 mV
+     - 0.10 mV
+     - 0.87 mV
      - 0.04 mV
      - 5 mV (own row)
      - transistors (wake)
@@ -295,7 +295,7 @@ Performance
      - transistors (range_switch)
    * - Analog power
      - 1 MHz range, code 16, after ready
-     - 776 uW
+     - 795 uW
      -
      -
      - 1 mW
@@ -316,29 +316,29 @@ Performance
      - transistors (startup)
    * - Model against transistors, -3 dB frequency
      - trimmed, 500 kHz and 1 MHz
-     - -0.14, -0.46 %
-     - +0.18, -0.09 %
-     - -0.07, -0.44 %
+     - -0.09, -0.41 %
+     - +0.19, -0.11 %
+     - -0.02, -0.45 %
      - +-3 %
      - model and transistors (model)
 
-Noise at typical is 31 uV of flicker and 120 uV of thermal noise, and at
-fast 34 uV and 141 uV. ngspice has no periodic noise analysis, so these are
+Noise at typical is 31 uV of flicker and 121 uV of thermal noise, and at
+fast 35 uV and 142 uV. ngspice has no periodic noise analysis, so these are
 .noise results at the operating point after ready.
 
 Over the 20 mismatch samples of the THD row the differential output offset
-has a mean of -2.8 mV and a standard deviation of 6.6 mV (-15.5 to +6.6 mV),
-and the output common mode lies between 1.011 and 1.051 V (mean 1.033 V).
+has a mean of +1.2 mV and a standard deviation of 9.1 mV (-12.9 to +18.4 mV),
+and the output common mode lies between 1.018 and 1.057 V (mean 1.034 V).
 
 .. figure:: thd.png
 
-   Output harmonics at typical, code 16, 100 kHz and 200 mVpp, from the
+   Output harmonics at typical, code 15, 100 kHz and 200 mVpp, from the
    transistors (bench thd, two periods after 10 us). Made by ``make plots``
    with ``scripts/plot_datasheet.py``.
 
 .. figure:: noise.png
 
-   Differential output noise density at typical, code 16, 500 kHz range, from
+   Differential output noise density at typical, code 15, 500 kHz range, from
    the transistors (bench noise). Made by ``make plots``.
 
 Level, supply and figure of merit
@@ -350,8 +350,8 @@ tables, runs and method are in doc/sweeps.rst.
 .. figure:: sweep_thd.png
 
    THD, HD3 and HD2 against the differential input level at typical, 500 kHz
-   range, 100 kHz, trimmed (code 16). THD is -66.9 dBc at 0.2 Vpp, -52.0 dBc
-   at 0.4 Vpp and -30.6 dBc at 1.0 Vpp, all of it HD3. Made by
+   range, 100 kHz, trimmed (code 15). THD is -66.6 dBc at 0.2 Vpp, -51.7 dBc
+   at 0.4 Vpp and -30.4 dBc at 1.0 Vpp, all of it HD3. Made by
    ``make sweep-thd``.
 
 .. figure:: sweep_supply.png
@@ -360,11 +360,11 @@ tables, runs and method are in doc/sweeps.rst.
    supply from 1.62 to 1.98 V, as a change from its value at that supply
    (-2.2 to +1.4% over every corner and range). Made by ``make sweep-supply``.
 
-The figure of merit P/(N fc DR) at typical is 0.242 fJ, with P = 775.8 uW
-(row power, 1 MHz range, code 16), N = 2, fc = 502.5 kHz (500 kHz range,
-code 16, trimmed) and DR = 65.0 dB, the input level at which THD reaches
--40 dBc (0.659 Vpp differential) over the input-referred noise of the row
-noise (130.5 uV rms). Made by ``make sweep-fom``.
+The figure of merit P/(N fc DR) at typical is 0.260 fJ, with P = 795.3 uW
+(row power, 1 MHz range, code 16), N = 2, fc = 494.3 kHz (500 kHz range,
+code 15, trimmed) and DR = 64.9 dB, the input level at which THD reaches
+-40 dBc (0.652 Vpp differential) over the input-referred noise of the row
+noise (131.2 uV rms). Made by ``make sweep-fom``.
 
 Power-down
 ----------
@@ -427,7 +427,7 @@ bank changing.
 
 .. figure:: wake.png
 
-   Wake at typical with 100 mV held at the input, trimmed (code 16 on both
+   Wake at typical with 100 mV held at the input, trimmed (code 15 on both
    ranges), from the transistors (bench wake). The dotted lines mark
    ``ready``. Made by ``make plots`` with ``scripts/plot_datasheet.py``.
 
@@ -530,15 +530,21 @@ at codes 0 and 31 or over all 32 codes as stated.
    * - Quad headroom, least of vgs - vth and vds - vdsat
      - all 32 codes, +-50 mV at each input
      - 67.7 mV
-     - 47.0 mV
+     - 46.8 mV
      - 73.4 mV (71.2 mV at 1.62 V)
      - 0 mV or more
    * - Drain margin of every conducting device in lubiq_gm
      - all 32 codes, +-50 mV at each input
-     - 44.8 mV
-     - 11.9 mV
-     - 10.3 mV (16.5 mV at 1.62 V)
+     - 77.2 mV
+     - 35.6 mV
+     - 19.8 mV (19.4 mV at 1.62 V)
      - 0 mV or more
+   * - Drain margin of the Va follower and the Va shunt
+     - all 32 codes, +-50 mV at each input
+     - 77.2 mV
+     - 35.6 mV
+     - 112.9 mV
+     - 25 mV (own row)
    * - Drain margin of every conducting device in lubiq_bias and lubiq_dac
      - all 32 codes, start-up, switches and hold boost aside
      - 94.8 mV
@@ -548,43 +554,45 @@ at codes 0 and 31 or over all 32 codes as stated.
    * - Quad headroom and device drain margin under flavour skew
      - nfet_01v8_lvt and nfet_01v8 thresholds 25 mV apart each way
      -
-     - 1.4 mV and -4.1 mV at worst
+     - 1.3 mV and 24.3 mV at worst
      -
-     - 0 mV or more (the second is open)
+     - 0 mV or more
    * - CMFB phase margin
      - whole filter, codes 0 and 31, both ranges
-     - 74.1 deg
-     - 96.0 deg
-     - 54.4 deg
+     - 74.0 deg
+     - 96.2 deg
+     - 52.9 deg
      - 45 deg
    * - Follower phase margin, Va and Vb
      - whole filter, codes 0 and 31, both ranges
-     - 51.5 deg
-     - 62.6 deg
-     - 50.0 deg
+     - 50.9 deg
+     - 61.3 deg
+     - 48.9 deg
      - 45 deg
    * - Common-mode DC loop gain
      - worse of the two integrators
      - +9.5
      - +3.4
-     - +17.6
+     - +17.5
      - +1 or more
    * - vcm follower phase margin
      - banks held and released, pin load 0 and 10 pF
      - 63.0 deg
-     - 63.5 deg
-     - 61.0 deg
+     - 63.6 deg
+     - 61.1 deg
      - 45 deg
 
 Over the 20 mismatch samples at slow, each trimmed, the quads' own devices in
-the extracted cells keep at least 22.0 mV (row quad_saturation_mismatch, at the
+the extracted cells keep at least 22.4 mV (row quad_saturation_mismatch, at the
 trimmed code and code 31, both input peaks). The least device margin is the Va
-shunt's at slow and the Va follower's at fast, 11.9 and 10.3 mV, because one
-shunt size serves Va from 0.12 to 0.46 V (design notes, fourth cut). The
-flavour skew takes the Vb pair's overdrive up or down by about 45 mV, because
-it rests on the difference of the two flavours' thresholds (design notes,
-fifth cut); with the lvt threshold 25 mV under the standard-Vt one the Va
-shunt sits 4.1 mV into triode at slow, and that row is open.
+shunt's at slow, 35.6 mV, and the Vb follower's at fast, 19.8 mV at code 31.
+The Va shunt's gate sits 0.1 V under the follower's drain (design notes,
+sixth cut), so the Va follower keeps 112.9 mV at fast. The flavour skew takes
+the Vb pair's overdrive up or down by about 45 mV, because it rests on the
+difference of the two flavours' thresholds (design notes, fifth cut). With the
+lvt threshold 25 mV under the standard-Vt one the Va shunt keeps 24.3 mV at
+slow, and with it 25 mV over, the quads keep 1.3 mV, short of the project's
+target of 25 mV.
 
 Leaves on their own
 -------------------
@@ -651,7 +659,9 @@ mirrored positions and each output runs beside va in one row and vb in the
 other. The replica sits at the end of the rows, the loads are interdigitated
 PNNP, the CMFB row is MC1 MC2 MC4 MC3 MC3 MC4 MC2 MC1 with its dummies in the
 same diffusion, the followers MFA and MFB are A B B A in identical diffusions,
-and their current sources MPFA and MPFB are interdigitated with MPB. Vss
+and their current sources MPFA and MPFB and the level shift's source MPFL are
+interdigitated with MPB. The Va shunt's level shift (RLA under its bypass MIM
+CLA) fills the free end of the follower row, so the area did not grow. Vss
 tracks run beside each quad row and between the v1 and v2 tracks, so that in
 G1 the filter input is shielded from the opposite output. The figures below
 are from ``signoff run signoff/lubiq_gm.toml``, which also shows zero DRC
@@ -666,7 +676,7 @@ capacitances from ``make caps`` on its extraction.
    * - Area
      - 23,500 um^2 (236 x 99.5 um)
    * - Extracted wiring capacitance
-     - 2,344 fF in all
+     - 2,504 fF in all
    * - Quad headroom of the lone cell (gm_quad_saturation)
      - 67.5 mV typical, 63.0 mV slow, 74.0 mV fast (codes 0 and 31)
 
@@ -682,7 +692,7 @@ The signal pairs (outp and outn, v1, v2 and the CMFB tails) are balanced within
 1.2% of their totals, and the follower gates vra and vrb within 2.6%. fay and
 fby are not a differential pair in the circuit: fay carries two 30 x 30 um
 compensation MIMs and fby one, and with each MIM's own top-plate capacitance
-taken off their wiring agrees within 0.8%. The input of G1 (v1p, v1n) couples
+taken off their wiring agrees within 1.8% (fay also has MPFL's drain). The input of G1 (v1p, v1n) couples
 about 1.6 fF to each output, of which 1.5 fF sits inside the quad devices
 between adjacent diffusion columns, so it is the same to either sign.
 

@@ -657,3 +657,24 @@ Level shift at the Va shunt's gate
    plate is on fas, so the layout script has a floating variant of its MIM.
    RLA and CLA fill the free end of the follower row, and the area stayed
    23,500 um^2.
+
+   In ``signoff run signoff/lubiq.toml`` (extracted lubiq_gm) the Va shunt
+   keeps 35.6 mV at slow and 24.3 mV at slow under the reverse skew, where it
+   had 11.9 and -4.1 mV, and the Va follower 112.9 mV at fast. The least
+   device at fast is now the Vb follower MFB at code 31, 19.8 mV (19.4 mV at
+   1.62 V). The Va loops' worst phase margin went from 50.0 to 48.9 degrees
+   (fast, 1 MHz range), the trimmed codes moved by one (15, 20 and 19, 9 and
+   10), and the analog power rose from 776 to 795 uW. The quads' margin
+   under the forward skew is unchanged at 1.3 mV, because the shift leaves
+   b as it was.
+
+A planted fault that hid in whole periods
+   The fault ``g3_uncrossed`` (G3's outputs uncrossed onto BP, so the damping
+   changes sign) had been caught by function_typical. With the level shift
+   the filter under the fault oscillates at 350 kHz with 0.83 V of amplitude,
+   seven whole periods of the bench's 20 us window, and the single-bin DFT
+   at 100 kHz rejects it: the gain read -0.37 dB and the row passed. The
+   function bench now also prints what the output holds besides its mean
+   and the tone (``spectrum.residual_dbc``), and row function_residual
+   (-40 dBc at most) takes the fault, at +25.3 dBc against -78.6 to -80.1
+   dBc without it.

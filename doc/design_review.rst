@@ -398,14 +398,14 @@ findings, and what was done with each before sign-off:
      - The Va follower and its shunt keep 10 to 14 mV, because Va spans
        0.12 to 0.46 V and the shunt's Vgs is the follower's drain.
      - medium
-     - Shunt 44/1 with tap 3. A level shift at the shunt's gate or a wider
-       follower with its DAC replica would give both ends room.
-     - device_saturation, device_saturation_low_supply
-     - met, 11.9 mV at slow and 10.4 mV at fast (extracted, fifth cut); the
-       C7 aim of 25 mV is not reached, because a wider or narrower shunt
-       trades one end for the other and a level shift at its gate is not
-       built; the wider follower with an unchanged replica moves the
-       tuning law (design notes, "Flavour skew", fourth attempt)
+     - Shunt 88/1 with its gate 0.1 V under the follower's drain, through
+       RLA with 2.5 uA and CLA across it (design notes, sixth cut). A wider
+       follower over an unchanged replica moved the tuning law and was not
+       landed (fifth cut, "Flavour skew", fourth attempt).
+     - device_saturation, device_saturation_low_supply, va_loop_saturation
+       (own row, 25 mV)
+     - fixed: the Va shunt keeps 35.6 mV at slow and the Va follower
+       112.9 mV at fast (extracted, ``signoff run signoff/lubiq.toml``)
    * - F6
      - At ff, 85 C, 1.62 V the native cascodes of the sinks sit at 33 mV of
        vds against 177 mV of vdsat, and MOC5 at 56 against 140 mV. The
@@ -442,7 +442,8 @@ findings, and what was done with each before sign-off:
        20 samples moved from 21.0 to 22.0 mV (sigma 10.7 to 9.8 mV), so
        the pair is not the main term; MFB and MR1 stay at their size,
        because 16/4 followers cost the Va loop its margin (G8 layout, 43.8
-       degrees)
+       degrees). In the sixth cut the least overdrive over the 20
+       samples is 22.4 mV
    * - F9
      - The integrators' common modes sit 10 to 33 mV off vcm by corner, and
        the BP offset comes straight off b of G2 and G3.
@@ -509,12 +510,15 @@ netlist. The findings, and what was done with each in the fifth cut:
        reverse skew. A fourth try on the Va shunt alone, MFA 16/2 over
        the 8/2 replica with MSA 24/1 to 44/1, kept MSA 4.5 to 39.9 mV under
        the reverse skew but took its Vgs step from Vb - Va (trimmed codes
-       16 to 24 at typical), and was not landed.
+       16 to 24 at typical), and was not landed. The level shift at the Va
+       shunt's gate (sixth cut) gives the shunt the room that the reverse
+       skew takes.
      - quad_saturation_skew, device_saturation_skew (own rows, slow,
        +-25 mV on each flavour)
-     - open: quad_saturation_skew met at 1.41 mV against a 25 mV target,
-       device_saturation_skew -4.1 mV (the Va shunt MSA); both in
-       signoff/pending
+     - partly fixed: device_saturation_skew met at 24.3 mV (the Va shunt
+       MSA); quad_saturation_skew met at 1.3 mV against the 25 mV target,
+       which stays in signoff/pending, because b still rests on the two
+       flavours' thresholds
    * - G2
      - A code trimmed at 27 C drifts with temperature, +6.4% at -40 C and
        -4.9% at 85 C on 500 kHz.

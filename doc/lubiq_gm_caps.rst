@@ -1,8 +1,8 @@
 .. Written by make caps from build/signoff/lubiq_gm/netlists/lubiq_gm.spice, which signoff run lubiq_gm wrote with verdict PASS; generated, not edited by hand.
 
 :Run: ``make caps``, which runs ``python3 -m measure.wirecap build/signoff/lubiq_gm/netlists/lubiq_gm.spice --report build/signoff/lubiq_gm/report.json --pair outp:outn --pair v1p:v1n --pair v2p:v2n --pair tailp:tailn --pair vra:vrb --pair fay:fby --couple v1p:outn --couple v1n:outp --couple v1p:outp --couple v1n:outn --couple v1p:v2n --couple v1n:v2p --couple v1p:v2p --couple v1n:v2n --couple v1p:v1n --couple v2p:v2n --couple outp:outn --plate build/layout/mim_plates/mim_plate_30x30.spice --command 'make caps' --rst doc/lubiq_gm_caps.rst``
-:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 c1bf0e5d30c1
-:Wiring: 2344.16 fF in all over 26 nets
+:Source: ``build/signoff/lubiq_gm/netlists/lubiq_gm.spice`` from signoff run lubiq_gm, verdict PASS, on ``build/layout/lubiq_gm.gds`` sha256 5632fec0887a
+:Wiring: 2504.03 fF in all over 27 nets
 :MIM plate: 82.11 fF for each 30 x 30 um sky130_fd_pr__cap_mim_m3_1
 :Plates from: ``build/layout/mim_plates/mim_plate_30x30.spice``
 
@@ -16,21 +16,21 @@
      - Less MIM plates (fF)
      - Mismatch less plates (%)
    * - outp / outn
-     - 136.29
-     - 135.43
-     - +0.63
+     - 137.56
+     - 136.69
+     - +0.64
      -
      -
    * - v1p / v1n
-     - 94.67
-     - 94.15
-     - +0.56
+     - 94.84
+     - 94.37
+     - +0.49
      -
      -
    * - v2p / v2n
-     - 118.34
-     - 118.44
-     - -0.08
+     - 118.53
+     - 118.54
+     - -0.01
      -
      -
    * - tailp / tailn
@@ -42,15 +42,15 @@
    * - vra / vrb
      - 8.12
      - 7.91
-     - +2.60
+     - +2.62
      -
      -
    * - fay / fby
-     - 226.89
-     - 145.25
-     - +43.88
-     - 62.66 / 63.13
-     - -0.76
+     - 231.60
+     - 148.29
+     - +43.86
+     - 67.37 / 66.17
+     - +1.79
 
 .. list-table:: Couplings of lubiq_gm
    :header-rows: 1
@@ -86,54 +86,56 @@
    * - Net
      - Total (fF)
    * - cmi
-     - 196.17
+     - 198.06
    * - cmo
-     - 57.33
+     - 60.42
    * - en
      - 4.52
    * - enb
-     - 5.95
+     - 6.12
    * - fag
-     - 35.71
+     - 84.21
+   * - fas
+     - 150.90
    * - fay
-     - 226.89
+     - 231.60
    * - fbg
-     - 32.04
+     - 35.10
    * - fby
-     - 145.25
+     - 148.29
    * - ib
-     - 94.72
+     - 102.94
    * - nbias
-     - 81.98
+     - 89.17
    * - outn
-     - 135.43
+     - 136.69
    * - outp
-     - 136.29
+     - 137.56
    * - sense
-     - 92.52
+     - 96.91
    * - tailn
      - 10.64
    * - tailp
      - 10.77
    * - v1n
-     - 94.15
+     - 94.37
    * - v1p
-     - 94.67
+     - 94.84
    * - v2n
-     - 118.44
+     - 118.54
    * - v2p
-     - 118.34
+     - 118.53
    * - va
-     - 135.81
+     - 144.13
    * - vb
-     - 128.97
+     - 130.22
    * - vcm
      - 17.66
    * - vdd
-     - 801.01
+     - 810.84
    * - vra
      - 8.12
    * - vrb
      - 7.91
    * - vss
-     - 1897.05
+     - 1958.99

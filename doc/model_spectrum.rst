@@ -37,34 +37,37 @@ From ``make model-spectrum`` on this revision, with the parameter files of
 ``make model-params`` (lubiq_gm extracted, the other blocks schematic). The
 transistor columns come from ``signoff sim signoff/lubiq.toml thd --corner
 typical,slow,fast --samples 0`` on the same revision, at the codes that its
-own trim search found (16, 21 and 9), from the sign-off run of this revision.
+own trim search found (15, 20 and 9), from the sign-off run of this revision.
+At slow the model's own search picks code 19, one under the transistors'
+code, because the two cutoffs there lie either side of 500 kHz by about the
+same amount.
 
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
 Corner     Code  Model       Model gain  Transistor   Model     Model     Transistor   Model
                  cutoff      100 kHz     gain         HD3       THD       THD          IM3
                  (kHz)       (dB)        (dB)         (dBc)     (dBc)     (dBc)        (dBc)
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
-typical    16    500.2       -0.487      -0.474       -70.7     -70.7     -65.9        -74.5
-slow       21    505.9       -0.513      -0.494       -62.5     -62.5     -68.8        -66.3
-fast       9     499.4       -0.481      -0.375       -96.1     -96.1     -63.4        -99.8
+typical    15    493.8       -0.486      -0.477       -69.2     -69.2     -66.6        -72.9
+slow       19    493.7       -0.508      -0.466       -60.3     -60.3     -64.8        -64.0
+fast       9     494.3       -0.484      -0.387       -75.0     -75.0     -65.6        -78.7
 =========  ====  ==========  ==========  ===========  ========  ========  ===========  ========
 
-The fifth harmonic is at -134, -117 and -184 dBc, and the second sits at the
+The fifth harmonic is at -131, -113 and -142 dBc, and the second sits at the
 record's numerical floor (-267 dBc). The largest line other than the
 harmonics up to the seventh is -209 dBc at every corner. In the two-tone
 record the largest line above third order, a fifth-order product of the
-cubic terms in cascade, is -140, -123 and -190 dBc.
+cubic terms in cascade, is -137, -119 and -148 dBc.
 
 Misses
 ------
 
 With the lvt quads the model's THD no longer follows the transistors': it is
-4.8 dB better at typical, 6.3 dB worse at slow and 32.7 dB better at fast
-(-96.1 against -63.4 dBc). The cubic term is fitted to the lone cell over
+2.6 dB better at typical, 4.5 dB worse at slow and 9.4 dB better at fast
+(-75.0 against -65.6 dBc). The cubic term is fitted to the lone cell over
 +-0.15 V, and with the Vb pair now in strong inversion the cell alone is far
 more linear at fast than the filter. We have not traced the filter's third
 harmonic further; the common-mode loops, the quads' body effect at the
 nodes' swing and the loads are not in the model. A transfer fitted over the full input
 range is part of the next change to the model (review case E6). Its gain at
-100 kHz is 0.01 to 0.11 dB under the transistors', the most at fast, for the
+100 kHz is 0.01 to 0.10 dB under the transistors', the most at fast, for the
 reason given in *Model sweep*.

@@ -64,19 +64,19 @@ frequency against the transistors'.
 =========  =====  ====  ===============  ==========  ========
 Corner     Range  Code  Transistors kHz  Model kHz   Error %
 =========  =====  ====  ===============  ==========  ========
-typical    500k   16    500.88           500.16      -0.14
-typical    1M     16    1001.5           996.87      -0.47
-slow       500k   21    505.25           505.87      +0.12
-slow       1M     20    994.73           993.27      -0.15
-fast       500k   9     500.94           499.40      -0.31
-fast       1M     10    1010.8           1004.3      -0.64
+typical    500k   15    494.28           493.82      -0.09
+typical    1M     15    986.78           982.69      -0.41
+slow       500k   20    507.07           508.05      +0.19
+slow       1M     19    997.84           996.71      -0.11
+fast       500k   9     494.41           494.30      -0.02
+fast       1M     10    997.36           992.84      -0.45
 =========  =====  ====  ===============  ==========  ========
 
 These come from ``make model-params``, which runs ``signoff sim
 signoff/lubiq.toml model --corner CORNER --samples 0 -j 2`` at each corner,
 with lubiq_gm extracted and the other blocks as schematics. The row
 model_f3db (+-3%) is met at every corner and both ranges. On this revision
-``make model-params`` took 369, 448 and 310 s for the three corners, two
+``make model-params`` took 196, 197 and 160 s for the three corners, two
 runs at a time on a machine shared with other simulations.
 
 What the model leaves out
@@ -117,38 +117,38 @@ the other blocks schematic).
 ====  =============  =========  ==========  =========  ==========  =========
 Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
-0     317.2          -0.25      273.2       +0.09      396.3       -0.51
-1     326.4          -0.19      281.4       +0.02      406.2       -0.40
-2     335.9          -0.24      289.9       +0.10      416.5       -0.41
-3     345.6          -0.17      298.6       +0.02      427.2       -0.36
-4     355.6          -0.23      307.5       +0.10      438.2       -0.34
-5     365.9          -0.16      316.7       +0.02      449.7       -0.34
-6     376.5          -0.22      326.2       +0.11      461.5       -0.28
-7     387.3          -0.14      335.9       +0.04      473.7       -0.33
-8     398.5          -0.21      345.9       +0.11      486.4       -0.25
-9     410.0          -0.12      356.3       +0.05      499.4       -0.31
-10    421.8          -0.19      366.9       +0.12      512.8       -0.22
-11    434.0          -0.11      377.8       +0.06      526.7       -0.25
-12    446.5          -0.18      389.0       +0.13      541.0       -0.20
-13    459.4          -0.10      400.6       +0.07      555.7       -0.21
-14    472.6          -0.16      412.5       +0.13      570.9       -0.19
-15    486.2          -0.08      424.7       +0.08      586.5       -0.18
-16    500.2          -0.14      437.3       +0.14      602.6       -0.17
-17    514.5          -0.06      450.2       +0.10      619.1       -0.15
-18    529.3          -0.12      463.6       +0.15      636.2       -0.17
-19    544.5          -0.05      477.3       +0.11      653.7       -0.11
-20    560.2          -0.10      491.4       +0.16      671.7       -0.16
-21    576.3          -0.03      505.9       +0.12      690.3       -0.09
-22    592.8          -0.07      520.8       +0.17      709.4       -0.15
-23    609.9          -0.01      536.1       +0.14      729.1       -0.07
-24    627.4          -0.05      551.9       +0.18      749.3       -0.13
-25    645.3          +0.00      568.2       +0.15      770.1       -0.04
-26    663.8          -0.03      584.9       +0.19      791.4       -0.09
-27    682.9          +0.02      602.0       +0.16      813.4       -0.02
-28    702.5          -0.00      619.7       +0.21      836.0       -0.05
-29    722.6          +0.04      637.9       +0.17      859.3       -0.00
-30    743.3          +0.02      656.6       +0.22      883.1       -0.01
-31    764.6          +0.05      675.8       +0.19      907.7       +0.02
+0     323.8          -0.19      285.7       +0.15      386.9       -0.03
+1     333.0          -0.24      294.1       +0.16      397.5       -0.10
+2     342.5          -0.18      302.7       +0.15      408.5       -0.03
+3     352.3          -0.22      311.5       +0.16      419.7       -0.08
+4     362.4          -0.17      320.7       +0.15      431.3       -0.02
+5     372.7          -0.20      330.0       +0.17      443.2       -0.06
+6     383.4          -0.15      339.7       +0.15      455.4       -0.03
+7     394.3          -0.18      349.6       +0.17      468.0       -0.04
+8     405.6          -0.14      359.8       +0.16      481.0       -0.03
+9     417.1          -0.16      370.4       +0.18      494.3       -0.02
+10    429.0          -0.13      381.2       +0.16      508.0       -0.03
+11    441.3          -0.14      392.3       +0.18      522.0       -0.01
+12    453.9          -0.12      403.7       +0.17      536.5       -0.03
+13    466.8          -0.12      415.5       +0.19      551.4       +0.01
+14    480.1          -0.10      427.7       +0.17      566.7       -0.03
+15    493.8          -0.10      440.1       +0.20      582.4       +0.02
+16    507.9          -0.09      452.9       +0.18      598.6       -0.03
+17    522.4          -0.08      466.1       +0.21      615.3       +0.03
+18    537.3          -0.08      479.7       +0.19      632.4       -0.04
+19    552.6          -0.05      493.7       +0.21      650.0       +0.04
+20    568.3          -0.07      508.1       +0.19      668.1       -0.02
+21    584.5          -0.03      522.8       +0.22      686.7       +0.05
+22    601.2          -0.06      538.0       +0.20      705.9       +0.00
+23    618.3          -0.01      553.7       +0.23      725.6       +0.06
+24    635.9          -0.05      569.8       +0.21      745.8       +0.03
+25    654.0          +0.01      586.3       +0.25      766.6       +0.08
+26    672.6          -0.03      603.3       +0.22      788.0       +0.06
+27    691.8          +0.03      620.8       +0.26      810.0       +0.09
+28    711.5          -0.02      638.8       +0.23      832.7       +0.08
+29    731.8          +0.05      657.4       +0.27      855.9       +0.10
+30    752.6          -0.01      676.4       +0.24      879.8       +0.11
+31    774.0          +0.07      696.0       +0.28      904.4       +0.11
 ====  =============  =========  ==========  =========  ==========  =========
 
 1 MHz range
@@ -156,57 +156,58 @@ Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
 Code  Typical (kHz)  Error (%)  Slow (kHz)  Error (%)  Fast (kHz)  Error (%)
 ====  =============  =========  ==========  =========  ==========  =========
-0     632.5          -0.58      552.4       -0.17      776.3       -0.85
-1     650.8          -0.52      569.0       -0.18      795.7       -0.84
-2     669.6          -0.56      586.1       -0.17      815.8       -0.77
-3     689.0          -0.51      603.6       -0.17      836.7       -0.82
-4     708.9          -0.55      621.7       -0.17      858.3       -0.72
-5     729.4          -0.49      640.3       -0.16      880.7       -0.75
-6     750.5          -0.53      659.4       -0.17      903.9       -0.69
-7     772.1          -0.47      679.1       -0.15      927.8       -0.69
-8     794.4          -0.52      699.4       -0.16      952.5       -0.66
-9     817.3          -0.45      720.2       -0.14      978.0       -0.63
-10    840.8          -0.51      741.7       -0.16      1004.3      -0.64
-11    865.1          -0.43      763.8       -0.14      1031.5      -0.59
-12    890.0          -0.49      786.5       -0.16      1059.4      -0.63
-13    915.6          -0.41      809.8       -0.13      1088.2      -0.56
-14    941.9          -0.48      833.8       -0.16      1117.9      -0.61
-15    969.0          -0.39      858.6       -0.12      1148.5      -0.52
-16    996.9          -0.47      884.0       -0.16      1179.9      -0.57
-17    1025.5         -0.37      910.2       -0.11      1212.3      -0.50
-18    1055.0         -0.44      937.1       -0.15      1245.7      -0.52
-19    1085.3         -0.35      964.8       -0.11      1280.0      -0.47
-20    1116.5         -0.41      993.3       -0.15      1315.3      -0.48
-21    1148.5         -0.33      1022.6      -0.10      1351.6      -0.45
-22    1181.5         -0.39      1052.7      -0.14      1389.0      -0.44
-23    1215.4         -0.32      1083.7      -0.09      1427.5      -0.42
-24    1250.2         -0.36      1115.6      -0.13      1467.0      -0.40
-25    1286.1         -0.30      1148.4      -0.08      1507.7      -0.40
-26    1323.0         -0.33      1182.2      -0.13      1549.6      -0.35
-27    1360.9         -0.27      1216.9      -0.07      1592.6      -0.38
-28    1399.9         -0.30      1252.6      -0.12      1636.8      -0.32
-29    1440.0         -0.26      1289.3      -0.06      1682.3      -0.36
-30    1481.2         -0.28      1327.1      -0.11      1729.1      -0.29
-31    1523.6         -0.24      1366.0      -0.05      1777.1      -0.34
+0     644.5          -0.53      577.0       -0.08      756.4       -0.49
+1     662.9          -0.58      593.9       -0.15      777.2       -0.47
+2     681.8          -0.52      611.2       -0.08      798.5       -0.49
+3     701.3          -0.56      629.1       -0.15      820.5       -0.45
+4     721.3          -0.50      647.5       -0.08      843.1       -0.49
+5     741.9          -0.53      666.4       -0.14      866.4       -0.43
+6     763.0          -0.48      685.9       -0.07      890.3       -0.49
+7     784.8          -0.51      706.0       -0.14      914.9       -0.41
+8     807.2          -0.47      726.6       -0.07      940.1       -0.49
+9     830.2          -0.49      747.8       -0.14      966.1       -0.40
+10    853.9          -0.45      769.6       -0.07      992.8       -0.45
+11    878.2          -0.46      792.1       -0.14      1020.3      -0.39
+12    903.2          -0.44      815.2       -0.07      1048.6      -0.42
+13    929.0          -0.44      839.0       -0.13      1077.7      -0.38
+14    955.5          -0.42      863.4       -0.06      1107.6      -0.39
+15    982.7          -0.41      888.6       -0.13      1138.3      -0.36
+16    1010.7         -0.41      914.5       -0.06      1169.9      -0.36
+17    1039.5         -0.39      941.1       -0.12      1202.4      -0.35
+18    1069.1         -0.39      968.5       -0.05      1235.9      -0.33
+19    1099.5         -0.37      996.7       -0.11      1270.3      -0.34
+20    1130.8         -0.38      1025.7      -0.05      1305.6      -0.31
+21    1163.1         -0.34      1055.5      -0.11      1342.0      -0.33
+22    1196.2         -0.36      1086.2      -0.05      1379.4      -0.28
+23    1230.2         -0.32      1117.8      -0.10      1417.9      -0.32
+24    1265.3         -0.35      1150.2      -0.04      1457.4      -0.25
+25    1301.3         -0.30      1183.6      -0.09      1498.1      -0.31
+26    1338.3         -0.34      1218.0      -0.03      1539.9      -0.23
+27    1376.5         -0.28      1253.3      -0.08      1582.9      -0.30
+28    1415.7         -0.32      1289.6      -0.03      1627.1      -0.20
+29    1455.9         -0.25      1327.0      -0.07      1672.5      -0.26
+30    1497.4         -0.31      1365.4      -0.02      1719.2      -0.18
+31    1540.0         -0.23      1405.0      -0.06      1767.2      -0.21
 ====  =============  =========  ==========  =========  ==========  =========
 
 Misses
 ------
 
 No code on either range is beyond 3% of the transistors at any corner. The
-worst is -0.85% (fast, 1 MHz, code 0). The model's lowpass gain at 10 kHz
-falls short of the transistors' by up to 0.13 dB at fast:
+worst is -0.58% (typical, 1 MHz, code 1). The model's lowpass gain at 10 kHz
+falls short of the transistors' by up to 0.12 dB at fast:
 
 =========  ==================  ===========================
 Corner     Transistors (dB)    Model less transistors (dB)
 =========  ==================  ===========================
-typical    -0.59 to -0.38      -0.02 to -0.01
-slow       -0.71 to -0.41      -0.02 to +0.00
-fast       -0.39 to -0.33      -0.13 to -0.07
+typical    -0.58 to -0.38      -0.01 to -0.00
+slow       -0.66 to -0.39      -0.03 to -0.01
+fast       -0.41 to -0.34      -0.12 to -0.06
 =========  ==================  ===========================
 
 The cause is G1's input pair, as above. The sweep takes about 90 s after the
-parameter runs, and ``make model-sweep`` as a whole about 6 minutes. The
+parameter runs, and ``make model-sweep`` as a whole took 11 minutes on this
+revision, beside other simulations. The
 model runs under Icarus as well (``model/sweep.py --simulator icarus``), about
 9 times slower. On an earlier revision, at typical, code 15 on the 1 MHz range, both
 simulators gave the same cutoff to 13 digits; that comparison was not rerun.

@@ -15,7 +15,9 @@ from measure import ngspice, response  # noqa: E402
 
 
 def main(run_folder, picture):
-    points = sorted(path.parent for path in pathlib.Path(run_folder).glob("spec/trim/typical*/codes.csv"))
+    # the nominal runs only: the mismatch samples of the same rows sit beside them as *_sample_N
+    points = sorted(path.parent for path in pathlib.Path(run_folder).glob("spec/trim/typical*/codes.csv")
+                    if "_sample_" not in path.parent.name)
     if not points:
         raise SystemExit(f"no trim run at typical under {run_folder}")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)

@@ -24,5 +24,19 @@ def run(script, folder):
                           env=dict(os.environ, SIGNOFF_DIR=str(folder)))
 
 
+def wave_bench(script, table):
+    """write(folder, columns) and run(folder) for a post script that reads one wrdata table."""
+    def write(folder, columns):
+        write_table(pathlib.Path(folder) / table, columns)
+
+    return write, lambda folder: run(script, folder)
+
+
 def figures(text):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def passed(done):
+    """The figures of a post script's run, which must have exited 0."""
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout)

@@ -27,22 +27,13 @@ def wave(taus=None, **changes):
     return columns
 
 
-def write(folder, columns):
-    post_runs.write_table(folder / "bias_start_wave", columns)
-
-
-def run(folder):
-    return post_runs.run("bias_start_post.py", folder)
-
-
+write, run = post_runs.wave_bench("bias_start_post.py", "bias_start_wave")
 figures = post_runs.figures
 
 
 def test_known_settling_from_half_supply(tmp_path):
     write(tmp_path, wave())
-    done = run(tmp_path)
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    found = post_runs.passed(run(tmp_path))
     # 1% of a first-order step takes ln(100) = 4.605 time constants
     assert found["settle_us"] == pytest.approx(0.921, rel=0.005)
     assert found["running_ibd_ua"] == pytest.approx(5.0, rel=1e-6)

@@ -29,22 +29,13 @@ def wave(enable_tau=0.2e-6, fast_tau=0.1e-6, slow_tau=0.05e-6, **changes):
     return columns
 
 
-def write(folder, columns):
-    post_runs.write_table(folder / "startup_wave", columns)
-
-
-def run(folder):
-    return post_runs.run("startup_post.py", folder)
-
-
+write, run = post_runs.wave_bench("startup_post.py", "startup_wave")
 figures = post_runs.figures
 
 
 def test_known_settling_times(tmp_path):
     write(tmp_path, wave())
-    done = run(tmp_path)
-    assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    found = post_runs.passed(run(tmp_path))
     # 1% of a first-order step takes ln(100) = 4.605 time constants
     assert found["enable_settle_us"] == pytest.approx(0.921, rel=0.01)
     assert found["ramp_settle_us"] == pytest.approx(0.4605, rel=0.01)

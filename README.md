@@ -40,8 +40,9 @@ tabled by `scripts/results_table.py` from its `spec/values.csv`, with the
 status that signoff gave each row in its `report.json`. The
 transconductor lubiq_gm is the extracted layout in all three filter positions;
 the bias, the DAC and the banks are schematics with estimated wire loads.
-Trimmed rows use the code that each bench finds at its own corner (16, 20
-and 10 at typical, slow and fast on both ranges); function, power and
+Trimmed rows use the code that each bench finds at its own corner (15, 20
+and 9 on the 500 kHz range and 15, 19 and 10 on 1 MHz at typical, slow and
+fast); function, power and
 range_change run at code 16, untrimmed. Corners: typical (tt, 1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R and C);
 the rows named low_supply run at ff, 85 C, 1.62 V, and the rows named skew at
@@ -49,50 +50,49 @@ slow with the nfet_01v8_lvt and nfet_01v8 thresholds moved 25 mV apart each
 way through the kit's own process parameters. A dash is a corner where the
 row does not run. The own rows cm_loop_polarity, stability_vcm,
 range_change, wake_release, thd_mismatch, the saturation, skew and
-low-supply rows, quad_saturation_mismatch, f3db_supply and stopband come from
-the design reviews. model_f3db compares the model with the transistors at the
-trimmed code; the logic and flow rows run once, on the sequencer's RTL and its
-routed block.
+low-supply rows, va_loop_saturation, quad_saturation_mismatch, f3db_supply,
+stopband and function_residual come from the design reviews. model_f3db
+compares the model with the transistors at the trimmed code; the logic and
+flow rows run once, on the sequencer's RTL and its routed block.
 
 Each leaf has a configuration of its own with one row on the leaf alone:
 `signoff/lubiq_gm.toml` (drawn, extracted), and `signoff/lubiq_dac.toml`,
 `signoff/lubiq_bias.toml`, `signoff/lubiq_cap_bp.toml` and
 `signoff/lubiq_cap_lp.toml`, whose rows run on the schematic until the leaf is
 drawn (see the datasheet). Only `SIGNOFF PASS`, the last line of a run, is
-signed off. On this revision `signoff/lubiq_gm.toml` ends in `SIGNOFF PASS`
-and the other five end in `SIGNOFF OPEN`, with every failing item listed in
-`signoff/pending`: the four leaves are not drawn yet, and device_saturation_skew
-misses by 4.1 mV at slow, because the Vb pair's overdrive still rests on the
-difference of the two NMOS flavours' thresholds (doc/design_notes.rst, fifth
-cut). The same list holds the project's target of 25 mV for
-quad_saturation_skew, whose row is met at 1.4 mV.
+signed off. On this revision `signoff/lubiq.toml` and `signoff/lubiq_gm.toml`
+end in `SIGNOFF PASS`, and the four leaves that are not drawn yet end in
+`SIGNOFF OPEN`, with their rows listed in `signoff/pending`. The same list
+holds the project's target of 25 mV for quad_saturation_skew, whose row is met
+at 1.3 mV, because the Vb pair's overdrive still rests on the difference of
+the two NMOS flavours' thresholds (doc/design_notes.rst, fifth cut).
 
 | Row | Limit | Typical | Slow | Fast | Mismatch (20) | Status |
 |---|---|---|---|---|---|---|
-| f3db_500k | -5 to 5 % | 0.4904 | -0.378 | 1.031 | - | met |
-| f3db_1m | -5 to 5 % | 0.3109 | 0.8469 | -0.8871 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.333 to 1.329 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.082 to 1.406 | met |
-| trim_span_500k | >= 2 codes | 15 | 11 | 10 | - | met |
-| trim_span_1m | >= 2 codes | 15 | 11 | 10 | - | met |
-| peaking_500k | <= 1.0 dB | 0 | 0 | 4.107e-08 | - | met |
-| peaking_1m | <= 1.0 dB | 0.005742 | 0 | 0.03123 | - | met |
-| thd | <= -35 dBc | -66.9 | -64.51 | -65.83 | - | met |
-| thd_stretch (stretch) | <= -45 dBc | -66.9 | - | - | - | stretch, met |
-| noise | <= 200 uV | 123.9 | 101.5 | 145.1 | - | met |
-| power | <= 1000 uW | 775.8 | - | - | - | met |
-| powerdown | <= 2 uA | - | - | 0.1801 | - | met |
-| wake_500k | <= 10 us | 4.7 | 4.673 | 4.715 | - | met |
-| wake_1m | <= 10 us | 3.505 | 3.468 | 3.538 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 4.7 | 4.673 | 4.715 | - | stretch, met |
-| wake_1m_stretch (stretch) | <= 5 us | 3.505 | 3.468 | 3.538 | - | stretch, met |
-| function_typical | -1 to 1 dB | -0.4676 | - | - | - | met |
-| function | -1 to 1 dB | -0.4676 | -0.5259 | -0.352 | - | met |
-| quad_saturation | >= 0 mV | 67.65 | 46.96 | 73.44 | - | met |
-| stability_cmfb | >= 45 deg | 74.12 to 87.65 | 95.97 to 97.38 | 54.41 to 79.72 | - | met |
-| stability_fvf | >= 45 deg | 51.53 to 58.87 | 62.55 to 65.85 | 50.01 to 57.84 | - | met |
+| f3db_500k | -5 to 5 % | -1.144 | 1.413 | -1.119 | - | met |
+| f3db_1m | -5 to 5 % | -1.322 | -0.2161 | -0.2638 | - | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.442 to 1.193 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.369 to 1.365 | met |
+| trim_span_500k | >= 2 codes | 15 | 11 | 9 | - | met |
+| trim_span_1m | >= 2 codes | 15 | 12 | 10 | - | met |
+| peaking_500k | <= 1.0 dB | 0 | 0 | 0 | - | met |
+| peaking_1m | <= 1.0 dB | 0.005475 | 0 | 0.03133 | - | met |
+| thd | <= -35 dBc | -66.6 | -64.82 | -65.62 | - | met |
+| thd_stretch (stretch) | <= -45 dBc | -66.6 | - | - | - | stretch, met |
+| noise | <= 200 uV | 124.5 | 100.9 | 146.1 | - | met |
+| power | <= 1000 uW | 795.3 | - | - | - | met |
+| powerdown | <= 2 uA | - | - | 0.1827 | - | met |
+| wake_500k | <= 10 us | 4.732 | 4.637 | 4.759 | - | met |
+| wake_1m | <= 10 us | 3.522 | 3.479 | 3.531 | - | met |
+| wake_500k_stretch (stretch) | <= 5 us | 4.732 | 4.637 | 4.759 | - | stretch, met |
+| wake_1m_stretch (stretch) | <= 5 us | 3.522 | 3.479 | 3.531 | - | stretch, met |
+| function_typical | -1 to 1 dB | -0.4642 | - | - | - | met |
+| function | -1 to 1 dB | -0.4642 | -0.5178 | -0.3514 | - | met |
+| quad_saturation | >= 0 mV | 67.65 | 46.8 | 73.44 | - | met |
+| stability_cmfb | >= 45 deg | 74.01 to 87.89 | 96.19 to 98.15 | 52.87 to 79.93 | - | met |
+| stability_fvf | >= 45 deg | 50.87 to 56.17 | 61.32 to 62.24 | 48.92 to 55.39 | - | met |
 | startup | <= 3 us | 1.862 | 2.126 | 1.749 | - | met |
-| model_f3db | -3 to 3 % | -0.4557 to -0.1417 | -0.09129 to 0.1804 | -0.4431 to -0.06753 | - | met |
+| model_f3db | -3 to 3 % | -0.4145 to -0.09295 | -0.1137 to 0.1946 | -0.4533 to -0.02239 | - | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | met |
 | logic_reset | <= 0 outputs | 0 | - | - | - | met |
 | flow_violations | <= 0 violations | 0 | - | - | - | met |
@@ -100,20 +100,22 @@ quad_saturation_skew, whose row is met at 1.4 mV.
 | flow_setup_fast | >= 0 ns | 4.605 | - | - | - | met |
 | flow_hold_slow | >= 0 ns | 0.3765 | - | - | - | met |
 | flow_hold_fast | >= 0 ns | 0.1031 | - | - | - | met |
-| cm_loop_polarity | >= 1 V/V | 9.497 to 9.497 | 3.401 to 3.401 | 17.59 to 17.59 | - | met |
-| stability_vcm | >= 45 deg | 62.98 to 63.42 | 63.51 to 64 | 61.04 to 61.49 | - | met |
-| range_change | -1 to 1 dB | -0.4489 | - | - | - | met |
-| wake_release | <= 5 mV | 0.1056 to 0.1057 | 0.827 to 0.8424 | 0.03825 to 0.03826 | - | met |
-| function_low_supply | -1 to 1 dB | - | - | -0.8044 | - | met |
+| cm_loop_polarity | >= 1 V/V | 9.456 to 9.456 | 3.382 to 3.382 | 17.54 to 17.54 | - | met |
+| function_residual | <= -40 dBc | -80.07 | -78.63 | -80.02 | - | met |
+| stability_vcm | >= 45 deg | 63.01 to 63.44 | 63.59 to 64.07 | 61.09 to 61.54 | - | met |
+| range_change | -1 to 1 dB | -0.4462 | - | - | - | met |
+| wake_release | <= 5 mV | 0.1025 to 0.1026 | 0.8119 to 0.8745 | 0.03671 to 0.03872 | - | met |
+| function_low_supply | -1 to 1 dB | - | - | -0.806 | - | met |
 | quad_saturation_low_supply | >= 0 mV | - | - | 71.22 | - | met |
-| device_saturation | >= 0 mV | 44.76 | 11.9 | 10.29 | - | met |
-| device_saturation_low_supply | >= 0 mV | - | - | 16.52 | - | met |
-| thd_mismatch | <= -35 dBc | - | - | - | -67.72 to -57.2 | met |
-| quad_saturation_mismatch | >= 0 mV | - | - | - | 22.02 to 58.11 | met |
-| f3db_supply | -2.5 to 2.5 % | -0.5462 to -0.4986 | 1.302 to 1.413 | -2.233 to -2.064 | - | met |
-| stopband | -3 to 3 dB | -0.6301 to 0.1826 | -0.2039 to 0.4494 | -0.9956 to -0.05397 | - | met |
-| quad_saturation_skew | >= 0 mV | - | 1.406 to 92.71 | - | - | met |
-| device_saturation_skew | >= 0 mV | - | -4.118 to 26.64 | - | - | open, pending |
+| device_saturation | >= 0 mV | 77.2 | 35.62 | 19.76 | - | met |
+| device_saturation_low_supply | >= 0 mV | - | - | 19.4 | - | met |
+| va_loop_saturation | >= 25 mV | 77.2 | 35.62 | 112.9 | - | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -68.06 to -57.23 | met |
+| quad_saturation_mismatch | >= 0 mV | - | - | - | 22.42 to 59.79 | met |
+| f3db_supply | -2.5 to 2.5 % | -0.5519 to -0.5105 | 1.321 to 1.378 | -2.198 to -2.107 | - | met |
+| stopband | -3 to 3 dB | -0.6143 to 0.1986 | -0.2019 to 0.4428 | -1.001 to -0.03737 | - | met |
+| quad_saturation_skew | >= 0 mV | - | 1.254 to 92.54 | - | - | met |
+| device_saturation_skew | >= 0 mV | - | 24.28 to 46.13 | - | - | met |
 | support_saturation | >= 0 mV | 94.84 | 77.39 | 92.68 | - | met |
 | support_saturation_low_supply | >= 0 mV | - | - | 44.64 | - | met |
 
