@@ -36,13 +36,13 @@
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_500k = -0.378 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = 1.413 % (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_1m = 0.8469 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 20 (limit at least -5, at most 5)
+     - f3db_1m = -0.2161 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 19 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
@@ -51,8 +51,8 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - trim_span_1m = 11 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 20 (limit at least 2)
+     - trim_span_1m = 12 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 19 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
@@ -62,26 +62,26 @@
      - trim, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
      - peaking_1m = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 20 (limit at most 1)
+     - met at code 19 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - f3db_supply = 1.413 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = 1.378 % (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stopband = 0.4494 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = 0.4428 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_500k = -1.225 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = -0.6218 % (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_1m = -0.2461 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = 0.3687 % (lubiq_gm extracted, other blocks schematic)
      - met at code 11 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
@@ -101,27 +101,27 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - peaking_1m = 0.001491 dB (lubiq_gm extracted, other blocks schematic)
+     - peaking_1m = 0.001486 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 11 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - f3db_supply = 2.284 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = 2.259 % (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stopband = 0.5455 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = 0.5434 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_500k = -0.9768 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = 1.058 % (lubiq_gm extracted, other blocks schematic)
      - met at code 5 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_1m = -0.627 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = 1.305 % (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
@@ -141,28 +141,28 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - peaking_1m = 0.0204 dB (lubiq_gm extracted, other blocks schematic)
+     - peaking_1m = 0.02132 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - f3db_supply = 1.226 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = 1.145 % (lubiq_gm extracted, other blocks schematic)
      - met at code 5 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stopband = -0.955 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = -0.9653 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_500k = -1.126 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_500k = -0.2107 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_1m = 0.6772 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least -5, at most 5)
+     - f3db_1m = -1.181 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 25 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
@@ -171,8 +171,8 @@
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - trim_span_1m = 5 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at least 2)
+     - trim_span_1m = 6 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 25 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
@@ -182,32 +182,32 @@
      - trim, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
      - peaking_1m = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 1)
+     - met at code 25 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - f3db_supply = -0.6459 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_supply = -0.6756 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stopband = 0.3533 dB (lubiq_gm extracted, other blocks schematic)
+     - stopband = 0.3441 dB (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -3, at most 3)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_500k = 1.002 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at least -5, at most 5)
+     - f3db_500k = -0.8848 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_1m = 0.1464 % (lubiq_gm extracted, other blocks schematic)
+     - f3db_1m = 0.9751 % (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at least -5, at most 5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - trim_span_500k = 4 codes (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at least 2)
+     - trim_span_500k = 5 codes (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least 2)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
@@ -217,7 +217,7 @@
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
      - peaking_500k = 0 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at most 1)
+     - met at code 26 (limit at most 1)
    * - lubiq_dac and trim
      - trim, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
@@ -226,43 +226,48 @@
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - f3db_supply = 0.6209 % (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at least -2.5, at most 2.5)
+     - f3db_supply = 0.6802 % (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least -2.5, at most 2.5)
    * - lubiq_dac and trim
      - trim, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stopband = 0.4959 dB (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at least -3, at most 3)
+     - stopband = 0.5024 dB (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at least -3, at most 3)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - quad_saturation = 46.96 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 46.8 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - quad_saturation_low_supply = 46.96 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 46.8 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - device_saturation = 11.9 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 35.62 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - device_saturation_low_supply = 11.9 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 35.62 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - quad_saturation_skew = 1.406 mV (lubiq_gm extracted, other blocks schematic)
+     - va_loop_saturation = 35.62 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 25)
+   * - lubiq_gm
+     - saturation
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - quad_saturation_skew = 1.254 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - device_saturation_skew = -4.118 mV (lubiq_gm extracted, other blocks schematic)
-     - missed (limit at least 0)
+     - device_saturation_skew = 24.28 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow (ss, -40 C, 1.62 V, high R and C)
@@ -286,22 +291,27 @@
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - device_saturation = 16.52 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 19.4 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - device_saturation_low_supply = 16.52 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 19.4 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - quad_saturation_skew = 28.26 mV (lubiq_gm extracted, other blocks schematic)
+     - va_loop_saturation = 118.4 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 25)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - quad_saturation_skew = 28.24 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - device_saturation_skew = -42.5 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_skew = -42.57 mV (lubiq_gm extracted, other blocks schematic)
      - missed (limit at least 0)
    * - lubiq_gm
      - saturation
@@ -316,32 +326,37 @@
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - quad_saturation = 58.46 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation = 58.32 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - quad_saturation_low_supply = 58.46 mV (lubiq_gm extracted, other blocks schematic)
+     - quad_saturation_low_supply = 58.32 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - device_saturation = 28.92 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 56.82 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - device_saturation_low_supply = 28.92 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 56.82 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - quad_saturation_skew = 12.67 mV (lubiq_gm extracted, other blocks schematic)
+     - va_loop_saturation = 56.82 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 25)
+   * - lubiq_gm
+     - saturation
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - quad_saturation_skew = 12.55 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - device_saturation_skew = 13.21 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_skew = 45.34 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
@@ -366,13 +381,18 @@
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - device_saturation = 47.41 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 83.46 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - device_saturation_low_supply = 47.41 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 83.46 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - va_loop_saturation = 83.46 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 25)
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
@@ -381,7 +401,7 @@
    * - lubiq_gm
      - saturation
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - device_saturation_skew = 29.97 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_skew = 70.52 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
@@ -406,13 +426,18 @@
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - device_saturation = 50.86 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation = 85.3 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - device_saturation_low_supply = 50.86 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_low_supply = 85.3 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
+   * - lubiq_gm
+     - saturation
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - va_loop_saturation = 85.3 mV (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least 25)
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
@@ -421,7 +446,7 @@
    * - lubiq_gm
      - saturation
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - device_saturation_skew = 35.14 mV (lubiq_gm extracted, other blocks schematic)
+     - device_saturation_skew = 73.54 mV (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 0)
    * - lubiq_gm
      - saturation
@@ -436,325 +461,350 @@
    * - lubiq_gm
      - stability, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_cmfb = 95.97 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 96.19 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_fvf = 62.55 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 61.32 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - cm_loop_polarity = 3.401 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 3.382 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_vcm = 63.51 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 63.59 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_cmfb = 54.07 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 52.65 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_fvf = 48.98 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 47.34 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - cm_loop_polarity = 6.194 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 6.153 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_vcm = 65.33 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 65.29 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_cmfb = 81.54 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 81.61 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_fvf = 55.29 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 53.72 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - cm_loop_polarity = 4.372 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 4.352 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_vcm = 64.36 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 64.33 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_cmfb = 72.42 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 72.3 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_fvf = 57.7 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 57.29 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - cm_loop_polarity = 22.19 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 22.11 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_vcm = 60.14 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 60.22 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_cmfb = 70.36 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 70.23 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_fvf = 54.39 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 53.79 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - cm_loop_polarity = 10.5 V/V (lubiq_gm extracted, other blocks schematic)
+     - cm_loop_polarity = 10.46 V/V (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 1)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_vcm = 61.33 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 61.39 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k = 4.673 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.637 us (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m = 3.468 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 20 (limit at most 10)
+     - wake_1m = 3.479 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 19 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 4.673 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.637 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 3.468 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 20 (limit at most 5)
+     - wake_1m_stretch = 3.479 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 19 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_release = 0.8424 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.8745 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k = 4.689 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.677 us (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m = 3.502 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.495 us (lubiq_gm extracted, other blocks schematic)
      - met at code 11 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 4.689 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.677 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 10 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 3.502 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.495 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 11 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_release = 0.07223 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.07306 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 11 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k = 4.733 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.692 us (lubiq_gm extracted, other blocks schematic)
      - met at code 5 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m = 3.527 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.506 us (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_500k_stretch = 4.733 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.692 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 5 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_1m_stretch = 3.527 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.506 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_release = 0.2419 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.2512 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k = 4.717 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.699 us (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m = 3.482 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 26 (limit at most 10)
+     - wake_1m = 3.501 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 25 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_500k_stretch = 4.717 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.699 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_1m_stretch = 3.482 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 26 (limit at most 5)
+     - wake_1m_stretch = 3.501 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 25 (limit at most 5)
    * - banks and hold
-     - wake, 1000 kHz
+     - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_release = 0.04111 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.04153 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k = 4.654 us (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at most 10)
+     - wake_500k = 4.692 us (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m = 3.479 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m = 3.471 us (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 10)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 4.654 us (lubiq_gm extracted, other blocks schematic)
-     - stretch bar met at code 27 (limit at most 5)
+     - wake_500k_stretch = 4.692 us (lubiq_gm extracted, other blocks schematic)
+     - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_1m_stretch = 3.479 us (lubiq_gm extracted, other blocks schematic)
+     - wake_1m_stretch = 3.471 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - wake_release = 0.1436 mV (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at most 5)
+     - wake_release = 0.1385 mV (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at most 5)
    * - whole circuit
      - function
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - function_typical = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
-     - met (limit at least -1, at most 1)
-   * - whole circuit
-     - function
-     - slow (ss, -40 C, 1.62 V, high R and C)
-     - function = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5178 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - function_low_supply = -0.5259 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5178 dB (lubiq_gm extracted, other blocks schematic)
+     - met (limit at least -1, at most 1)
+   * - whole circuit
+     - function
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - function_residual = -78.63 dBc (lubiq_gm extracted, other blocks schematic)
+     - met (limit at most -40)
+   * - whole circuit
+     - function
+     - slow (ss, -40 C, 1.62 V, high R and C)
+     - function_low_supply = -0.5178 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function_typical = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.806 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.806 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - function_low_supply = -0.8044 dB (lubiq_gm extracted, other blocks schematic)
+     - function_residual = -72.86 dBc (lubiq_gm extracted, other blocks schematic)
+     - met (limit at most -40)
+   * - whole circuit
+     - function
+     - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
+     - function_low_supply = -0.806 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function_typical = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5108 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5108 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - function_low_supply = -0.5148 dB (lubiq_gm extracted, other blocks schematic)
+     - function_residual = -90.57 dBc (lubiq_gm extracted, other blocks schematic)
+     - met (limit at most -40)
+   * - whole circuit
+     - function
+     - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
+     - function_low_supply = -0.5108 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function_typical = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.4203 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.4203 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - function_low_supply = -0.4244 dB (lubiq_gm extracted, other blocks schematic)
+     - function_residual = -74.92 dBc (lubiq_gm extracted, other blocks schematic)
+     - met (limit at most -40)
+   * - whole circuit
+     - function
+     - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
+     - function_low_supply = -0.4203 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function_typical = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
+     - function_typical = -0.5174 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
+     - function = -0.5174 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - function
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - function_low_supply = -0.5211 dB (lubiq_gm extracted, other blocks schematic)
+     - function_residual = -75.58 dBc (lubiq_gm extracted, other blocks schematic)
+     - met (limit at most -40)
+   * - whole circuit
+     - function
+     - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
+     - function_low_supply = -0.5174 dB (lubiq_gm extracted, other blocks schematic)
      - met (limit at least -1, at most 1)
    * - whole circuit
      - noise, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - noise = 101.5 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 100.9 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - noise = 135.8 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 135.5 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 10 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - noise = 127.1 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 126.1 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 5 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - noise = 123.2 uV (lubiq_gm extracted, other blocks schematic)
+     - noise = 122.9 uV (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 200)
    * - whole circuit
      - noise, 500 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - noise = 117.9 uV (lubiq_gm extracted, other blocks schematic)
-     - met at code 27 (limit at most 200)
+     - noise = 118.5 uV (lubiq_gm extracted, other blocks schematic)
+     - met at code 26 (limit at most 200)

@@ -164,24 +164,26 @@ vlnggen named its library after the first .v file
 Crossings
 ---------
 
-Each block's shortest bench ran once at the crossings that the
-specification's ranges allow, with ``make -j 7 crossings`` on this revision
-(lubiq_gm extracted, the other blocks schematic), and the table below lists
-the verdict that signoff printed on each row. The slow and cold crossing
-is the slow corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with
-low R and C, and the passives are crossed against the transistors as ss,
--40 C, 1.62 V with low R and C and as ff, 85 C with high R and C at 1.98 V and
-at 1.62 V. Every figure meets its limit but device_saturation_skew, whose
-flavour skew misses at the slow corner (-4.1 mV, open in signoff/pending) and
-at ff, 85 C, 1.62 V with the lvt threshold 25 mV up (-42.5 mV), where the Va
-follower runs out of drain room. The trim keeps at least four codes at both
-ends, the least quad headroom is 47.0 mV at the slow corner, the least device
-margin 11.9 mV (the Va shunt at slow), the cutoff at the trimmed code stays
-within 2.3% over the supply, the reference starts within 2.4 us, and both wake
-stretch bars are met (4.65 to 4.73 us on 500 kHz, 3.47 to 3.53 us on 1 MHz).
-The table is from the fifth cut. An earlier run, with 2.3% DAC steps, ran out of
-code at the two fast crossings with high R and C (see below). The function and saturation
-decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
+Each block's shortest bench ran once at the crossings that the specification's
+ranges allow, with ``make crossings`` on this revision (lubiq_gm
+extracted, the other blocks schematic), and the table below lists the verdict
+that signoff printed on each row. The slow and cold crossing is the slow
+corner itself. Fast and hot at low supply is ff, 85 C, 1.62 V with low R and
+C, and the passives are crossed against the transistors as ss, -40 C, 1.62 V
+with low R and C and as ff, 85 C with high R and C at 1.98 V and at 1.62 V.
+Every figure meets its limit but device_saturation_skew at ff, 85 C, 1.62 V
+with the lvt threshold 25 mV up (-42.6 mV), where the Vb follower MFB runs out
+of drain room at code 31; the row itself runs at the slow corner, where it is
+met. The trim keeps at least five codes at both ends, the least quad headroom
+is 46.8 mV at the slow corner, the least device margin 19.4 mV (the Vb
+follower at ff, 1.62 V), the Va follower and shunt keep 35.6 mV or more, the
+cutoff at the trimmed code stays within 2.3% over the supply, the reference
+starts within 2.4 us, the Va and Vb loops keep 47.3 degrees or more, and both
+wake stretch bars are met (4.64 to 4.70 us on 500 kHz, 3.47 to 3.51 us on 1
+MHz). The table is from the sixth cut, and ``make -j 6 crossings`` took 33
+minutes beside other runs. An earlier run, with 2.3% DAC steps, ran out of
+code at the two fast crossings with high R and C (see below). The function and
+saturation decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
 
 .. include:: crossings.rst
 
