@@ -139,8 +139,8 @@ that the tools are present, then runs `make check`. On a clean clone with an
 empty HOME, the whole `.ci/run` took 21 minutes on 8 cores: 11 minutes for the
 filter's rows, most of them in the 20 trimmed mismatch samples of the
 quad_saturation_mismatch, thd_mismatch and cutoff rows, 9 minutes for its
-planted faults, and under a minute for the leaves' configurations and the
-project's tests.
+planted faults, and about a minute for the build, the leaves' configurations
+and the project's tests.
 
 Longer runs are make targets outside CI, with their results recorded in
 `doc/`:
