@@ -2,31 +2,32 @@
 """Gain of the whole circuit at 100 kHz over the last two periods, which must start after ready, and what the
 output holds besides the tone."""
 
-import os
 import pathlib
 import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from measure import ngspice, spectrum  # noqa: E402
+from measure import ngspice, post, spectrum  # noqa: E402
 
 TONE_HZ = 100e3
 PERIODS = 2
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+def figures(folder):
     wave = ngspice.read_table(folder / "function_wave")
-    ready = re.search(r"(?m)^ready_time\s*=\s*(\S+)", (folder / "run.log").read_text())
+    ready = re.search(r"(?m)^ready_time\s*=\s*(\S+)", post.run_log(folder))
     if not ready:
-        raise SystemExit("ready never rose")
+        raise ValueError("ready never rose")
     start = wave["time"][-1] - PERIODS / TONE_HZ
     if float(ready[1]) >= start:
-        raise SystemExit(f"ready rose at {float(ready[1]) * 1e6:.3g} us, after the window that starts at {start * 1e6:.3g} us")
-    print(f"pass_db = {spectrum.gain_db(wave['time'], wave['vin'], wave['vout'], TONE_HZ, PERIODS):.4g}")
-    print(f"residual_dbc = {spectrum.residual_dbc(wave['time'], wave['vout'], TONE_HZ, PERIODS):.4g}")
-    return 0
+        raise ValueError(f"ready rose at {float(ready[1]) * 1e6:.3g} us, after the window that starts at {start * 1e6:.3g} us")
+    return {"pass_db": spectrum.gain_db(wave["time"], wave["vin"], wave["vout"], TONE_HZ, PERIODS),
+            "residual_dbc": spectrum.residual_dbc(wave["time"], wave["vout"], TONE_HZ, PERIODS)}
+
+
+def main():
+    return post.main("function", figures)
 
 
 if __name__ == "__main__":

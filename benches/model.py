@@ -156,8 +156,10 @@ def main():
     params_path = corner.folder / f"lubiq_{name}.params"
     write_params(params_path, corner, params)
 
-    # Every code, because make model-sweep compares the model with these responses at each one
-    code, cutoffs, _ = lubiq_bench.trim(corner, every_code=True)
+    # make model-params asks for every code, which make model-sweep compares the model with; the sign-off's
+    # row needs only the trimmed one
+    every_code = os.environ.get("LUBIQ_MODEL_EVERY_CODE") == "1"
+    code, cutoffs, _ = lubiq_bench.trim(corner, every_code=every_code)
     reference = ngspice.read_table(corner.folder / f"trim_{code:02d}.txt")
     transistors_hz = cutoffs[code]
 

@@ -484,18 +484,18 @@ table of 32 codes and the node capacitances of the range that the sequencer
 selects. While ``hold`` is high both nodes are held at zero, and with the bias
 off the outputs sit at 0 V.
 
-Its parameters come from the model bench, which simulates lubiq_gm
-(extracted) with the bias and DAC over all 32 codes and the banks with the
-cells' loads on both ranges at each corner. The files are
-``rtl/model/lubiq_typical.params``, ``lubiq_slow.params`` and
-``lubiq_fast.params``, written by ``make model-params``. The model meets the
-transistors' -3 dB frequency within 0.7 % at the trimmed codes and within
-0.85 % at every code of both ranges at every corner (``make model-sweep``,
-``doc/model_sweep.rst``). It has no noise, mismatch, offset, common-mode
-dynamics or even-order distortion, its third-order distortion comes from a
-fit of the cell alone (``doc/model_spectrum.rst``: THD -70.7 dBc at typical
-against the transistors' -65.9 dBc, and -96.1 against -63.4 dBc at fast), and its lowpass gain is 0.01 to 0.13 dB
-under the transistors' at low frequency, the most at fast.
+Its parameters come from the model bench, which simulates lubiq_gm (extracted)
+with the bias and DAC over all 32 codes and the banks with the cells' loads on
+both ranges at each corner. The files are ``rtl/model/lubiq_typical.params``,
+``lubiq_slow.params`` and ``lubiq_fast.params``, written by ``make
+model-params``. The model meets the transistors' -3 dB frequency within 0.5 %
+at the trimmed codes and within 0.6 % at every code of both ranges at every
+corner (``make model-sweep``, ``doc/model_sweep.rst``). It has no noise,
+mismatch, offset, common-mode dynamics or even-order distortion, its
+third-order distortion comes from a fit of the cell alone
+(``doc/model_spectrum.rst``: THD -69.2 dBc at typical against the transistors'
+-66.6 dBc, and -75.0 against -65.6 dBc at fast), and its lowpass gain is 0.01
+to 0.12 dB under the transistors' at low frequency, the most at fast.
 
 To run it, compile it with the sequencer and give the parameter file of the
 corner::

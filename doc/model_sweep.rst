@@ -106,7 +106,9 @@ the model under Verilator on each range with about 230 tones of 0.1 mV, 1%
 apart from 0.3 to 3 times the range's nominal cutoff, at every code in turn
 after 20 us of settling, over a 0.5 ms window. The sum peaks near 3 mV, so the
 cubic term stays out. The transistors' cutoff at each code is read from the
-trim search of the bench run at that corner and range.
+trim of the bench run at that corner and range, which ``make model-params``
+runs over every code (``LUBIQ_MODEL_EVERY_CODE=1``); in the sign-off the
+model bench searches only for the trimmed code.
 
 The tables give the model's -3 dB frequency and its error from the
 transistors, from ``make model-sweep`` on this revision (lubiq_gm extracted,

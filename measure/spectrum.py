@@ -19,12 +19,16 @@ def _window(time, value, frequency, periods, count):
     return grid, np.interp(grid, time, value)
 
 
+def _phasor(grid, sampled, frequency):
+    """Complex amplitude of one frequency over an even grid of whole periods, by a single-bin DFT."""
+    return 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+
+
 def tone(time, value, frequency, periods, harmonic=1, points_per_period=256):
     """Amplitude of one harmonic over the last whole periods of a waveform, by a single-bin DFT."""
     count = int(periods * points_per_period * max(1, harmonic))
     grid, sampled = _window(time, value, frequency, periods, count)
-    phase = np.exp(-2j * np.pi * harmonic * frequency * grid)
-    return float(2 * abs(np.mean(sampled * phase)))
+    return float(abs(_phasor(grid, sampled, harmonic * frequency)))
 
 
 def mean(time, value, frequency, periods, points_per_period=256):
@@ -63,7 +67,7 @@ def residual_dbc(time, value, frequency, periods, points_per_period=256):
     the fundamental's rms: harmonics, a second tone, an oscillation or a drift alike."""
     count = int(periods * points_per_period)
     grid, sampled = _window(time, value, frequency, periods, count)
-    phasor = 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+    phasor = _phasor(grid, sampled, frequency)
     if abs(phasor) == 0:
         raise ValueError("the waveform has no fundamental")
     fundamental = np.real(phasor * np.exp(2j * np.pi * frequency * grid))

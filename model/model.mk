@@ -5,14 +5,15 @@ MODEL_RUNS    := build/model/runs
 
 .PHONY: model-params model-sweep model-spectrum
 
-# The model bench at both ranges of each corner, two runs at a time. Both runs
+# The model bench at both ranges of each corner, two runs at a time, with every
+# code in its trim for make model-sweep. Both runs
 # of a corner write the parameter file from the same block decks, so the two
 # copies must agree before one is committed.
 model-params: all
 	mkdir -p $(MODEL_RUNS) rtl/model
 	for corner in $(MODEL_CORNERS); do \
 	  start=$$(date +%s); \
-	  signoff sim signoff/lubiq.toml model --corner $$corner --samples 0 -j 2 \
+	  LUBIQ_MODEL_EVERY_CODE=1 signoff sim signoff/lubiq.toml model --corner $$corner --samples 0 -j 2 \
 	    --out $(MODEL_RUNS)/$$corner > $(MODEL_RUNS)/$$corner.log 2>&1 \
 	    || { echo "signoff sim model at $$corner exited $$?, see $(MODEL_RUNS)/$$corner.log"; exit 1; }; \
 	  grep '^model ' $(MODEL_RUNS)/$$corner.log; \

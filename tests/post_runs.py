@@ -19,9 +19,9 @@ def write_table(path, columns):
     pathlib.Path(path).write_text(text)
 
 
-def run(script, folder):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script)], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+def run(script, folder, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True,
+                          text=True, env=dict(os.environ, SIGNOFF_DIR=str(folder)))
 
 
 def wave_bench(script, table):

@@ -1,22 +1,13 @@
-import os
-import pathlib
-import re
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
+import post_runs
 from measure import loop
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 FREQ = np.logspace(2, 9, 141)
 
 
-def write(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+write = post_runs.write_table
 
 
 def two_pole(dc, first, second):
@@ -34,13 +25,10 @@ def probe_files(folder, case, name, gain):
     write(folder / f"i{case}{name}", {"frequency": FREQ, "i_re": current.real, "i_im": current.imag})
 
 
-def run(script, folder, *arguments):
-    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)))
+run = post_runs.run
 
 
-def figures(text):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+figures = post_runs.figures
 
 
 @pytest.mark.parametrize("order", [0, 1])

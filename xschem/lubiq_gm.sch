@@ -615,7 +615,8 @@ C {devices/lab_pin.sym} 2580 700 0 0 {name=l305 lab=nbias}
 C {devices/lab_pin.sym} 2620 670 0 1 {name=l306 lab=fas}
 C {devices/lab_pin.sym} 2620 700 0 1 {name=l307 lab=vss}
 C {devices/lab_pin.sym} 2620 730 0 1 {name=l308 lab=vss}
-T {1.6/2 on nbias: 2.5 uA\nthrough RLA} 2560 760 0 0 0.15 0.15 {}
+T {1.6/2 on nbias: 2.5 uA
+through RLA} 2560 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 700 0 0 {name=MPFL
 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -626,4 +627,6 @@ C {devices/lab_pin.sym} 2880 700 0 0 {name=l309 lab=ib}
 C {devices/lab_pin.sym} 2920 730 0 1 {name=l310 lab=fay}
 C {devices/lab_pin.sym} 2920 700 0 1 {name=l311 lab=vdd}
 C {devices/lab_pin.sym} 2920 670 0 1 {name=l312 lab=vdd}
-T {2/4 beside MPFA: the\n2.5 uA that RLA takes,\nso MFA keeps 5 uA} 2860 760 0 0 0.15 0.15 {}
+T {2/4 beside MPFA: the
+2.5 uA that RLA takes,
+so MFA keeps 5 uA} 2860 760 0 0 0.15 0.15 {}
