@@ -136,9 +136,9 @@ make check        # builds everything, runs signoff on every configuration in si
 
 `.ci/run` installs the Python packages and any missing system packages, checks
 that the tools are present, then runs `make check`. On a clean clone with an
-empty HOME, the whole `.ci/run` took 21 minutes on 8 cores: 11 minutes for the
-filter's rows, most of them in the 20 trimmed mismatch samples of the
-quad_saturation_mismatch, thd_mismatch and cutoff rows, 9 minutes for its
+empty HOME, the whole `.ci/run` took 17 minutes on 8 cores: 9.5 minutes for
+the filter's rows, most of them in the 20 trimmed mismatch samples of the
+quad_saturation_mismatch, thd_mismatch and cutoff rows, 6.5 minutes for its
 planted faults, and about a minute for the build, the leaves' configurations
 and the project's tests.
 
