@@ -12,8 +12,8 @@ from measure import loop, ngspice  # noqa: E402
 CODES = (0, 31)
 COMMON_MODE = ("cmbp", "cmlp")
 FOLLOWERS = ("fa1", "fb1", "fa2", "fb2", "fa3", "fb3")
-# hold low and high, then pin load 0 and 10 pF
-VCM_CASES = ("00", "01", "10", "11")
+# input common mode returned to vcm or held by a driving stage, hold low and high, pin load 0 and 10 pF
+VCM_CASES = tuple(f"{drive}{hold}{load}" for drive in (0, 1) for hold in (0, 1) for load in (0, 1))
 
 
 def margin(folder, case, name):

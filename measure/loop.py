@@ -40,6 +40,11 @@ def phase_margin(freq, gain):
 
     A loop whose |T| stays below one over the whole sweep can't oscillate
     while its open-loop plant is stable, and is given the full 180 degrees.
+
+    A resonance of the plant with |T| far above one can turn the phase a whole
+    circle forward before the crossing, which would read as a margin above 180
+    degrees. The margin is the angle between T and -1 at the crossing, so whole
+    turns forward are taken off. Turns back are lag and are kept.
     """
     freq, gain = np.asarray(freq, float), np.asarray(gain, complex)
     if freq.shape != gain.shape or len(freq) < 3 or not np.all(np.diff(freq) > 0):
@@ -60,7 +65,10 @@ def phase_margin(freq, gain):
     logs = np.log(magnitude[[lower, upper]])
     share = logs[0] / (logs[0] - logs[1])
     crossing = phase[lower] + share * (phase[upper] - phase[lower])
-    return float(180 + crossing)
+    margin = 180 + crossing
+    while margin > 180:
+        margin -= 360
+    return float(margin)
 
 
 def unity_frequency(freq, gain):

@@ -40,8 +40,8 @@ def test_stability_takes_the_worst_loop(tmp_path, order):
         probe_files(tmp_path, code, "cmlp", strong)
         for name in ("fa1", "fb1", "fa2", "fb2", "fa3", "fb3"):
             probe_files(tmp_path, code, name, low if name == ("fa2" if order else "fb3") else strong)
-    for case in ("00", "01", "10", "11"):
-        probe_files(tmp_path, case, "", weak if case == ("11" if order else "00") else strong)
+    for case in ("000", "001", "010", "011", "100", "101", "110", "111"):
+        probe_files(tmp_path, case, "", weak if case == ("011" if order else "100") else strong)
     done = run("stability_post.py", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)

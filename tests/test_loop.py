@@ -65,6 +65,27 @@ def test_positive_feedback_gives_negative_margin():
     assert loop.phase_margin(FREQ, -two_pole(FREQ, 1000, 1e3, 1e6)) < 0
 
 
+def all_pass(freq, centre, q, forward):
+    """A whole turn of phase at unit gain about centre, forward (poles in the right half plane) or back (zeros there)."""
+    s = 2j * np.pi * freq
+    w = 2 * np.pi * centre
+    left, right = s ** 2 + s * w / q + w ** 2, s ** 2 - s * w / q + w ** 2
+    return left / right if forward else right / left
+
+
+def test_whole_turn_forward_before_the_crossing_is_taken_off():
+    # the two-pole loop of 51.8 degrees, turned a whole circle forward at 2 kHz, where |T| is near 450
+    gain = two_pole(FREQ, 1000, 1e3, 1e6) * all_pass(FREQ, 2e3, 2, forward=True)
+    assert np.degrees(np.unwrap(np.angle(gain)))[FREQ < 1e5].max() > 180
+    assert loop.phase_margin(FREQ, gain) == pytest.approx(51.8, abs=0.3)
+    assert loop.unity_frequency(FREQ, gain) == pytest.approx(786e3, rel=0.01)
+
+
+def test_whole_turn_back_before_the_crossing_is_kept():
+    gain = two_pole(FREQ, 1000, 1e3, 1e6) * all_pass(FREQ, 2e3, 2, forward=False)
+    assert loop.phase_margin(FREQ, gain) == pytest.approx(51.8 - 360, abs=0.3)
+
+
 def test_loop_below_one_everywhere():
     gain = two_pole(FREQ, 0.8, 1e3, 1e6)
     assert loop.phase_margin(FREQ, gain) == 180.0
