@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Wake at the trimmed code: 100 mV differential held at the input, enable raised, output settling into 1%."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -17,12 +18,21 @@ COMMON_MODES = ("v(vcm)", "bp_cm", "lp_cm")
 # held common modes are read this long before it.
 HELD_LEAD = 10e-9
 
+INPUTS = ["vinp inp_s vcm dc 0.05", "vinn inn_s vcm dc -0.05"]
+# A driving stage that holds the inputs' common mode exactly at vcm and takes vcm
+# at one gate, so the pin carries 50 fF and no current
+STAGE_INPUTS = ["ecm cm_stage 0 vcm 0 1", "cgate vcm 0 50f",
+                "vinp inp_s cm_stage dc 0.05", "vinn inn_s cm_stage dc -0.05"]
+
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", action="store_true", help="inputs' common mode held by a driving stage")
+    stage = parser.parse_args().stage
     corner = lubiq_bench.corner()
     code, _, _ = lubiq_bench.trim(corner)
 
-    inputs = ["vinp inp_s vcm dc 0.05", "vinn inn_s vcm dc -0.05"]
+    inputs = STAGE_INPUTS if stage else INPUTS
     control = ["let vout = v(outp) - v(outn)",
                "let bp_cm = (v(bpp) + v(bpn)) / 2", "let lp_cm = (v(outp) + v(outn)) / 2",
                "wrdata wake_wave vout v(vcm) bp_cm lp_cm v(xip.bias_en) v(xip.hold) v(ready)"]

@@ -118,11 +118,17 @@ The fast process at 85 C with a 1.62 V supply is held by own rows as well
 (function_low_supply and the two saturation rows).
 
 Every figure assumes the source and load of the benches. Each input is driven
-from 1 kOhm, with its common mode taken from ``vcm``. Each output carries
-0.2 pF and no resistive load. ``vcm`` carries up to 10 pF (the stability row
-covers 0 and 10 pF), and must not be loaded resistively, since the banks
-charge from it during hold. The logic inputs are full-swing CMOS, driven
-through 100 Ohm with 1 ns edges, and the clock is 10 MHz.
+from 1 kOhm, and the inputs' common mode can be set in either of two ways:
+
+- returned to ``vcm`` through the sources, as in most benches, or
+- held at ``vcm`` by the driving stage's own common-mode loop, which takes
+  ``vcm`` at a gate and draws no current from it (rows function_stage and
+  wake_stage, and the vcm follower's phase margin).
+
+``vcm`` may carry 0 to 10 pF besides, and must not be loaded resistively,
+since the banks charge from it during hold. Each output carries 0.2 pF and no
+resistive load. The logic inputs are full-swing CMOS, driven through 100 Ohm
+with 1 ns edges, and the clock is 10 MHz.
 
 Trim state
 ----------
@@ -576,7 +582,10 @@ at codes 0 and 31 or over all 32 codes as stated.
      - +17.5
      - +1 or more
    * - vcm follower phase margin
-     - banks held and released, pin load 0 and 10 pF
+     - code 16, banks held and released, 0 and 10 pF on ``vcm``, with the
+       inputs' common mode returned to ``vcm`` through 1 kOhm a side or held
+       by a driving stage (then only the CMFB reference gates, the hold
+       switches and the wiring besides)
      - 63.0 deg
      - 63.6 deg
      - 61.1 deg

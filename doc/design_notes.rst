@@ -680,3 +680,45 @@ A planted fault that hid in whole periods
    and the tone (``spectrum.residual_dbc``), and row function_residual
    (-40 dBc at most) takes the fault, at +25.3 dBc against -78.6 to -80.1
    dBc without it.
+
+Seventh cut
+-----------
+
+vcm follower unstable with only gates on vcm
+   The vcm follower is a single-stage amplifier, so vcm is its dominant pole.
+   The benches returned the input sources to vcm, which hung G1's input gates
+   on vcm through the two 1 kOhm sources, and the loop kept 61 to 64 degrees.
+   A driving stage that holds the inputs' common mode with its own loop and
+   takes vcm at a gate leaves vcm with the CMFB reference gates, the hold
+   switches and the wire estimates once hold falls. The unity gain then
+   reached 108 MHz at typical (126 MHz at fast), beyond the mirror poles at
+   d1, d2 and n5, and the loop had -36 to -38 degrees at every corner with
+   nothing on the pin. In the function row with a driving stage (a 5 MHz
+   common-mode loop, 50 fF on vcm) vcm oscillated with 1.16 V peak to peak
+   and the gain at 100 kHz read -1.82 dB at typical (``signoff sim
+   signoff/lubiq.toml function_stage --corner typical``).
+
+   Three 30 x 30 um MIM units on vcm inside lubiq_dac (CC1 to CC3, 5.5 pF)
+   now set the dominant pole. An ideal capacitor on vcm sized them first, from
+   the stability decks: at fast 4 pF gave 52.0 degrees, 5 pF 56.9 and 6 pF
+   60.5 with nothing on the pin. With the units the margin with nothing on
+   the pin is 61.4, 66.4 and 56.0 degrees at typical, slow and fast, and it
+   grows with the load (at fast 57.0 degrees at 0.2 pF, 59.9 at 1 pF, 62.9
+   at 2 pF and 76.4 at 10 pF). The units add to the charge that the follower
+   brings up during hold, and at slow vcm and the bank tops come within 1% in
+   2.14 us on 500 kHz and 1.92 us on 1 MHz (2.12 and 1.89 us before), inside
+   the counts of 24 and 22 clocks. function_stage reads -0.46 dB at typical,
+   as the function row does. With the stage's common mode following vcm
+   exactly (wake_stage), the output had settled at 54 mV instead of 95 mV
+   and was not within 1% by 19 us on either range at typical; it now wakes
+   in 4.73 and 3.52 us, as in the wake rows.
+
+   The bench had missed the fault at fast and on the 1 MHz range even in the
+   driving-stage case. There a resonance of the loop near 2 MHz, with |T|
+   near 100, turned the phase a whole circle forward, and the margin read
+   322 degrees. ``measure.loop.phase_margin`` now takes whole forward turns
+   off, because the margin is the angle between T and -1 at the crossing.
+   The stability deck keeps the driving-stage case (a controlled copy of vcm
+   behind the input sources, 0 and 10 pF on the pin, hold high and low, both
+   ranges) in row stability_vcm, and the function and wake benches run in
+   that arrangement as the own rows function_stage and wake_stage.

@@ -109,7 +109,8 @@ and the other cells as schematics with wire estimates.
      - The follower's feedback input is a cell pin joined in lubiq_core, where
        a Tian probe breaks it. The pin load is limited to 10 pF.
      - stability_vcm (own row), hold high and low, pin load 0 and 10 pF,
-       both ranges
+       inputs' common mode returned to vcm or held by a driving stage, both
+       ranges
      - met at all three corners
    * - V2
      - The noise budget took the top code's overdrives. At fast the trimmed
@@ -589,3 +590,27 @@ netlist. The findings, and what was done with each in the fifth cut:
 
 The split rows cost the Va follower loop some margin, 49.5 degrees at fast on
 the 1 MHz range against 53.6 with the old layout (stability_fvf, limit 45).
+
+Driving-stage common mode
+-------------------------
+
+The sixth cut was run with the inputs' common mode held by a driving stage
+that takes ``vcm`` at a gate, so that only gates loaded ``vcm``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 15 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - H1
+     - With only gates on vcm the vcm follower had -36 to -38 degrees at
+       every corner, and vcm oscillated.
+     - high
+     - Three 30 x 30 um MIM units on vcm in lubiq_dac.
+     - stability_vcm, function_stage, wake_stage
+     - fixed

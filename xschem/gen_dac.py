@@ -41,6 +41,9 @@ MIRROR_L = 8
 # follower output mirror ratio
 OUTPUT_UNITS = 8
 
+# vcm compensation, 30 x 30 um MIM units
+COMPENSATION_UNITS = 3
+
 
 def poly_resistance(width, length, temp=27.0):
     """Resistance of one res_high_po device as the kit model computes it."""
@@ -183,6 +186,15 @@ def build():
                   f"unit {unit} of {OUTPUT_UNITS}: slew {OUTPUT_UNITS} x 10 uA, 47 uA at ss, -40 C")
         sheet.mos("nfet_01v8", f"MON{unit}", x, 300, 2, 1, "vcm", "n5", "vss", "vss",
                   f"unit {unit} of {OUTPUT_UNITS}")
+
+    # compensation
+    sheet.text("vcm compensation", x0 + 5500, 550, size=0.3)
+    for unit in range(1, COMPENSATION_UNITS + 1):
+        sheet.mim(f"CC{unit}", x0 + 5000 + unit * 500, 700, 30, 30, "vcm", "vss",
+                  f"unit {unit} of {COMPENSATION_UNITS}: the dominant pole when vcm carries only gates")
+    sheet.text("Once hold falls vcm carries only the CMFB reference gates, and the follower's unity gain\n"
+               "passed 100 MHz, beyond the mirror poles at d1, d2 and n5. 5.5 pF keeps 57 degrees at fast.",
+               x0 + 5500, 900)
 
     # power-down
     sheet.text("Power-down switches", x0, 900, size=0.4)

@@ -101,12 +101,14 @@ class Schematic:
         if note:
             self.text(note, x + 30, y - 10)
 
-    def mim(self, name, x, y, width, length, top, bottom):
+    def mim(self, name, x, y, width, length, top, bottom, note=None):
         self._instance(
             "sky130_fd_pr/cap_mim_m3_1.sym", x, y,
             f"name={name} model=cap_mim_m3_1 W={width} L={length} MF=1 spiceprefix=X",
         )
         self._pins(MIM_PINS, {"c0": top, "c1": bottom}, x, y)
+        if note:
+            self.text(note, x + 30, y - 10)
 
     # Ideal capacitor, used only for wire estimates until the cell is drawn
     def wire_cap(self, name, x, y, net, value, ground="vss", note=None):

@@ -42,7 +42,7 @@ transconductor lubiq_gm is the extracted layout in all three filter positions;
 the bias, the DAC and the banks are schematics with estimated wire loads.
 Trimmed rows use the code that each bench finds at its own corner (15, 20
 and 9 on the 500 kHz range and 15, 19 and 10 on 1 MHz at typical, slow and
-fast); function, power and
+fast); function, function_stage, power and
 range_change run at code 16, untrimmed. Corners: typical (tt, 1.8 V, 27 C),
 slow (ss, 1.62 V, -40 C, high R and C), fast (ff, 1.98 V, 85 C, low R and C);
 the rows named low_supply run at ff, 85 C, 1.62 V, and the rows named skew at
@@ -51,7 +51,10 @@ way through the kit's own process parameters. A dash is a corner where the
 row does not run. The own rows cm_loop_polarity, stability_vcm,
 range_change, wake_release, thd_mismatch, the saturation, skew and
 low-supply rows, va_loop_saturation, quad_saturation_mismatch, f3db_supply,
-stopband and function_residual come from the design reviews. model_f3db
+stopband and function_residual come from the design reviews, and
+function_stage and wake_stage hold the function and wake rows with the
+inputs' common mode held at `vcm` by a driving stage, so that only gates load
+`vcm`. model_f3db
 compares the model with the transistors at the trimmed code; the logic and
 flow rows run once, on the sequencer's RTL and its routed block.
 
@@ -175,10 +178,10 @@ Longer runs are make targets outside CI, with their results recorded in
 
 | Pin | Dir | Function |
 |---|---|---|
-| `inp inn` | in | differential input, common mode at `vcm`, from up to 1 kOhm a side |
+| `inp inn` | in | differential input from up to 1 kOhm a side, its common mode returned to `vcm` or held at `vcm` by the driving stage |
 | `outp outn` | out | LP output, for a high-impedance load of up to 0.2 pF a side |
 | `bpp bpn` | out | BP node, observation only |
-| `vcm` | out | common-mode reference for the driving stage, at most 10 pF of load |
+| `vcm` | out | common-mode reference for the driving stage, 0 to 10 pF of load |
 | `code[4:0]` | in | tuning code, 0 for the lowest cutoff |
 | `range_1m` | in | 1 selects the 1 MHz range |
 | `en rst_n clk` | in | wake request, reset (active low), 10 MHz clock |
