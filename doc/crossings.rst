@@ -466,7 +466,7 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_fvf = 61.32 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 61.48 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -476,17 +476,17 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - stability_vcm = 63.59 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 66.36 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_cmfb = 52.65 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 52.71 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_fvf = 47.34 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 47.4 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -496,17 +496,17 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - stability_vcm = 65.29 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 60.29 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_cmfb = 81.61 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 81.78 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_fvf = 53.72 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 53.87 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -516,17 +516,17 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - stability_vcm = 64.33 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 59.73 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_cmfb = 72.3 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 72.47 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_fvf = 57.29 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 57.71 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -536,17 +536,17 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - stability_vcm = 60.22 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 62.82 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_cmfb = 70.23 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_cmfb = 70.38 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_fvf = 53.79 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_fvf = 54.16 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - lubiq_gm
      - stability, 500 kHz
@@ -556,12 +556,12 @@
    * - lubiq_gm
      - stability, 1000 kHz
      - fast_low_supply_high_rc (ff, 85 C, 1.62 V, high R and C)
-     - stability_vcm = 61.39 deg (lubiq_gm extracted, other blocks schematic)
+     - stability_vcm = 63.84 deg (lubiq_gm extracted, other blocks schematic)
      - met (limit at least 45)
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k = 4.637 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k = 4.636 us (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 10)
    * - banks and hold
      - wake, 1000 kHz
@@ -571,7 +571,7 @@
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_500k_stretch = 4.637 us (lubiq_gm extracted, other blocks schematic)
+     - wake_500k_stretch = 4.636 us (lubiq_gm extracted, other blocks schematic)
      - stretch bar met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 1000 kHz
@@ -581,7 +581,7 @@
    * - banks and hold
      - wake, 500 kHz
      - slow (ss, -40 C, 1.62 V, high R and C)
-     - wake_release = 0.8745 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.8779 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 20 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
@@ -606,7 +606,7 @@
    * - banks and hold
      - wake, 1000 kHz
      - fast_low_supply (ff, 85 C, 1.62 V, low R and C)
-     - wake_release = 0.07306 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.07305 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 11 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
@@ -631,7 +631,7 @@
    * - banks and hold
      - wake, 1000 kHz
      - slow_low_rc (ss, -40 C, 1.62 V, low R and C)
-     - wake_release = 0.2512 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.251 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 6 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz
@@ -656,7 +656,7 @@
    * - banks and hold
      - wake, 500 kHz
      - fast_high_rc (ff, 85 C, 1.98 V, high R and C)
-     - wake_release = 0.04153 mV (lubiq_gm extracted, other blocks schematic)
+     - wake_release = 0.0415 mV (lubiq_gm extracted, other blocks schematic)
      - met at code 26 (limit at most 5)
    * - banks and hold
      - wake, 500 kHz

@@ -178,10 +178,10 @@ met. The trim keeps at least five codes at both ends, the least quad headroom
 is 46.8 mV at the slow corner, the least device margin 19.4 mV (the Vb
 follower at ff, 1.62 V), the Va follower and shunt keep 35.6 mV or more, the
 cutoff at the trimmed code stays within 2.3% over the supply, the reference
-starts within 2.4 us, the Va and Vb loops keep 47.3 degrees or more, and both
-wake stretch bars are met (4.64 to 4.70 us on 500 kHz, 3.47 to 3.51 us on 1
-MHz). The table is from the sixth cut, and ``make -j 6 crossings`` took 33
-minutes beside other runs. An earlier run, with 2.3% DAC steps, ran out of
+starts within 2.4 us, the Va and Vb loops keep 47.4 degrees or more, the vcm
+follower 59.7 degrees or more with only gates on vcm, and both wake stretch
+bars are met (4.64 to 4.70 us on 500 kHz, 3.47 to 3.51 us on 1 MHz). The
+table is from the seventh cut, and ``make -j 7 crossings`` took 31 minutes. An earlier run, with 2.3% DAC steps, ran out of
 code at the two fast crossings with high R and C (see below). The function and
 saturation decks at ff, 85 C, 1.62 V are kept as own rows of the sign-off.
 
