@@ -201,7 +201,7 @@ Performance
      - transistors (trim)
    * - -3 dB frequency error, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -1.44 to +1.37 %
+     - -1.31 to +1.39 %
      -
      -
      - +-5 %
@@ -245,7 +245,7 @@ Performance
      - transistors (thd)
    * - THD, mismatch
      - 20 fixed-seed samples at typical, each trimmed
-     - -57.2 dBc at worst
+     - -58.0 dBc at worst
      -
      -
      - -35 dBc
@@ -271,6 +271,15 @@ Performance
      - -0.80 dB
      - +-1 dB
      - transistors (function)
+   * - Gain at 100 kHz after ready, driving stage
+     - code 16 (untrimmed), 500 kHz range, with the sequencer, the inputs'
+       common mode held at ``vcm`` by a driving stage with a 5 MHz loop,
+       50 fF on ``vcm``
+     - -0.46 dB
+     - -0.52 dB
+     - -0.35 dB
+     - +-1 dB (own row)
+     - transistors (function_stage)
    * - Wake, 500 kHz range
      - ``en`` to 1 % of final, trimmed
      - 4.73 us
@@ -285,10 +294,18 @@ Performance
      - 3.53 us
      - 10 us (stretch 5 us)
      - transistors (wake)
+   * - Wake, driving stage
+     - as above, the inputs' common mode held exactly at ``vcm`` by a
+       driving stage, 50 fF on ``vcm``, 500 kHz and 1 MHz
+     - 4.73, 3.52 us
+     - 4.64, 3.48 us
+     - 4.76, 3.53 us
+     - 10 us (own row)
+     - transistors (wake_stage)
    * - Output at hold release
      - 100 mV differential applied, both ranges, trimmed
      - 0.10 mV
-     - 0.87 mV
+     - 0.88 mV
      - 0.04 mV
      - 5 mV (own row)
      - transistors (wake)
@@ -333,8 +350,8 @@ fast 35 uV and 142 uV. ngspice has no periodic noise analysis, so these are
 .noise results at the operating point after ready.
 
 Over the 20 mismatch samples of the THD row the differential output offset
-has a mean of +1.2 mV and a standard deviation of 9.1 mV (-12.9 to +18.4 mV),
-and the output common mode lies between 1.018 and 1.057 V (mean 1.034 V).
+has a mean of +0.5 mV and a standard deviation of 6.4 mV (-11.6 to +11.3 mV),
+and the output common mode lies between 1.014 and 1.059 V (mean 1.032 V).
 
 .. figure:: thd.png
 
@@ -420,8 +437,9 @@ later in use.
      -
 
 Each count covers the time at the slow corner for the reference to start and
-``vcm`` to bring the bank tops within 1 % of their held value (2.18 us on
-500 kHz and 1.98 us on 1 MHz), plus 10 %. While ``hold`` is high the vcm
+``vcm`` to bring the bank tops within 1 % of their held value, plus 10 %. In
+the sign-off run of this revision that time is 2.14 us on 500 kHz and 1.92 us
+on 1 MHz (bench wake, slow, trimmed). While ``hold`` is high the vcm
 follower runs at three times its tail current to charge the banks. After
 ``ready`` the output settles into 1 % within about 2.1 us on 500 kHz and
 1.1 us on 1 MHz.
@@ -565,15 +583,15 @@ at codes 0 and 31 or over all 32 codes as stated.
      - 0 mV or more
    * - CMFB phase margin
      - whole filter, codes 0 and 31, both ranges
-     - 74.0 deg
+     - 74.2 deg
      - 96.2 deg
-     - 52.9 deg
+     - 53.0 deg
      - 45 deg
    * - Follower phase margin, Va and Vb
      - whole filter, codes 0 and 31, both ranges
-     - 50.9 deg
-     - 61.3 deg
-     - 48.9 deg
+     - 51.2 deg
+     - 61.5 deg
+     - 49.0 deg
      - 45 deg
    * - Common-mode DC loop gain
      - worse of the two integrators
@@ -586,13 +604,13 @@ at codes 0 and 31 or over all 32 codes as stated.
        inputs' common mode returned to ``vcm`` through 1 kOhm a side or held
        by a driving stage (then only the CMFB reference gates, the hold
        switches and the wiring besides)
-     - 63.0 deg
-     - 63.6 deg
-     - 61.1 deg
+     - 61.4 deg
+     - 66.4 deg
+     - 56.0 deg
      - 45 deg
 
 Over the 20 mismatch samples at slow, each trimmed, the quads' own devices in
-the extracted cells keep at least 22.4 mV (row quad_saturation_mismatch, at the
+the extracted cells keep at least 23.1 mV (row quad_saturation_mismatch, at the
 trimmed code and code 31, both input peaks). The least device margin is the Va
 shunt's at slow, 35.6 mV, and the Vb follower's at fast, 19.8 mV at code 31.
 The Va shunt's gate sits 0.1 V under the follower's drain (design notes,

@@ -711,7 +711,12 @@ vcm follower unstable with only gates on vcm
    as the function row does. With the stage's common mode following vcm
    exactly (wake_stage), the output had settled at 54 mV instead of 95 mV
    and was not within 1% by 19 us on either range at typical; it now wakes
-   in 4.73 and 3.52 us, as in the wake rows.
+   in 4.73 and 3.52 us, as in the wake rows. Each unit takes a mismatch
+   draw of the kit's MIM model, so the 20 fixed-seed samples fall
+   differently on the devices after it. In ``signoff run`` the mismatch rows
+   moved within their limits: THD -57.96 dBc at worst (was -57.23), the
+   quads' least overdrive 23.1 mV (was 22.4) and the cutoffs within -1.31 to
+   +1.39%.
 
    The bench had missed the fault at fast and on the 1 MHz range even in the
    driving-stage case. There a resonance of the loop near 2 MHz, with |T|

@@ -443,8 +443,8 @@ findings, and what was done with each before sign-off:
        20 samples moved from 21.0 to 22.0 mV (sigma 10.7 to 9.8 mV), so
        the pair is not the main term; MFB and MR1 stay at their size,
        because 16/4 followers cost the Va loop its margin (G8 layout, 43.8
-       degrees). In the sixth cut the least overdrive over the 20
-       samples is 22.4 mV
+       degrees). On this revision the least overdrive over the 20
+       samples is 23.1 mV
    * - F9
      - The integrators' common modes sit 10 to 33 mV off vcm by corner, and
        the BP offset comes straight off b of G2 and G3.

@@ -74,8 +74,8 @@ the two NMOS flavours' thresholds (doc/design_notes.rst, fifth cut).
 |---|---|---|---|---|---|---|
 | f3db_500k | -5 to 5 % | -1.144 | 1.413 | -1.119 | - | met |
 | f3db_1m | -5 to 5 % | -1.322 | -0.2161 | -0.2638 | - | met |
-| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.442 to 1.193 | met |
-| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.369 to 1.365 | met |
+| f3db_500k_mismatch | -5 to 5 % | - | - | - | -1.171 to 1.385 | met |
+| f3db_1m_mismatch | -5 to 5 % | - | - | - | -1.312 to 1.363 | met |
 | trim_span_500k | >= 2 codes | 15 | 11 | 9 | - | met |
 | trim_span_1m | >= 2 codes | 15 | 12 | 10 | - | met |
 | peaking_500k | <= 1.0 dB | 0 | 0 | 0 | - | met |
@@ -85,15 +85,15 @@ the two NMOS flavours' thresholds (doc/design_notes.rst, fifth cut).
 | noise | <= 200 uV | 124.5 | 100.9 | 146.1 | - | met |
 | power | <= 1000 uW | 795.3 | - | - | - | met |
 | powerdown | <= 2 uA | - | - | 0.1827 | - | met |
-| wake_500k | <= 10 us | 4.732 | 4.637 | 4.759 | - | met |
+| wake_500k | <= 10 us | 4.732 | 4.636 | 4.759 | - | met |
 | wake_1m | <= 10 us | 3.522 | 3.479 | 3.531 | - | met |
-| wake_500k_stretch (stretch) | <= 5 us | 4.732 | 4.637 | 4.759 | - | stretch, met |
+| wake_500k_stretch (stretch) | <= 5 us | 4.732 | 4.636 | 4.759 | - | stretch, met |
 | wake_1m_stretch (stretch) | <= 5 us | 3.522 | 3.479 | 3.531 | - | stretch, met |
 | function_typical | -1 to 1 dB | -0.4642 | - | - | - | met |
 | function | -1 to 1 dB | -0.4642 | -0.5178 | -0.3514 | - | met |
 | quad_saturation | >= 0 mV | 67.65 | 46.8 | 73.44 | - | met |
-| stability_cmfb | >= 45 deg | 74.01 to 87.89 | 96.19 to 98.15 | 52.87 to 79.93 | - | met |
-| stability_fvf | >= 45 deg | 50.87 to 56.17 | 61.32 to 62.24 | 48.92 to 55.39 | - | met |
+| stability_cmfb | >= 45 deg | 74.19 to 87.89 | 96.19 to 98.18 | 52.95 to 79.96 | - | met |
+| stability_fvf | >= 45 deg | 51.17 to 56.39 | 61.48 to 62.36 | 48.96 to 55.48 | - | met |
 | startup | <= 3 us | 1.862 | 2.126 | 1.749 | - | met |
 | model_f3db | -3 to 3 % | -0.4145 to -0.09295 | -0.1137 to 0.1946 | -0.4533 to -0.02239 | - | met |
 | logic_bench | <= 0 failures | 0 | - | - | - | met |
@@ -105,16 +105,18 @@ the two NMOS flavours' thresholds (doc/design_notes.rst, fifth cut).
 | flow_hold_fast | >= 0 ns | 0.1031 | - | - | - | met |
 | cm_loop_polarity | >= 1 V/V | 9.456 to 9.456 | 3.382 to 3.382 | 17.54 to 17.54 | - | met |
 | function_residual | <= -40 dBc | -80.07 | -78.63 | -80.02 | - | met |
-| stability_vcm | >= 45 deg | 63.01 to 63.44 | 63.59 to 64.07 | 61.09 to 61.54 | - | met |
+| stability_vcm | >= 45 deg | 61.4 to 61.7 | 66.36 to 66.71 | 55.99 to 56.15 | - | met |
+| function_stage | -1 to 1 dB | -0.4642 | -0.5178 | -0.3514 | - | met |
+| wake_stage | <= 10 us | 3.522 to 4.732 | 3.479 to 4.636 | 3.531 to 4.759 | - | met |
 | range_change | -1 to 1 dB | -0.4462 | - | - | - | met |
-| wake_release | <= 5 mV | 0.1025 to 0.1026 | 0.8119 to 0.8745 | 0.03671 to 0.03872 | - | met |
+| wake_release | <= 5 mV | 0.1025 to 0.1025 | 0.8151 to 0.8779 | 0.03668 to 0.03869 | - | met |
 | function_low_supply | -1 to 1 dB | - | - | -0.806 | - | met |
 | quad_saturation_low_supply | >= 0 mV | - | - | 71.22 | - | met |
 | device_saturation | >= 0 mV | 77.2 | 35.62 | 19.76 | - | met |
 | device_saturation_low_supply | >= 0 mV | - | - | 19.4 | - | met |
 | va_loop_saturation | >= 25 mV | 77.2 | 35.62 | 112.9 | - | met |
-| thd_mismatch | <= -35 dBc | - | - | - | -68.06 to -57.23 | met |
-| quad_saturation_mismatch | >= 0 mV | - | - | - | 22.42 to 59.79 | met |
+| thd_mismatch | <= -35 dBc | - | - | - | -75.56 to -57.96 | met |
+| quad_saturation_mismatch | >= 0 mV | - | - | - | 23.11 to 49.03 | met |
 | f3db_supply | -2.5 to 2.5 % | -0.5519 to -0.5105 | 1.321 to 1.378 | -2.198 to -2.107 | - | met |
 | stopband | -3 to 3 dB | -0.6143 to 0.1986 | -0.2019 to 0.4428 | -1.001 to -0.03737 | - | met |
 | quad_saturation_skew | >= 0 mV | - | 1.254 to 92.54 | - | - | met |
@@ -139,9 +141,9 @@ make check        # builds everything, runs signoff on every configuration in si
 
 `.ci/run` installs the Python packages and any missing system packages, checks
 that the tools are present, then runs `make check`. On a clean clone with an
-empty HOME, the whole `.ci/run` took 17 minutes on 8 cores: 9.5 minutes for
+empty HOME, the whole `.ci/run` took 21 minutes on 8 cores: 13.5 minutes for
 the filter's rows, most of them in the 20 trimmed mismatch samples of the
-quad_saturation_mismatch, thd_mismatch and cutoff rows, 6.5 minutes for its
+quad_saturation_mismatch, thd_mismatch and cutoff rows, 7 minutes for its
 planted faults, and about a minute for the build, the leaves' configurations
 and the project's tests.
 
