@@ -193,7 +193,7 @@ def build():
         sheet.mim(f"CC{unit}", x0 + 5000 + unit * 500, 700, 30, 30, "vcm", "vss",
                   f"unit {unit} of {COMPENSATION_UNITS}: the dominant pole when vcm carries only gates")
     sheet.text("Once hold falls vcm carries only the CMFB reference gates, and the follower's unity gain\n"
-               "passed 100 MHz, beyond the mirror poles at d1, d2 and n5. 5.5 pF keeps 57 degrees at fast.",
+               "passed 100 MHz, beyond the mirror poles at d1, d2 and n5. 5.5 pF keeps 56 degrees at fast.",
                x0 + 5500, 900)
 
     # power-down
