@@ -67,7 +67,7 @@ alter vcode0 dc = 0
 foreach drive 0 1
   let ohms = 1m + $drive * 1t
   alter rreturn = ohms
-  let ohms = 1t - $drive * 1t + 1m
+  let ohms = 1m + (1 - $drive) * 1t
   alter rstage = ohms
   foreach hold 0 1
     let level = const.hi * $hold

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Wake at the trimmed code: 100 mV differential held at the input, enable raised, output settling into 1%."""
 
-import argparse
 import sys
 
 import numpy as np
@@ -25,24 +24,28 @@ STAGE_INPUTS = ["ecm cm_stage 0 vcm 0 1", "cgate vcm 0 50f",
                 "vinp inp_s cm_stage dc 0.05", "vinn inn_s cm_stage dc -0.05"]
 
 
+def run(corner, code, inputs, name):
+    """The transient of one input arrangement; its wave as read back."""
+    control = ["let vout = v(outp) - v(outn)",
+               "let bp_cm = (v(bpp) + v(bpn)) / 2", "let lp_cm = (v(outp) + v(outn)) / 2",
+               f"wrdata {name}_wave vout v(vcm) bp_cm lp_cm v(xip.bias_en) v(xip.hold) v(ready)"]
+    text = lubiq_bench.sequenced_deck(corner, "Lubiq wake at the trimmed code", control, code, inputs, EN_AT, STOP)
+    ngspice.run(text, corner.folder, name, minutes=25)
+    return ngspice.read_table(corner.folder / f"{name}_wave")
+
+
+def final_value(wave, name):
+    return float(np.mean(wave[name][wave["time"] >= STOP - FINAL_WINDOW]))
+
+
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", action="store_true", help="inputs' common mode held by a driving stage")
-    stage = parser.parse_args().stage
     corner = lubiq_bench.corner()
     code, _, _ = lubiq_bench.trim(corner)
 
-    inputs = STAGE_INPUTS if stage else INPUTS
-    control = ["let vout = v(outp) - v(outn)",
-               "let bp_cm = (v(bpp) + v(bpn)) / 2", "let lp_cm = (v(outp) + v(outn)) / 2",
-               "wrdata wake_wave vout v(vcm) bp_cm lp_cm v(xip.bias_en) v(xip.hold) v(ready)"]
-    text = lubiq_bench.sequenced_deck(corner, "Lubiq wake at the trimmed code", control, code, inputs, EN_AT, STOP)
-    ngspice.run(text, corner.folder, "wake", minutes=25)
-    wave = ngspice.read_table(corner.folder / "wake_wave")
+    wave = run(corner, code, INPUTS, "wake")
     time, vout = wave["time"], wave["vout"]
-    final_window = time >= STOP - FINAL_WINDOW
-    final = float(np.mean(vout[final_window]))
-    vcm_final = float(np.mean(wave["v(vcm)"][final_window]))
+    final = final_value(wave, "vout")
+    vcm_final = final_value(wave, "v(vcm)")
 
     # Sequencer edges
     half = corner.vdd / 2
@@ -68,8 +71,13 @@ def main():
     lubiq_bench.say("top_short_pct", top_short * 100)
     lubiq_bench.say("final_mv", final * 1e3)
     lubiq_bench.say("settle_us", settle.settling_time(time, vout, EN_AT, final) * 1e6)
-    return 0
 
+    # Same code, inputs' common mode held by the driving stage
+    stage = run(corner, code, STAGE_INPUTS, "wake_stage")
+    stage_final = final_value(stage, "vout")
+    lubiq_bench.say("stage_final_mv", stage_final * 1e3)
+    lubiq_bench.say("stage_settle_us", settle.settling_time(stage["time"], stage["vout"], EN_AT, stage_final) * 1e6)
+    return 0
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -301,7 +301,7 @@ Performance
      - 4.64, 3.48 us
      - 4.76, 3.53 us
      - 10 us (own row)
-     - transistors (wake_stage)
+     - transistors (wake)
    * - Output at hold release
      - 100 mV differential applied, both ranges, trimmed
      - 0.10 mV
