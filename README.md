@@ -141,9 +141,9 @@ make check        # builds everything, runs signoff on every configuration in si
 
 `.ci/run` installs the Python packages and any missing system packages, checks
 that the tools are present, then runs `make check`. On a clean clone with an
-empty HOME, the whole `.ci/run` took 21 minutes on 8 cores: 13.5 minutes for
+empty HOME, the whole `.ci/run` took 25 minutes on 8 cores: 15.5 minutes for
 the filter's rows, most of them in the 20 trimmed mismatch samples of the
-quad_saturation_mismatch, thd_mismatch and cutoff rows, 7 minutes for its
+quad_saturation_mismatch, thd_mismatch and cutoff rows, 8.5 minutes for its
 planted faults, and about a minute for the build, the leaves' configurations
 and the project's tests.
 
